@@ -1,0 +1,81 @@
+# BAUM build and test flow. Every target stops with a message naming what is missing.
+SHELL      := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PDK_ROOT   ?= /opt/pdk
+KIT        := $(PDK_ROOT)/sky130A
+XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
+HD_SPICE   := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_LIB     := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS      := bitcell blpre wdrv sense predec wldrv ctl rcell rtap rdet
+NETLISTS   := $(CELLS:%=build/%.spice)
+# xschem wants a ~/.xschem; CI runs with an empty HOME, so it gets one of its own under build/.
+XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+.PHONY: all tools netlists synth stim sim test tcltest rtlcheck sizing clean
+all: netlists synth
+
+tools:
+	@for t in xschem ngspice yosys tclsh iverilog vvp signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -f $(XSCHEMRC) || { echo "missing kit file: $(XSCHEMRC) (is PDK_ROOT set?)" >&2; exit 1; }
+	@test -f $(HD_SPICE) || { echo "missing kit file: $(HD_SPICE)" >&2; exit 1; }
+	@test -f $(HD_LIB)   || { echo "missing kit file: $(HD_LIB)" >&2; exit 1; }
+
+build build/home/.xschem build/xs:
+	mkdir -p $@
+
+# Leaf cells: xschem schematic -> SPICE subcircuit (xschem comments out its top .subckt; it is restored here).
+build/%.spice: xschem/%.sch | tools build build/home/.xschem build/xs
+	$(XSCHEM) -o build/xs $< > build/xs/$*.log 2>&1 || { cat build/xs/$*.log >&2; echo "xschem failed on $<" >&2; exit 1; }
+	test -s build/xs/$*.spice || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xs/$*.spice > $@
+
+netlists: $(NETLISTS)
+
+# The sequencer: Yosys to sky130_fd_sc_hd, then a SPICE netlist of kit cells (build/baum_seq.spice).
+synth: build/baum_seq.spice
+build/baum_seq.spice: rtl/baum_seq.sv rtl/synth.tcl rtl/v2spice.tcl | tools build
+	cd build && TMPDIR=/tmp yosys -q -c ../rtl/synth.tcl -l baum_seq.synth.log
+	tclsh rtl/v2spice.tcl build/baum_seq.synth.v $(HD_SPICE) > $@
+
+# Bench stimulus and pin files, typed out by benches/stim.tcl and committed (tests/stim.test checks they are current).
+STIMS := pattern_fast:checker:10:1 pattern_low:checker:20:0 address_fast:address:10:1 access_fast:access:10:1 \
+         access_low:access:20:0 standby:standby:20:0 energy:energy:20:0
+stim:
+	tclsh benches/stim.tcl pins > benches/pins.spice
+	for s in $(STIMS); do IFS=: read n sch per mode <<< "$$s"; tclsh benches/stim.tcl $$sch $$per $$mode > benches/stim/$$n.spice; done
+
+# The sequencer's own quick self-checking bench, on the RTL and on the synthesised kit-cell netlist (the locked logic
+# rows, with their reset test and flow, are not built yet: signoff/pending).
+HD_VLOG := $(KIT)/libs.ref/sky130_fd_sc_hd/verilog
+rtlcheck: synth
+	iverilog -g2012 -o build/tb_rtl rtl/tb_baum_seq.sv rtl/baum_seq.sv
+	vvp -n build/tb_rtl | tee build/tb_rtl.log; grep -q 'tb_baum_seq: PASS' build/tb_rtl.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -o build/tb_gate rtl/tb_baum_seq.sv build/baum_seq.synth.v \
+	  $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v
+	vvp -n build/tb_gate | tee build/tb_gate.log; grep -q 'tb_baum_seq: PASS' build/tb_gate.log
+
+# Measurement scripts' own tests.
+tcltest:
+	tclsh tests/all.tcl
+
+# The main job: the pattern in both modes at typical.
+sim: netlists synth
+	signoff sim signoff/baum.toml pattern_fast pattern_low access_fast access_low --corner tt
+
+# The read-stack sizing sweep (model), with its plot.
+sizing: netlists
+	tclsh model/stack_sigma.tcl --sweep --png docs/stack_sigma.png
+
+# signoff's parallel runs: one a core, but no more than memory holds. A whole-macro transient holds about 3.3 GB in
+# ngspice (seen in pattern, access and standby runs here), so the count is the available memory over 3.6 GB, at least 1.
+JOBS ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ { m = int($$2 / 1024 / 1024 / 3.6) } END { if (m < n) n = m; if (n < 1) n = 1; print n }' /proc/meminfo)
+
+# What CI runs.
+test: netlists synth tcltest rtlcheck
+	@echo "signoff run with -j $(JOBS)"
+	signoff run -j $(JOBS) signoff/baum.toml
+	@echo "--- signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

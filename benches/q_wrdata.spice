@@ -1,0 +1,7 @@
+* The q pins and the supply of a pattern bench, written to q.txt in the run folder for meas/readback.tcl.
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata q.txt v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc

@@ -1,0 +1,62 @@
+* unit_rowdec: ctl and rowdec (with its dummy row) alone, from {vdd}: a read of row 0; a read of row 15 whose address
+* moves from 0 to 15 at the same instant as rd rises (both come from flops on one clock edge: design review DR11, the old
+* row must not pulse); then a write of row 15.
+* Drivers: rd, wr, rdone, mode_q and the address come from kit buf_2 cells fed by PWL sources with 150 ps edges on their
+* own supply vdrv. Loads (estimates): each real wordline carries its row's cell gates as a capacitor (rwl15: 16 RPG
+* gates 0.78/0.35, 48 fF; wwl15: 32 PG gates, 26 fF; the other rows too); ctl's outputs carry the 16 columns' gates and wire
+* (pre_c_n 45 fF, wen_c 90 fF, sae 40 fF), tap 3 fF.
+* Figures: t_wl_ns (rd 50 % to rwl15 50 %, rising, second read), t_rrwl_lag_ns (rrwl 50 % after rwl15 50 %, rule R2: must be > 0),
+* t_pre_lead_ns (pre_c_n 50 % rising before rwl15 10 % rising, R3: > 0), t_r7_ns (wen_c 50 % falling after wwl15 falls
+* to 0.1 vdd, R7: > 0), t_wwl_ns (wr 50 % to wwl15 50 %), v_rwl0_glitch (the old row 0's peak during the second read, below 0.1 vdd: DR11), v_rwl3_max (a row never
+* selected).
+Vdd  vdd  0 {vdd}
+Vdrv vdrv 0 {vdd}
+Va_s  a_s  0 pwl(0 0 8n 0 8.15n {vdd})
+Vrd_s rd_s 0 pwl(0 0 2n 0 2.15n {vdd} 5n {vdd} 5.15n 0 8n 0 8.15n {vdd} 11n {vdd} 11.15n 0)
+Vwr_s wr_s 0 pwl(0 0 14n 0 14.15n {vdd} 19n {vdd} 19.15n 0)
+Vz_s  z_s  0 0
+Vm_s  m_s  0 {vdd}
+Xb_a0 a_s 0 0 vdrv vdrv aq0 sky130_fd_sc_hd__buf_2
+Xb_a1 a_s 0 0 vdrv vdrv aq1 sky130_fd_sc_hd__buf_2
+Xb_a2 a_s 0 0 vdrv vdrv aq2 sky130_fd_sc_hd__buf_2
+Xb_a3 a_s 0 0 vdrv vdrv aq3 sky130_fd_sc_hd__buf_2
+Xb_rd rd_s 0 0 vdrv vdrv rd sky130_fd_sc_hd__buf_2
+Xb_wr wr_s 0 0 vdrv vdrv wr sky130_fd_sc_hd__buf_2
+Xb_rdone z_s 0 0 vdrv vdrv rdone sky130_fd_sc_hd__buf_2
+Xb_mode m_s 0 0 vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
+Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n wen_c sae tap vdd 0 ctl
+Xrow aq0 aq1 aq2 aq3 wl_en rd wr
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rrwl ww_far vdd 0 rowdec
+.include ../netlist/rowdec.spice
+Cr0 rwl0 0 48f
+Cr15 rwl15 0 48f
+Cw0 wwl0 0 26f
+Cw15 wwl15 0 26f
+Cpc pre_c_n 0 45f
+Cwe wen_c 0 90f
+Csae sae 0 40f
+Ctap tap 0 3f
+.tran 10p 22n
+.control
+run
+meas tran t_rd   when v(rd)=0.5*vdd rise=2
+meas tran t_rwl  when v(rwl15)=0.5*vdd rise=1
+meas tran t_rwl1 when v(rwl15)=0.1*vdd rise=1
+meas tran t_rr   when v(rrwl)=0.5*vdd rise=2
+meas tran t_pc   when v(pre_c_n)=0.5*vdd rise=2
+meas tran t_wr   when v(wr)=0.5*vdd rise=1
+meas tran t_wwl  when v(wwl15)=0.5*vdd rise=1
+meas tran t_wwlf when v(wwl15)=0.1*vdd fall=1
+meas tran t_wenf when v(wen_c)=0.5*vdd fall=1
+meas tran v_rwl0_glitch max v(rwl0) from=7.9n to=13n
+meas tran v_rwl3_max max v(rwl3) from=0 to=22n
+let t_wl_ns = (t_rwl - t_rd)*1e9
+let t_rrwl_lag_ns = (t_rr - t_rwl)*1e9
+let t_pre_lead_ns = (t_rwl1 - t_pc)*1e9
+let t_r7_ns = (t_wenf - t_wwlf)*1e9
+let t_wwl_ns = (t_wwl - t_wr)*1e9
+print t_wl_ns t_rrwl_lag_ns t_pre_lead_ns t_r7_ns t_wwl_ns v_rwl0_glitch v_rwl3_max
+.endc
+.end

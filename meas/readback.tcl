@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# Read-back check of a BAUM macro bench: samples the q pins at the end of every read of the schedule and compares them
+# with the word that the schedule last wrote there. Prints bits_ok (bits read right) and bits_total.
+#
+#   tclsh meas/readback.tcl PATTERN PERIOD_NS FILE
+#
+# FILE is the deck's `wrdata` output with wr_singlescale and wr_vecnames: a header "time v(vdd) v(q0) ... v(q15)", then
+# one row of numbers a time point. The read in cycle c is sampled 0.2 ns before the next clock rise, at (c + 1.5) T -
+# 0.2 ns (the clock rises at k T + T/2; meas/patterns.tcl gives the cycles). A bit is right only at a clean level:
+# within 20 % of the supply v(vdd) of the rail that the written word asks for. A missing or garbled file, a missing
+# column, or a sample time outside the run is an error (exit 1).
+
+source [file join [file dirname [file normalize [info script]]] patterns.tcl]
+
+namespace eval readback {
+    variable before_edge 0.2e-9
+}
+
+# {columns rows}: the column names and the rows of numbers, in time order.
+proc readback::parse {path} {
+    if {![file readable $path]} { error "no waveform file $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set lines [split [string trim $text] \n]
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    set want [list time v(vdd)]
+    for {set b 0} {$b < 16} {incr b} { lappend want v(q$b) }
+    foreach name $want {
+        if {[lsearch -exact $head $name] < 0} { error "the file has no column $name (it has: $head)" }
+    }
+    set rows {}
+    set last -1
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $head]} { error "garbled row '$line'" }
+        foreach w $words {
+            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} { error "not a number '$w' in row '$line'" }
+        }
+        if {[lindex $words 0] < $last} { error "time runs backwards at '$line'" }
+        set last [lindex $words 0]
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} { error "the file $path holds fewer than two time points" }
+    return [list $head $rows]
+}
+
+# The value of column col at time t, by linear interpolation (binary search on time).
+proc readback::at {rows col t} {
+    set lo 0; set hi [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $lo 0] || $t > [lindex $rows $hi 0]} { error "sample time $t s lies outside the run" }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $rows $mid 0] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $rows $lo 0]; set t1 [lindex $rows $hi 0]
+    set v0 [lindex $rows $lo $col]; set v1 [lindex $rows $hi $col]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# {bits_ok bits_total} for a schedule at period T (seconds) over parsed data.
+proc readback::count {pattern period parsed} {
+    variable before_edge
+    lassign $parsed head rows
+    set vcol [lsearch -exact $head v(vdd)]
+    set ok 0; set total 0
+    foreach read [patterns::reads $pattern] {
+        lassign $read cycle addr word
+        set t [expr {($cycle + 1.5) * $period - $before_edge}]
+        set vsup [at $rows $vcol $t]
+        if {$vsup <= 0} { error "the supply is $vsup V at $t s" }
+        for {set b 0} {$b < 16} {incr b} {
+            set v [at $rows [lsearch -exact $head v(q$b)] $t]
+            set rail [expr {(($word >> $b) & 1) ? $vsup : 0.0}]
+            if {abs($v - $rail) <= 0.2 * $vsup} { incr ok }
+            incr total
+        }
+    }
+    return [list $ok $total]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "readback.tcl"} {
+    if {[llength $argv] != 3 || ![string is double -strict [lindex $argv 1]] || [lindex $argv 1] <= 0} {
+        puts stderr "usage: readback.tcl PATTERN PERIOD_NS FILE"; exit 2
+    }
+    lassign $argv pattern period path
+    if {[catch {readback::count $pattern [expr {$period * 1e-9}] [readback::parse $path]} result]} {
+        puts stderr "readback: $result"; exit 1
+    }
+    lassign $result ok total
+    puts "bits_ok = $ok"
+    puts "bits_total = $total"
+}

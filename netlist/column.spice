@@ -1,0 +1,37 @@
+* BAUM column: 16 bitcells on one read bitline (rbl) and one write pair (wbl, wblb), with the precharge (blpre),
+* the write driver (wdrv) and the read sense with its edge-triggered output latch (sense).
+* Ports: rwl0-15 wwl0-15 pre_c_n wen_c sae d q vdd vss (BAUM architecture, section 3).
+* Probes: the cell of row R stores on nets qR and qbR of this subcircuit, so an instance xcK of the column
+* is probed and started as v(xcK.qR), v(xcK.qbR) (.ic too); bitlines xcK.rbl, xcK.wbl, xcK.wblb; the sense
+* inverter's output xcK.xsa.sn, the latch's master and slave nodes xcK.xsa.m and xcK.xsa.s.
+* Row 0 sits next to the periphery (blpre, wdrv, sense), row 15 at the far end.
+.subckt column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n wen_c sae d q vdd vss
+xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
+xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
+xb2 wbl wblb rbl wwl2 rwl2 q2 qb2 vdd vss bitcell
+xb3 wbl wblb rbl wwl3 rwl3 q3 qb3 vdd vss bitcell
+xb4 wbl wblb rbl wwl4 rwl4 q4 qb4 vdd vss bitcell
+xb5 wbl wblb rbl wwl5 rwl5 q5 qb5 vdd vss bitcell
+xb6 wbl wblb rbl wwl6 rwl6 q6 qb6 vdd vss bitcell
+xb7 wbl wblb rbl wwl7 rwl7 q7 qb7 vdd vss bitcell
+xb8 wbl wblb rbl wwl8 rwl8 q8 qb8 vdd vss bitcell
+xb9 wbl wblb rbl wwl9 rwl9 q9 qb9 vdd vss bitcell
+xb10 wbl wblb rbl wwl10 rwl10 q10 qb10 vdd vss bitcell
+xb11 wbl wblb rbl wwl11 rwl11 q11 qb11 vdd vss bitcell
+xb12 wbl wblb rbl wwl12 rwl12 q12 qb12 vdd vss bitcell
+xb13 wbl wblb rbl wwl13 rwl13 q13 qb13 vdd vss bitcell
+xb14 wbl wblb rbl wwl14 rwl14 q14 qb14 vdd vss bitcell
+xb15 wbl wblb rbl wwl15 rwl15 q15 qb15 vdd vss bitcell
+* precharge of all three bitlines
+xpre rbl wbl wblb pre_c_n wen_c vdd blpre
+* write driver
+xwd d wen_c wbl wblb vdd vss wdrv
+* read sense and output latch
+xsa rbl pre_c_n sae q vdd vss sense
+* Wire loads (estimate): each bitline runs over 16 cells of 2.6 um, about 42 um of metal 1 or 2 with neighbours,
+* at 0.2 fF/um: 8.3 fF each. The device loads are in the cells: on rbl 16 RPG drain junctions and gate overlaps,
+* the precharge drain and the sense inverter's gates; C_rbl, all included, is measured by charge in unit_column.
+cwrbl rbl vss 8.3f
+cwwbl wbl vss 8.3f
+cwwblb wblb vss 8.3f
+.ends column

@@ -1,0 +1,85 @@
+# Tests of the read-back check (meas/readback.tcl) and the bench patterns (meas/patterns.tcl).
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. meas readback.tcl]
+proc case {name} { file join $::here cases $name }
+proc count {file {period 10e-9} {pattern access}} { readback::count $pattern $period [readback::parse [case $file]] }
+
+test patterns-checker-1.0 {checkerboard word 0 is 0xAAAA, word 1 0x5555, and phase 1 inverts} -body {
+    list [format 0x%04X [patterns::checker_word 0 0]] [format 0x%04X [patterns::checker_word 1 0]] \
+         [format 0x%04X [patterns::checker_word 0 1]] [format 0x%04X [patterns::checker_word 15 1]]
+} -result {0xAAAA 0x5555 0x5555 0xAAAA}
+
+test patterns-address-1.0 {each word holds its address and complement twice, all 16 distinct} -body {
+    set words {}
+    for {set a 0} {$a < 16} {incr a} { lappend words [patterns::address_word $a] }
+    list [format 0x%04X [patterns::address_word 5]] [format 0x%04X [patterns::address_word 0]] [llength [lsort -unique $words]]
+} -result {0xA5A5 0xF0F0 16}
+
+test patterns-reads-1.0 {the checker schedule reads 32 words, from cycle 18, with the memory's last writes} -body {
+    set r [patterns::reads checker]
+    list [llength $r] [lindex $r 0] [lindex $r 16] [format 0x%04X [lindex $r 31 2]]
+} -result {32 {18 0 43690} {50 0 21845} 0xAAAA}
+
+test patterns-reads-2.0 {the access schedule reads word 15 three times: 0, all ones, 0} -body {
+    patterns::reads access
+} -result {{3 15 0} {5 15 65535} {7 15 0}}
+
+test patterns-reads-3.0 {a schedule that reads before writing is refused} -body {
+    proc patterns::schedule_bad {} {}
+    set save [info body patterns::schedule]
+    proc patterns::schedule {name} { return {{R 3 0}} }
+    set code [catch {patterns::reads any} msg]
+    proc patterns::schedule {name} $save
+    list $code $msg
+} -result {1 {schedule any reads address 3 before writing it}}
+
+test readback-1.0 {a clean read-back gives every bit: 48 of 48} -body {
+    count readback_access_good.txt
+} -result {48 48}
+
+test readback-1.1 {one stuck bit in the all-ones read costs exactly one bit} -body {
+    count readback_access_q3_stuck0.txt
+} -result {47 48}
+
+test readback-1.2 {q rising after the sample point (a late edge) fails the whole all-ones read} -body {
+    count readback_access_late.txt
+} -result {32 48}
+
+test readback-1.3 {a half-supply level is not a 1} -body {
+    count readback_access_halflevel.txt
+} -result {40 48}
+
+test readback-1.4 {twice the period puts the samples outside the run: an error, not a count} -body {
+    count readback_access_good.txt 20e-9
+} -returnCodes error -match glob -result {sample time * lies outside the run}
+
+test readback-1.5 {the checker schedule against a short file is an error} -body {
+    count readback_access_good.txt 10e-9 checker
+} -returnCodes error -match glob -result {sample time * lies outside the run}
+
+test readback-2.0 {a missing file fails} -body {
+    count no_such_file.txt
+} -returnCodes error -match glob -result {no waveform file *}
+
+test readback-2.1 {a garbled row fails} -body {
+    count readback_garbled.txt
+} -returnCodes error -match glob -result {garbled row *}
+
+test readback-2.2 {a NaN fails} -body {
+    count readback_nan.txt
+} -returnCodes error -match glob -result {not a number 'nan'*}
+
+test readback-2.3 {a missing q column fails} -body {
+    count readback_no_q7.txt
+} -returnCodes error -match glob -result {the file has no column v(q7)*}
+
+test readback-3.0 {the script prints bits_ok and bits_total, and exits 1 on a bad file} -body {
+    set ok [exec tclsh [file join $here .. meas readback.tcl] access 10 [case readback_access_good.txt]]
+    set code [catch {exec tclsh [file join $here .. meas readback.tcl] access 10 [case readback_nan.txt]} msg]
+    list $ok $code
+} -result {{bits_ok = 48
+bits_total = 48} 1}
+
+cleanupTests

@@ -1,0 +1,76 @@
+# The committed bench stimulus and pin files equal what benches/stim.tcl types out now, and its edges are where the
+# bench timing says (BAUM architecture, section 5).
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set gen [file join $root benches stim.tcl]
+proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+
+# name schedule period mode: the list that the Makefile's stim target writes.
+set stims {
+    pattern_fast checker 10 1   pattern_low checker 20 0   address_fast address 10 1
+    access_fast access 10 1     access_low access 20 0     standby standby 20 0   energy energy 20 0
+}
+
+test stim-1.0 {every committed stimulus file is the generator's output} -body {
+    set stale {}
+    foreach {name schedule period mode} $stims {
+        if {[exec tclsh $gen $schedule $period $mode] ne [string trimright [slurp [file join $root benches stim $name.spice]] \n]} {
+            lappend stale $name
+        }
+    }
+    set stale
+} -result {}
+
+test stim-1.1 {the committed pin file is the generator's output} -body {
+    expr {[exec tclsh $gen pins] eq [string trimright [slurp [file join $root benches pins.spice]] \n]}
+} -result 1
+
+test stim-2.0 {access, FAST: the clock rises at 5.00 ns and falls at 10.00 ns with 150 ps edges; LOW swings to vlow} -body {
+    set fast [exec tclsh $gen access 10 1]
+    set low [exec tclsh $gen access 20 0]
+    regexp {Vclk_s clk_s 0 pwl\( 0n 0 (\S+) 0 (\S+) \{vdd\} (\S+) \{vdd\} (\S+) 0} $fast -> r0 r1 f0 f1
+    list $r0 $r1 $f0 $f1 [regexp {\{vlow\}} $low] [regexp {\{vdd\}} $low]
+} -result {5n 5.15n 10n 10.15n 1 0}
+
+test stim-2.1 {rst_n is low for cycle 0 only; ce first rises at the first access (cycle 2)} -body {
+    set fast [exec tclsh $gen access 10 1]
+    regexp {Vrst_n_s rst_n_s 0 pwl\(([^)]*)\)} $fast -> rst
+    regexp {Vce_s ce_s 0 pwl\( 0n 0 (\S+) 0 (\S+) } $fast -> c0 c1
+    list [string trim $rst] $c0 $c1
+} -result {{0n 0 10n 0 10.15n {vdd}} 20n 20.15n}
+
+test stim-2.2 {a stopped cycle has no clock edge: standby has 3 x 3 fewer rises than cycles} -body {
+    set text [exec tclsh $gen standby 20 0]
+    regexp {Vclk_s clk_s 0 pwl\(([^)]*)\)} $text -> clk
+    expr {[regexp -all {\{vlow\}} $clk] / 2}
+} -result 50
+
+test stim-3.0 {a wrong schedule name or period is refused} -body {
+    list [catch {exec tclsh $gen nosuch 10 1}] [catch {exec tclsh $gen access -5 1}] [catch {exec tclsh $gen access 10 2}]
+} -result {1 1 1}
+
+
+test stim-3.0 {every committed stimulus has rising times and 150 ps edges throughout, past 1000 ns too} -body {
+    # A PWL point's time once lost digits past 100 ns (printed to 4 significant figures): 1000.15 ns became 1000 ns, a
+    # step with no edge. Every level change must take 0.15 ns, and times must rise.
+    set bad {}
+    foreach f [glob [file join $root benches stim *.spice]] {
+        foreach {- src body} [regexp -all -inline {\n(V\S+) \S+ 0 pwl\(([^)]*)\)} "\n[slurp $f]"] {
+            set pts [regexp -all -inline {\S+} $body]
+            set tprev -1; set vprev ""
+            foreach {t v} $pts {
+                set tn [expr {[string trimright $t n]}]
+                if {$tn <= $tprev && $tprev >= 0} { lappend bad "[file tail $f] $src: $t not after ${tprev}n"; break }
+                if {$vprev ne "" && $v ne $vprev && abs($tn - $tprev - 0.15) > 1e-6} {
+                    lappend bad "[file tail $f] $src: edge at ${tprev}n takes [expr {$tn - $tprev}] ns"; break
+                }
+                set tprev $tn; set vprev $v
+            }
+        }
+    }
+    set bad
+} -result {}
+
+cleanupTests

@@ -1,0 +1,143 @@
+# BAUM
+
+BAUM is a 256-bit 8T SRAM hard macro, 16 words of 16 bits, on SKY130, for the always-on retention domain of a low-power
+microcontroller. One port, one clock, two supply ranges chosen by the pin `mode`: FAST (1.62 to 1.98 V) and LOW (1.25 to
+1.35 V), 0 to 70 C. Its edge is a decoupled read port whose two-transistor stack (read pass gate RPG, read pull-down
+RPD) is sized by the effective-stack-variability model for minimum sigma(Iread)/Iread (Venugopalan et al., "SRAM Read
+Current Variability and its Dependence on Transistor Statistics", IEEE Custom Integrated Circuits Conference 2013,
+Table 1 and Sections II to IV): a pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down.
+
+This is the first cut: every block is transistors (xschem leaf cells, hand-written SPICE above them, estimated wire
+loads), simulated as schematics; nothing is drawn yet.
+
+## Block diagram
+
+```
+ clk rst_n ce we mode a0-3 d0-15
+        |
+ +------v------+  aq0-3, rd, wr, mode_q    +---------------------------+  +-----------------------------+
+ | sequencer   |-------------------------->| ctl (on vdd): wl_en,      |  | replica: 2 rcells on rrbl,  |
+ | baum_seq.sv |                           | pre_c_n, wen_c, sae, tap  |  | 16 bitcell loads, fixed MIM,|
+ | kit cells   |<---- rdone ---------------|                           |  | rtap (LOW MIM), rdet        |
+ | on vddc     |                           +--+----------^--^----------+  +----^----------------+--------+
+ +-------------+                              | wl_en    |  | rrwl, ww_far     | rrwl           | rdone
+                                  +-----------v----------+--+-----+           |                |
+                                  | rowdec: 2 predec gated by      |-----------+                |
+                                  | wl_en, 16 wldrv (NOR2, RWL and |                            |
+                                  | WWL drivers), dummy row (RWL   |                            |
+                                  | and WWL copies under load)     |                            |
+                                  +----+-----------+---------------+                            |
+                                  rwl0-15      wwl0-15    pre_c_n, wen_c, sae                   |
+                                  +----v-----------v------------v-------+                       |
+                                  | 16 columns: 16 bitcells, blpre,     |----> q0-15            |
+                                  | wdrv, sense + edge-triggered latch  |                       |
+                                  +-------------------------------------+                       |
+```
+
+| block | source | what it is |
+|---|---|---|
+| bitcell | xschem/bitcell.sch | 6T core of minimum devices + read stack RPG 0.78/0.35, RPD 0.56/1.0 (the model's pick) |
+| blpre, wdrv, sense | xschem/*.sch | PMOS precharge; plain write driver; skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
+| predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
+| rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
+| column, rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
+| baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
+| read-stack model | model/stack_sigma.tcl | the model, DC fits per device, the sizing sweep, model against Monte Carlo |
+
+## Results
+
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 62a4410, with an empty HOME, on
+2026-12-25, which ran `signoff run -j 6 signoff/baum.toml` (61.6 minutes in all, 300 core-minutes). Every block was
+simulated as its schematic (xschem leaf cells, hand-written SPICE above them with estimated wire loads, the
+sequencer as kit-cell transistors); nothing is extracted, since nothing is drawn yet. The table is the one that run
+wrote (build/signoff/baum/spec/table.md), unchanged; "Where" names the corner of the worst figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| FAST mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| FAST mode pattern at every corner, from the corner's vdd | at least 512 | 480 | bits | ss | 480 | 512 | missed on the schematic |
+| LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| LOW mode pattern at 1.2 V | at least 512 | 448 | bits | ff vlow=1.2 | 448 | 512 | missed on the schematic (stretch) |
+| FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.8934 | ns | ss temp=70 vdd=1.62 | 2.3742 | 3.8934 | met on the schematic |
+| LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 10.108 | ns | ss temp=0 vlow=1.25 | 4.563 | 10.108 | met on the schematic |
+| LOW read access, clock to data, stretch | at most 8 | 10.108 | ns | ss temp=0 vlow=1.25 | 4.563 | 10.108 | missed on the schematic (stretch) |
+| read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.019296 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.019296 | 0.019296 | met on the schematic |
+| hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 347.2 | mV | fnsp temp=0 vdd=1.25 sample 18 | 347.2 | 556.7 | met on the schematic |
+| standby leakage, clock stopped, sequencer excluded | at most 2 | 0.43472 | uA | ff vlow=1.35 | 0.43472 | 0.43472 | met on the schematic |
+| read energy of a 16-bit word, sequencer excluded | at most 2 | 2.2306 | pJ | tt vlow=1.3 | 2.2306 | 2.2306 | missed on the schematic |
+| FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
+| LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
+| self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| worst setup or hold slack at the slow corners | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
+
+Verdict of that run: SIGNOFF FAIL, because pattern_fast at ss (480 bits) was not yet on the pending list; it is
+listed now, with its cause (docs/notes/sae-runt-ss.md). A second whole run of `bash .ci/run` in a clean clone
+of 6bc21e6 (only docs and that pending row changed) wrote the same table, ended SIGNOFF OPEN and exited 0, in 61.4
+minutes. Open and unmet:
+pattern_fast at ss, read_energy (2.23 pJ), the model and logic rows (not built); stretch rows missed: pattern_low_1v2 at
+ff (448 bits at 1.2 V) and access_low_8ns (10.1 ns at ss). Everything open is in `signoff/pending`.
+
+Block figures from single-bench runs while designing (`signoff sim signoff/baum.toml BENCH --corner C`, schematic,
+2026-12-25), not from the CI run:
+
+| figure | value | run |
+|---|---|---|
+| read stack sigma(Iread)/Iread, model against Monte Carlo (200 samples, tt, 1.3 V) | 1.95 % model, 1.92 % Monte Carlo, 20.0 uA | `tclsh model/stack_sigma.tcl --mc` (model and schematic Monte Carlo); the first cut's stack (RPG 0.6/0.15, RPD 0.42/0.5) gave 5.39 % |
+| C_rbl, read bitline load by charge | 21.7 fF (budget 20 fF, listed) | unit_replica, tt |
+| replica rule, C_rep / (Nr C_rbl) against the rule | 1.67 against 1.57 FAST, 1.88 against 1.73 LOW (typical MIM, before the last MIM resize) | unit_replica, tt |
+| rd to far-end RWL; R7 release after a real WWL at 0.1 vdd | 0.58 ns; 0.30 ns | unit_rowdec, tt |
+| old row's peak when the address moves with rd (DR11) | 0.17 mV | unit_rowdec, fnsp (before the rdone cut of wl_en) |
+| rd to far-end RWL at ss 0 C, ff 0 C | 0.90 ns, 0.43 ns | unit_rowdec (before the rdone cut of wl_en and the L = 0.18 driver pfets) |
+
+![sigma/I against the size ratio](docs/stack_sigma.png)
+
+The sizing sweep (model, tt, 1.3 V, constant 20 uA): sigma(Iread)/Iread against (W/L)_PD/(W/L)_PG for each pair of
+lengths; the pick is the least within the area, leakage and C_rbl budgets (`make sizing`).
+
+### Bench run times (DR10)
+
+From the CI run above, one ngspice thread a run, six runs at a time:
+
+| bench | runs | longest run, min | all runs, core-min |
+|---|---|---|---|
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.1 | 106.3 |
+| access_fast (5 corners, 0 and 70 C) | 10 | 8.6 | 84.4 |
+| access_low (5 corners, 0 and 70 C) | 10 | 5.2 | 49.2 |
+| pattern_fast (5 corners) | 5 | 10.6 | 48.3 |
+| energy | 1 | 13.2 | 13.2 |
+| standby | 1 | 7.1 | 7.1 |
+| address_fast | 1 | 3.8 | 3.8 |
+| hold (300 mismatch samples, DC) | 300 | under 0.1 | 2.6 |
+| read_stack (200 mismatch samples, DC) | 200 | under 0.1 | 0.6 |
+
+The whole CI run took 61.6 minutes (`.ci/run` prints "CI time"). A whole-macro transient holds about 3.3 GB in ngspice,
+so `make test` runs as many at a time as memory allows (six on this machine's 23 GB).
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool installed on the build machine that this project needs: `signoff run
+signoff/baum.toml` runs every bench at every corner of the locked specification and judges each row. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off. While rows are open the verdict is SIGNOFF OPEN: everything not met
+or not built yet stands in `signoff/pending`, which CI prints.
+
+## Setting up and running
+
+The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Yosys, Icarus Verilog, tclsh and
+`signoff`; `.ci/run` installs the Debian packages it uses and stops with a message naming anything missing.
+
+    bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, signoff run
+    make sim              # the main job while working: pattern and access in both modes at typical
+
+Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make tcltest`, `make
+rtlcheck`, `make sizing` (the read-stack sweep and docs/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus).
+One bench at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+
+## Documents
+
+`docs/review.md` is the review table (design review DR1 to DR12 and the second review's cases 1 to 6, each with what
+covers it); `docs/notes/` holds a short note on each design failure met, with its cause and fix.
