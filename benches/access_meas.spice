@@ -1,7 +1,7 @@
 * Measures of the access benches (access_fast, access_low), included by both decks; the deck gives the period as
 * `.csparam per=...`. t_access_ns is the latest of the 32 q edges of the reads of cycles 5 (every q rises) and 7 (every
 * q falls), each from its clock's 50 % point to the q pin's 50 % point. The stages of the rising read are printed
-* beside it. Every measure must find its edge: a missing edge leaves a vector undefined and voids the run.
+* beside it, and sae's peak and width. Every measure must find its edge: a missing edge leaves a vector undefined and voids the run.
 .control
 run
 let vh = v(vdd)[0] / 2
@@ -35,5 +35,23 @@ let t_rd_rwl_ns = (twl - trd) * 1e9
 let t_rwl_rdone_ns = (tdone - twl) * 1e9
 let t_rdone_sae_ns = (tsae - tdone) * 1e9
 let t_sae_q_ns = (tqlast - tsae) * 1e9
-print t_access_ns t_clk_rd_ns t_rd_rwl_ns t_rwl_rdone_ns t_rdone_sae_ns t_sae_q_ns
+* sae's pulse in both reads (rule R4): its peak over the read's cycle, as a fraction of vdd, and its width at 50 % of
+* vdd; the lower of the two reads is printed.
+let e5 = w5 + per
+let e7 = w7 + per
+meas tran sp5 max v(xdut.xcore.sae) from=$&w5 to=$&e5
+meas tran sp7 max v(xdut.xcore.sae) from=$&w7 to=$&e7
+meas tran sr5 when v(xdut.xcore.sae)=$&vh rise=1 td=$&w5
+meas tran sf5 when v(xdut.xcore.sae)=$&vh fall=1 td=$&w5
+meas tran sr7 when v(xdut.xcore.sae)=$&vh rise=1 td=$&w7
+meas tran sf7 when v(xdut.xcore.sae)=$&vh fall=1 td=$&w7
+let sae_peak_rel = sp5 / v(vdd)[0]
+if sp7 < sp5
+  let sae_peak_rel = sp7 / v(vdd)[0]
+end
+let sae_width_ns = (sf5 - sr5) * 1e9
+if sf7 - sr7 < sf5 - sr5
+  let sae_width_ns = (sf7 - sr7) * 1e9
+end
+print t_access_ns t_clk_rd_ns t_rd_rwl_ns t_rwl_rdone_ns t_rdone_sae_ns t_sae_q_ns sae_peak_rel sae_width_ns
 .endc

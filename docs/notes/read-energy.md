@@ -11,5 +11,31 @@ swing fully: at 20 uA a cell empties 21.7 fF within the 2 ns from RWL to rdone t
 **Attempt 1:** rdone ends the read wordlines at once (ctl: wl_en = rd & !rdone | wr). No change (2.22 to 2.23 pJ),
 since the bitlines are already empty by rdone. Kept: it shortens the time the wordlines are on.
 
-**Next:** split the supply by block in a copy of the deck to trace the restore phase's extra charge. The row stays on
-signoff/pending.
+**Trace (after attempt 1, with sae from rdone alone):** the energy bench again gives 2.23 pJ (`signoff sim
+signoff/baum.toml energy --corner tt`, schematic, 2026-12-25). A scratch copy of that run's deck, with the supply of
+each block on a source of its own (not committed; the split is by instance: the 16 blpre, wdrv and sense cells of the
+columns, ctl, rowdec and replica; the bitcells stay on vdd), gave the read's charge by block, in fC, over the bench's
+phases (decode, bitlines, sense, restore):
+
+| block | decode | bitlines | sense | restore | read |
+|---|---|---|---|---|---|
+| 16 sense cells (skewed inverter, latch, q driver into the bench's q loads) | 25 | 114 | 278 | 319 | 737 |
+| 16 blpre (read bitline restore) | -5 | 5 | 0 | 475 | 475 |
+| rowdec (predecoders, the selected row's and the dummy row's RWL) | 57 | 86 | 45 | 52 | 240 |
+| ctl (wl_en, pre_c_n, sae) | 77 | -1 | 40 | 21 | 137 |
+| replica | 0 | 10 | 6 | 110 | 125 |
+| bitcells, wdrv | 0 | 0 | 0 | 0 | 0 |
+
+The "restore" phase of the bench (from the last q to the cycle's end) holds three things: the read bitlines' recharge
+(475 fC, 16 times 21.7 fF at 1.3 V: every rbl swings fully, since a nominal cell empties it well before the replica
+trips), the replica's recharge, and, in the sense cells, the master latch following the precharged bitline once sae
+falls (about 125 fC over 0.75 ns after sae's fall). In the sense cells about 50 fC more is the skewed inverter's
+through-current while rbl falls slowly through its trip. The budget of the BAUM architecture (section 5) gives 0.1 pJ
+to the decoder and wordlines and 0.15 pJ to ctl; rowdec and ctl draw 377 fC, 0.49 pJ, here: two wordlines (the
+selected one and the dummy row's, each about 67 fF with 16 RPG gates of 0.78/0.35) and the gated predecoders' lines.
+
+**Next (attempt 2, not made):** the largest parts are fixed by the plan (full-swing read bitlines under the replica's
+margin, the dummy row's full load, the edge-triggered latch, the bench's q loads); 0.23 pJ must come from several of
+them. Candidates, each to be measured before it is kept: a replica factor taken from the measured sigma/I (1.93 %
+against the 7 % assumed), so that rdone comes earlier and the wordlines cut the bitlines' swing; C_rbl back within its
+20 fF (c_rbl); a sense latch whose master doesn't follow the restore. The row stays on signoff/pending.

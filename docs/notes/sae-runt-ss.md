@@ -12,7 +12,13 @@ kit flop. At ss, 0 C the clear reaches rd about as fast as the NAND2 and the sae
 wire) lift sae, so the pulse is a runt. Rule R4 asks for sae's pulse to meet its minimum width at every corner; no
 bench measured it.
 
-**Fix (not made yet; listed in signoff/pending under pattern_fast):** take sae from rdone alone (two inverters in ctl),
-so that it stays high until the precharge has restored rrbl above the detector's trip, well over 1 ns; rdone only rises
-in a read, since rrbl is held precharged otherwise. The fix waits for the next issue so that this landing's figures
-stay those of its one CI run; a bench figure for sae's width and peak at every corner comes with it.
+**Fix (attempt 2, made):** ctl takes sae from rdone alone, through two inverters (the NAND2 of rd and rdone became an
+inverter on rdone; xschem/typeout.tcl). rdone only rises in a read, since rrbl is held precharged otherwise, and it
+stays high until the precharge has restored rrbl, so sae's width no longer races the sequencer's clear of rd. The latch
+still captures on sae's rising edge, and its master stays shut while sae is high. This departs from the plan's
+sae = rd AND rdone (BAUM architecture, section 2); R3 and R4 still hold as worded.
+
+**Result:** `signoff sim signoff/baum.toml pattern_fast --corner ss` (schematic, 2026-12-25): 512 bits of 512.
+`signoff sim signoff/baum.toml access_fast --corner ss` (schematic): t_access_ns 3.77 (0 C) and 3.83 (70 C); sae's
+pulse, now printed by both access benches, peaks at 1.05 and 1.05 vdd and is 2.11 and 2.05 ns wide at 50 % of vdd.
+The other corners and modes are in the CI run that the README's table gives.
