@@ -52,7 +52,7 @@ test stim-3.0 {a wrong schedule name or period is refused} -body {
 } -result {1 1 1}
 
 
-test stim-3.0 {every committed stimulus has rising times and 150 ps edges throughout, past 1000 ns too} -body {
+test stim-3.1 {every committed stimulus has rising times and 150 ps edges throughout, past 1000 ns too} -body {
     # A PWL point's time once lost digits past 100 ns (printed to 4 significant figures): 1000.15 ns became 1000 ns, a
     # step with no edge. Every level change must take 0.15 ns, and times must rise.
     set bad {}
@@ -72,5 +72,23 @@ test stim-3.0 {every committed stimulus has rising times and 150 ps edges throug
     }
     set bad
 } -result {}
+
+test stim-4.0 {mode change: the committed file is the generator's output; no clock edge from 60.15 to 270 ns; mode falls at 260 ns} -body {
+    set text [exec tclsh $gen modechange]
+    set same [expr {$text eq [string trimright [slurp [file join $root benches stim mode_change.spice]] \n]}]
+    regexp {Vclk_l clk_l 0 pwl\(([^)]*)\)} $text -> clk
+    set gap {}
+    foreach {t v} [regexp -all -inline {\S+} $clk] {
+        set tn [string trimright $t n]
+        if {$tn > 60.15 && $tn < 270} { lappend gap $t }
+    }
+    regexp {Vmode_l mode_l 0 pwl\(([^)]*)\)} $text -> mode
+    list $same $gap [string trim $mode]
+} -result {1 {} {0n 1 260n 1 260.15n 0}}
+
+test stim-4.1 {mode change: every input level is scaled by the driver supply, which the deck moves} -body {
+    set text [exec tclsh $gen modechange]
+    list [regexp -all {\nB\S+_s (\S+)_s 0 V = v\(vdrv\) \* v\(\1_l\)} "\n$text"] [regexp -all {\{v} $text]
+} -result {25 0}
 
 cleanupTests

@@ -10,11 +10,11 @@ from the schematic (xschem leaf cells, hand-written SPICE above them, estimated 
 | finding | what was built | covered by | state |
 |---|---|---|---|
 | DR1 write ends with the bitlines released while WWL is high | R7 in ctl: wen_c = wr OR ww_far, where ww_far is the far end of the dummy row's loaded WWL copy (second review, case 1); its release nfet is wide against weak series pfets, so wen_c falls only once ww_far is near ground | unit_rowdec: t_r7_ns, wen_c's 50 % fall after a real WWL (row 15) fell to 0.1 vdd: 0.23 ns tt, 0.37 ns ss 0 C, 0.17 ns ff 0 C, 0.30 ns fnsp with the first ctl; 0.30 ns tt with the final ctl (signoff sim, schematic, one corner each); pattern rows at every corner (CI) | covered for the ordering; project row write_release (a mismatch-weakened cell at fnsp and ff) pending |
-| DR2 read ends with precharge on while RWL is high | R3 in ctl: pre_c_n = rd OR wl_far, wl_far the dummy RWL's far end (rrwl); sae = rdone through two inverters in ctl, high until the precharge restores rrbl (the plan's sae = rd AND rdone was a runt at ss: docs/notes/sae-runt-ss.md); edge-triggered latch in sense (R4); rdone also ends the read wordlines (wl_en = rd AND NOT rdone, OR wr) | unit_rowdec: t_pre_lead_ns, pre_c_n up before the RWL reaches 0.1 vdd (0.28 ns tt, 0.43 ns ss 0 C, 0.20 ns ff 0 C); pattern rows at ff met (CI); read_energy 2.23 pJ, missed (CI) | read energy unmet (listed); project row access at ff, 1.98 V, 0 C pending |
-| DR3 transmission-gate tap | no switch on rrbl: rtap is a MIM whose plate an nfet grounds in LOW (gate tap = !mode_q at full vdd, from ctl); in FAST the plate is precharged to vdd with rrbl (second review, case 5) | unit_replica: two back-to-back reads in each mode take the same time (drift below 0.01 %), plate stays at or above -8 mV | read_4sigma in LOW and the mode-change row pending |
+| DR2 read ends with precharge on while RWL is high | R3 in ctl: pre_c_n = rd OR wl_far, wl_far the dummy RWL's far end (rrwl); sae = rdone through two inverters in ctl, high until the precharge restores rrbl (the plan's sae = rd AND rdone was a runt at ss: docs/notes/sae-runt-ss.md); edge-triggered latch in sense (R4); rdone also ends the read wordlines (wl_en = rd AND NOT rdone, OR wr) | unit_rowdec: t_pre_lead_ns, pre_c_n up before the RWL reaches 0.1 vdd (0.28 ns tt, 0.43 ns ss 0 C, 0.20 ns ff 0 C); pattern rows at ff met (CI); read_energy 2.23 pJ, missed (CI); project row access_ff_races, access_fast at ff, 1.98 V, 0 C: 1.61 ns with every q edge found, sae 0.96 ns wide (signoff sim, schematic; CI) | covered for the ordering; read energy unmet (listed) |
+| DR3 transmission-gate tap | no switch on rrbl: rtap is a MIM whose plate an nfet grounds in LOW (gate tap = !mode_q at full vdd, from ctl); in FAST the plate is precharged to vdd with rrbl (second review, case 5) | unit_replica: two back-to-back reads in each mode take the same time (drift below 0.01 %), plate stays at or above -8 mV; project row mode_change (FAST write and read, clock stopped, supply down to vlow, mode set on an idle clock, LOW reads): 80 of 80 bits at tt, ss, ff, snfp and fnsp, plate at or above -84 mV (schematic, `signoff sim ... mode_change`, 2026-12-25) | read_4sigma in LOW pending |
 | DR4 a keeper on rbl unseen by the replica | no keeper on rbl or rrbl (R6 met without one, if the pattern rows at fnsp and ff hold) | pattern_low at fnsp and ff, 512 bits each (CI); unit_column prints rbl_min0_v (a stored 0 against 15 leaking cells) | read_4sigma at ss and snfp LOW pending |
 | DR5 the model misread the reference's beta | model/stack_sigma.tcl: beta as the sensitivity ratio, the pass gate's body effect on dVread only (second review, case 6), each device fitted alone by ngspice DC runs | tests/stack_sigma.test (18 cases, in CI's tcltest run); `tclsh model/stack_sigma.tcl --mc`: model against Monte Carlo (200 samples, tt, 1.3 V) on the pick and four neighbours, within 5 % of each other | covered; the project row for model against Monte Carlo in CI is pending |
-| DR6 the kit's sf and fs sections swapped | corners snfp (process fs) and fnsp (process sf) in the locked limits; hold_snm at 0 and 70 C at every corner | hold_snm row (CI) | project row corners (nfet and pfet currents printed at each corner) pending |
+| DR6 the kit's sf and fs sections swapped | corners snfp (process fs) and fnsp (process sf) in the locked limits; hold_snm at 0 and 70 C at every corner | hold_snm row (CI); project rows corners_tt, corners_ss, corners_ff, corners_snfp and corners_fnsp (bench corners: nfet and pfet saturation current, W = 1, L = 0.15, at 1.8 V and 27 C against tt; signoff sim, 2026-12-25: pfet over nfet 1.24 at snfp and 0.80 at fnsp, the faster device 0.86 at ss, the slower 1.07 at ff; CI) | covered |
 | DR7 trip point and detector offset | sense and rdet: pfet_01v8_lvt pull-ups and long (L = 1) nfets; the offset term in the replica rule (netlist/replica.spice) | unit_replica prints the rule's ratio and need | read_4sigma pending |
 | DR8 vddc split took drivers out of the energy rows | every driver of a core net is in ctl or rowdec on vdd; only the sequencer's kit cells are on vddc (netlist/baum.spice: Xseq on vddc, Xcore on vdd) | the netlist read for this table; standby (0.435 uA at ff, 70 C, 1.35 V) and energy measure i(vdd) (CI) | covered |
 | DR9 the sequencer's share of the access | sae and every core driver in ctl (custom, on vdd) | access_fast and access_low print t_clk_rd_ns, t_rd_rwl_ns, t_rwl_rdone_ns, t_rdone_sae_ns, t_sae_q_ns beside t_access_ns (CI: 3.89 ns FAST, 10.1 ns LOW, worst at ss) | covered |
@@ -45,6 +45,7 @@ from the schematic (xschem leaf cells, hand-written SPICE above them, estimated 
 | the tcltest runner passed when a test file failed to load | tests/all.tcl; docs/notes/tcltest-file-errors.md | fixed |
 | a 20 ps step bound ended access and energy runs in "timestep too small" | docs/notes/tran-last-step.md | worked round by the step; cause not found |
 | the replica's floating MIM plate went below ground (second review, case 5) | unit_replica; docs/notes/replica-floating-plate.md | fixed |
+| mode_change counted against the raw voltage: `>` in an ngspice `let` line is an output redirect | mode_change rerun at tt: 80 of 80 (signoff sim, schematic); docs/notes/ngspice-let-redirect.md | fixed |
 
 The second review asked for its held cases in a file doc/design_review.rst; this project's one review table is this
 file, so they are entered here.
