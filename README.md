@@ -46,26 +46,27 @@ loads), simulated as schematics; nothing is drawn yet.
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 62a4410, with an empty HOME, on
-2026-12-25, which ran `signoff run -j 6 signoff/baum.toml` (61.6 minutes in all, 300 core-minutes). Every block was
-simulated as its schematic (xschem leaf cells, hand-written SPICE above them with estimated wire loads, the
-sequencer as kit-cell transistors); nothing is extracted, since nothing is drawn yet. The table is the one that run
-wrote (build/signoff/baum/spec/table.md), unchanged; "Where" names the corner of the worst figure.
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit c91fb09, with an empty HOME, on
+2026-12-25, which ran `signoff run -j 6 signoff/baum.toml` (CI time 3492 s, 58.2 minutes; about 330 core-minutes of
+ngspice). Every block was simulated as its schematic (xschem leaf cells, hand-written SPICE above them with estimated
+wire loads, the sequencer as kit-cell transistors); nothing is extracted, since nothing is drawn yet. The table is the
+one that run wrote (build/signoff/baum/spec/table.md), unchanged; "Where" names the corner of the worst figure (for a
+row whose figures are all equal, the first corner run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | FAST mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| FAST mode pattern at every corner, from the corner's vdd | at least 512 | 480 | bits | ss | 480 | 512 | missed on the schematic |
+| FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| LOW mode pattern at 1.2 V | at least 512 | 448 | bits | ff vlow=1.2 | 448 | 512 | missed on the schematic (stretch) |
-| FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.8934 | ns | ss temp=70 vdd=1.62 | 2.3742 | 3.8934 | met on the schematic |
-| LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 10.108 | ns | ss temp=0 vlow=1.25 | 4.563 | 10.108 | met on the schematic |
-| LOW read access, clock to data, stretch | at most 8 | 10.108 | ns | ss temp=0 vlow=1.25 | 4.563 | 10.108 | missed on the schematic (stretch) |
+| LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) |
+| FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.8328 | ns | ss temp=70 vdd=1.62 | 2.3375 | 3.8328 | met on the schematic |
+| LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 9.9505 | ns | ss temp=0 vlow=1.25 | 4.4856 | 9.9505 | met on the schematic |
+| LOW read access, clock to data, stretch | at most 8 | 9.9505 | ns | ss temp=0 vlow=1.25 | 4.4856 | 9.9505 | missed on the schematic (stretch) |
 | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.019296 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.019296 | 0.019296 | met on the schematic |
 | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 347.2 | mV | fnsp temp=0 vdd=1.25 sample 18 | 347.2 | 556.7 | met on the schematic |
-| standby leakage, clock stopped, sequencer excluded | at most 2 | 0.43472 | uA | ff vlow=1.35 | 0.43472 | 0.43472 | met on the schematic |
-| read energy of a 16-bit word, sequencer excluded | at most 2 | 2.2306 | pJ | tt vlow=1.3 | 2.2306 | 2.2306 | missed on the schematic |
+| standby leakage, clock stopped, sequencer excluded | at most 2 | 0.43479 | uA | ff vlow=1.35 | 0.43479 | 0.43479 | met on the schematic |
+| read energy of a 16-bit word, sequencer excluded | at most 2 | 2.2263 | pJ | tt vlow=1.3 | 2.2263 | 2.2263 | missed on the schematic |
 | FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
 | LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
 | self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -74,13 +75,22 @@ wrote (build/signoff/baum/spec/table.md), unchanged; "Where" names the corner of
 | worst setup or hold slack at the slow corners | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
+| FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.6069 | ns | ff temp=0 vdd=1.98 | 1.6069 | 1.6069 | met on the schematic |
+| nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met |
+| snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met |
+| fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met |
+| ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met |
+| ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met |
+| FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic |
 
-Verdict of that run: SIGNOFF FAIL, because pattern_fast at ss (480 bits) was not yet on the pending list; it is
-listed now, with its cause (docs/notes/sae-runt-ss.md). A second whole run of `bash .ci/run` in a clean clone
-of 6bc21e6 (only docs and that pending row changed) wrote the same table, ended SIGNOFF OPEN and exited 0, in 61.4
-minutes. Open and unmet:
-pattern_fast at ss, read_energy (2.23 pJ), the model and logic rows (not built); stretch rows missed: pattern_low_1v2 at
-ff (448 bits at 1.2 V) and access_low_8ns (10.1 ns at ss). Everything open is in `signoff/pending`.
+Verdict of that run: SIGNOFF OPEN (0 failures outside `signoff/pending`), exit 0. The project rows added with the
+design review's and second review's cases are in the table's last eight lines: address_fast_tt (second review, case 2),
+access_ff_races (DR2), corners_tt, corners_ss, corners_ff, corners_snfp, corners_fnsp (DR6) and mode_change (DR3, run at
+tt, ss, ff, snfp and fnsp: 80 of 80 bits at each). Open and unmet, all in `signoff/pending`: read_energy (2.23 pJ
+against 2 pJ), the model and logic rows (not built yet), and the stretch row access_low_8ns (9.95 ns at ss, 0 C, 1.25 V
+against 8 ns). The stretch row pattern_low_1v2 was missed at ff (448 bits at 1.2 V) in an
+earlier CI run, made before sae was taken from rdone alone (docs/notes/sae-runt-ss.md); in this run it was met at all
+five corners (512 bits each). No run was made to show which change mended it.
 
 Block figures from single-bench runs while designing (`signoff sim signoff/baum.toml BENCH --corner C`, schematic,
 2026-12-25), not from the CI run:
@@ -101,21 +111,24 @@ lengths; the pick is the least within the area, leakage and C_rbl budgets (`make
 
 ### Bench run times (DR10)
 
-From the CI run above, one ngspice thread a run, six runs at a time:
+From the CI run above, one ngspice thread a run, six runs at a time; each run's time is its run folder's deck to its
+log's last write:
 
 | bench | runs | longest run, min | all runs, core-min |
 |---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.1 | 106.3 |
-| access_fast (5 corners, 0 and 70 C) | 10 | 8.6 | 84.4 |
-| access_low (5 corners, 0 and 70 C) | 10 | 5.2 | 49.2 |
-| pattern_fast (5 corners) | 5 | 10.6 | 48.3 |
-| energy | 1 | 13.2 | 13.2 |
-| standby | 1 | 7.1 | 7.1 |
-| address_fast | 1 | 3.8 | 3.8 |
-| hold (300 mismatch samples, DC) | 300 | under 0.1 | 2.6 |
-| read_stack (200 mismatch samples, DC) | 200 | under 0.1 | 0.6 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 10.4 | 94.9 |
+| access_fast (5 corners, 0 and 70 C; ff at 1.98 V, 0 C for access_ff_races) | 11 | 8.6 | 87.4 |
+| access_low (5 corners, 0 and 70 C) | 10 | 4.7 | 46.1 |
+| pattern_fast (5 corners) | 5 | 8.0 | 37.0 |
+| mode_change (5 corners) | 5 | 10.2 | 34.8 |
+| energy | 1 | 13.6 | 13.6 |
+| standby | 1 | 7.5 | 7.5 |
+| address_fast | 1 | 4.0 | 4.0 |
+| hold (300 mismatch samples, DC) | 300 | under 0.1 | 3.1 |
+| read_stack (200 mismatch samples, DC) | 200 | under 0.1 | 0.7 |
+| corners (5 corners, DC) | 5 | under 0.1 | under 0.1 |
 
-The whole CI run took 61.6 minutes (`.ci/run` prints "CI time"). A whole-macro transient holds about 3.3 GB in ngspice,
+The whole CI run took 58.2 minutes (`.ci/run` prints "CI time"). A whole-macro transient holds about 3.3 GB in ngspice,
 so `make test` runs as many at a time as memory allows (six on this machine's 23 GB).
 
 ## Sign-off

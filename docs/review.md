@@ -17,8 +17,8 @@ from the schematic (xschem leaf cells, hand-written SPICE above them, estimated 
 | DR6 the kit's sf and fs sections swapped | corners snfp (process fs) and fnsp (process sf) in the locked limits; hold_snm at 0 and 70 C at every corner | hold_snm row (CI); project rows corners_tt, corners_ss, corners_ff, corners_snfp and corners_fnsp (bench corners: nfet and pfet saturation current, W = 1, L = 0.15, at 1.8 V and 27 C against tt; signoff sim, 2026-12-25: pfet over nfet 1.24 at snfp and 0.80 at fnsp, the faster device 0.86 at ss, the slower 1.07 at ff; CI) | covered |
 | DR7 trip point and detector offset | sense and rdet: pfet_01v8_lvt pull-ups and long (L = 1) nfets; the offset term in the replica rule (netlist/replica.spice) | unit_replica prints the rule's ratio and need | read_4sigma pending |
 | DR8 vddc split took drivers out of the energy rows | every driver of a core net is in ctl or rowdec on vdd; only the sequencer's kit cells are on vddc (netlist/baum.spice: Xseq on vddc, Xcore on vdd) | the netlist read for this table; standby (0.435 uA at ff, 70 C, 1.35 V) and energy measure i(vdd) (CI) | covered |
-| DR9 the sequencer's share of the access | sae and every core driver in ctl (custom, on vdd) | access_fast and access_low print t_clk_rd_ns, t_rd_rwl_ns, t_rwl_rdone_ns, t_rdone_sae_ns, t_sae_q_ns beside t_access_ns (CI: 3.89 ns FAST, 10.1 ns LOW, worst at ss) | covered |
-| DR10 CI time | LOW cycle 20 ns; only pins and a few probes saved | README: each bench's time and the whole CI time (61.6 minutes, six runs at a time as memory allows) | covered |
+| DR9 the sequencer's share of the access | sae and every core driver in ctl (custom, on vdd) | access_fast and access_low print t_clk_rd_ns, t_rd_rwl_ns, t_rwl_rdone_ns, t_rdone_sae_ns, t_sae_q_ns beside t_access_ns (CI run of c91fb09: 3.83 ns FAST, 9.95 ns LOW, worst at ss) | covered |
+| DR10 CI time | LOW cycle 20 ns; only pins and a few probes saved | README: each bench's time and the whole CI time (58.2 minutes in the CI run of c91fb09, six runs at a time as memory allows) | covered |
 | DR11 enable line's decode stage | R1: wl_en gates the 8 predecoder NAND3s (predec), two gate delays after rd or wr (ctl) | unit_rowdec: v_rwl0_glitch, the old row's peak while the address moves with rd (0.17 mV at fnsp, well below 0.1 vdd), t_wl_ns rd to RWL 0.58 ns tt, 0.90 ns ss 0 C, 0.43 ns ff 0 C | covered |
 | DR12 the read-energy split | C_rbl <= 20 fF as a limit in the model's sweep; energy bench prints each phase's charge | read_energy row (CI: 2.23 pJ; decode 0.15, bitlines 0.21, sense 0.38, restore 0.97 pC); C_rbl measured 21.7 fF at tt by unit_replica, over its budget | both unmet, listed in signoff/pending |
 
