@@ -66,17 +66,18 @@ sim: netlists synth
 
 # The read-stack sizing sweep (model), with its plot.
 sizing: netlists
-	tclsh model/stack_sigma.tcl --sweep --png docs/stack_sigma.png
+	tclsh model/stack_sigma.tcl --sweep --png doc/stack_sigma.png
 
 # signoff's parallel runs: one a core, but no more than memory holds. A whole-macro transient holds about 3.3 GB in
 # ngspice (seen in pattern, access and standby runs here), so the count is the available memory over 3.6 GB, at least 1.
 JOBS ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ { m = int($$2 / 1024 / 1024 / 3.6) } END { if (m < n) n = m; if (n < 1) n = 1; print n }' /proc/meminfo)
 
-# What CI runs.
+# What CI runs: every configuration of signoff/ (the locked limits files are included by them, not run).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlists synth tcltest rtlcheck
 	@echo "signoff run with -j $(JOBS)"
-	signoff run -j $(JOBS) signoff/baum.toml
-	@echo "--- signoff/pending"; cat signoff/pending
+	status=0; for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * read_stack_nb5: read current of one read stack alone, RPG 0.78/0.5 um and RPD 0.44/0.7 um, q and rwl high,
 * rbl at vlow (DC). The sweep's pick under the body-effect fault (architecture, section 4 as written: b scaled by
-* (1 + eta)), kept to show the two picks apart by Monte Carlo (docs/notes/model-body-effect.md).
+* (1 + eta)), kept to show the two picks apart by Monte Carlo (doc/notes/model-body-effect.md).
 * Kit devices instantiated directly (not the bitcell), with the bitcell's instance parameters (nrd=0 nrs=0
 * sa=0 sb=0 sd=0, junctions as xschem writes them), so the model's sizes can be checked by Monte Carlo:
 * signoff sim signoff/baum.toml read_stack_nb5 --corner tt --samples 200 --at vlow=1.3 (run by

@@ -89,7 +89,7 @@ access_ff_races (DR2), corners_tt, corners_ss, corners_ff, corners_snfp, corners
 tt, ss, ff, snfp and fnsp: 80 of 80 bits at each). Open and unmet, all in `signoff/pending`: read_energy (2.23 pJ
 against 2 pJ), the model and logic rows (not built yet), and the stretch row access_low_8ns (9.95 ns at ss, 0 C, 1.25 V
 against 8 ns). The stretch row pattern_low_1v2 was missed at ff (448 bits at 1.2 V) in an
-earlier CI run, made before sae was taken from rdone alone (docs/notes/sae-runt-ss.md); in this run it was met at all
+earlier CI run, made before sae was taken from rdone alone (doc/notes/sae-runt-ss.md); in this run it was met at all
 five corners (512 bits each). No run was made to show which change mended it.
 
 Block figures from single-bench runs while designing (`signoff sim signoff/baum.toml BENCH --corner C`, schematic,
@@ -104,7 +104,7 @@ Block figures from single-bench runs while designing (`signoff sim signoff/baum.
 | old row's peak when the address moves with rd (DR11) | 0.17 mV | unit_rowdec, fnsp (before the rdone cut of wl_en) |
 | rd to far-end RWL at ss 0 C, ff 0 C | 0.90 ns, 0.43 ns | unit_rowdec (before the rdone cut of wl_en and the L = 0.18 driver pfets) |
 
-![sigma/I against the size ratio](docs/stack_sigma.png)
+![sigma/I against the size ratio](doc/stack_sigma.png)
 
 The sizing sweep (model, tt, 1.3 V, constant 20 uA): sigma(Iread)/Iread against (W/L)_PD/(W/L)_PG for each pair of
 lengths; the pick is the least within the area, leakage and C_rbl budgets (`make sizing`).
@@ -147,10 +147,10 @@ The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Y
     make sim              # the main job while working: pattern and access in both modes at typical
 
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make tcltest`, `make
-rtlcheck`, `make sizing` (the read-stack sweep and docs/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus).
+rtlcheck`, `make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus).
 One bench at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
 
 ## Documents
 
-`docs/review.md` is the review table (design review DR1 to DR12 and the second review's cases 1 to 6, each with what
-covers it); `docs/notes/` holds a short note on each design failure met, with its cause and fix.
+`doc/design_review.rst` is the review table (design review DR1 to DR12 and the second review's cases 1 to 6, each with what
+covers it); `doc/notes/` holds a short note on each design failure met, with its cause and fix.
