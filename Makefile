@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 # xschem wants a ~/.xschem; CI runs with an empty HOME, so it gets one of its own under build/.
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all tools netlists synth stim sim test tcltest rtlcheck sizing clean
+.PHONY: all tools netlists synth stim sim test tcltest rtlcheck sizing crossings clean
 all: netlists synth
 
 tools:
@@ -78,6 +78,18 @@ test: netlists synth tcltest rtlcheck
 	@echo "signoff run with -j $(JOBS)"
 	status=0; for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Each block's shortest bench once at the crossings of the ranges that the locked corners leave out (outside CI).
+# Every run's rows and figures go to build/crossings/; doc/notes/crossings.md keeps the table.
+CROSSINGS := x_ss_cold_caplow x_ss_hot x_ff_hot_low x_ff_hot_low_caphigh x_ff_cold_high x_snfp_hot x_fnsp_cold
+XBENCHES  := unit_rowdec unit_column unit_replica
+crossings: netlists synth
+	mkdir -p build/crossings
+	for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(XBENCHES) --corner $$c --out build/crossings/$$c > build/crossings/$$c.log 2>&1 || echo "$$c: a run failed" >> build/crossings/failed.txt; \
+	  signoff sim benches/crossings.toml hold --corner $$c --at vdd=1.25 --samples 30 --out build/crossings/$$c.hold > build/crossings/$$c.hold.log 2>&1 || echo "$$c: hold failed" >> build/crossings/failed.txt; \
+	done
+	grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
 
 clean:
 	rm -rf build

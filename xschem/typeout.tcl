@@ -4,11 +4,12 @@
 # their first text line) and are committed beside it; edit the tables here, then run `tclsh xschem/typeout.tcl`.
 # tests/typeout.test checks that the committed schematics equal what this script types out now.
 #
-# Each cell is a table of devices: name, type (n = nfet_01v8, p = pfet_01v8), W, L (um), drain, gate, source, body,
+# Each cell is a table of devices: name, type (n = nfet_01v8, p = pfet_01v8, ph = pfet_01v8_hvt), W, L (um), drain, gate, source, body,
 # and the reason for its size, which is printed beside the device. Junction areas and perimeters follow the bitcell's
 # convention: a 0.29 um contacted diffusion at each end, ad = as = W * 0.29, pd = ps = 2 * (W + 0.29).
-# Every pfet that is off in standby and drives a line is at L = 0.18 and 1.5 times as wide as at L = 0.15: at ff, 70 C,
-# 1.35 V a standard pfet leaks 8.9 nA/um at L = 0.15 and 0.28 nA/um at 0.18, with about 2/3 of the drive (ss, 0 C, 1.25 V).
+# Every standard pfet that is off in standby and drives a line is at L = 0.18 and 1.5 times as wide as at L = 0.15: at
+# ff, 70 C, 1.35 V a standard pfet leaks 8.9 nA/um at L = 0.15 and 0.28 nA/um at 0.18, with about 2/3 of the drive
+# (ss, 0 C, 1.25 V). The write path's line drivers (WWL, wen_c) are off the read path and use pfet_01v8_hvt at L = 0.15.
 # Loads named in the reasons are the BAUM architecture's (section 3) estimates: 0.2 fF/um of wire, a row 93 um long
 # (16 columns), a column 42 um long (16 rows), about 1 fF of gate for each 0.1 um2 of minimum-length channel.
 
@@ -40,7 +41,7 @@ proc typeout::device {idx dev} {
     set row [expr {$idx / 3}]
     set x [expr {-300 + 500 * $col}]
     set y [expr {-300 + 160 * $row}]
-    set sym [expr {$type eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set sym [dict get {n nfet_01v8 p pfet_01v8 ph pfet_01v8_hvt} $type]
     set geo [format {L=%s W=%s nf=1 mult=1 ad="'%s*0.29'" as="'%s*0.29'" pd="'2*(%s+0.29)'" ps="'2*(%s+0.29)'"} \
                  $l $w $w $w $w $w]
     # nfet symbol: drain at the top pin; pfet symbol: source at the top pin (as the kit's symbols draw them).
@@ -103,7 +104,7 @@ active-low predecoder lines; rwl = INV(NAND2(sel, rd)), wwl = INV(NAND2(sel, wr)
     set r_an "NAND2 series nfet, two in series so twice the single device"
     set r_rp "RWL inverter pfet: 16 RPG gates (0.78/0.35, about 3 fF each) and 93 um of wire, about 67 fF; sized so the far end rises within the wordline budget (1.0 ns FAST at ss, with the decode); pfet at L = 0.18 for standby leakage"
     set r_rn "RWL inverter nfet: pulls the 67 fF RWL down so the read ends before precharge returns"
-    set r_wp "WWL inverter pfet: 32 PG gates (0.42/0.15) and 93 um of wire, about 45 fF; the write needs the full row up early in the clock's high phase; pfet at L = 0.18 for standby leakage"
+    set r_wp "WWL inverter pfet: 32 PG gates (0.42/0.15) and 93 um of wire, about 45 fF; the write needs the full row up early in the clock's high phase; high-VT, off the read path: it leaked 15 nA of the macro's 149 nA standby as a standard pfet at L = 0.18, and the hvt pfet at L = 0.15 drives about as well"
     set r_wn "WWL inverter nfet: WWL must fall fast at the end of a write, before the drivers release (rule R7)"
     set devs [list \
         [list MPS1 p 0.84 0.15 s1 pa vdd vdd $r_sp] [list MPS2 p 0.84 0.15 sel pb s1 vdd $r_sp] \
@@ -113,7 +114,7 @@ active-low predecoder lines; rwl = INV(NAND2(sel, rd)), wwl = INV(NAND2(sel, wr)
         [list MPRW p 4.5 0.18 rwl rn vdd vdd $r_rp] [list MNRW n 1.5 0.15 rwl rn vss vss $r_rn] \
         [list MPW1 p 0.84 0.15 wn sel vdd vdd $r_ap] [list MPW2 p 0.84 0.15 wn wr vdd vdd $r_ap] \
         [list MNW1 n 0.84 0.15 wn wr w1 vss $r_an] [list MNW2 n 0.84 0.15 w1 sel vss vss $r_an] \
-        [list MPWW p 3.78 0.18 wwl wn vdd vdd $r_wp] [list MNWW n 1.26 0.15 wwl wn vss vss $r_wn]]
+        [list MPWW ph 3.78 0.15 wwl wn vdd vdd $r_wp] [list MNWW n 1.26 0.15 wwl wn vss vss $r_wn]]
     return [cell $title $ports $devs]
 }
 
@@ -140,7 +141,7 @@ sae = rdone through two inverters (R4: high from rdone's rise until the precharg
     set r_an  "AOI21 series nfet of rd and rdone_b, two in series so twice minimum"
     set r_e   "wl_en driver: 8 predecoder NAND3 gates (1.26 um nfets) and about 20 um of wire, about 20 fF; pfet at L = 0.18 for standby leakage"
     set r_pc  "pre_c_n driver: 17 rbl precharge pfet gates (0.84/0.15) and 93 um of wire, about 45 fF; precharge must be off before any RWL rises, 4 gates later; pfet at L = 0.18 for standby leakage"
-    set r_w   "wen_c driver: 16 columns' write-driver and write-precharge gates (about 4.4 fF each) and 93 um of wire, about 90 fF; pfet at L = 0.18 for standby leakage"
+    set r_w   "wen_c driver: 16 columns' write-driver and write-precharge gates (about 4.4 fF each) and 93 um of wire, about 90 fF; high-VT at L = 0.15, off the read path and off in standby"
     set r_wfn "release nfet on ww_far, wide against the weak series pfets so the NOR output rises only once ww_far is near ground (rule R7 asks 0.1 vdd)"
     set r_wfp "NOR2 series pfet, kept weak (minimum) so that the release waits for ww_far to be low"
     set r_sap "sae's first inverter, on rdone alone: drives the sae driver's gates (about 8 fF); pfet at L = 0.18 for standby leakage, as wide as 0.84 at L = 0.15"
@@ -159,7 +160,7 @@ sae = rdone through two inverters (R4: high from rdone's rise until the precharg
         [list MPPI p 3.78 0.18 pre_c_n pc_x vdd vdd $r_pc] [list MNPI n 1.26 0.15 pre_c_n pc_x vss vss $r_pc] \
         [list MPW1 p 0.84 0.15 w1 wr vdd vdd $r_wfp]  [list MPW2 p 0.84 0.15 wc_x ww_far w1 vdd $r_wfp] \
         [list MNW1 n 0.42 0.15 wc_x wr vss vss $r_nn] [list MNW2 n 1.68 0.15 wc_x ww_far vss vss $r_wfn] \
-        [list MPWI p 6.3 0.18 wen_c wc_x vdd vdd $r_w] [list MNWI n 2.1 0.15 wen_c wc_x vss vss $r_w] \
+        [list MPWI ph 6.3 0.15 wen_c wc_x vdd vdd $r_w] [list MNWI n 2.1 0.15 wen_c wc_x vss vss $r_w] \
         [list MPS p 1.26 0.18 sa_x rdone vdd vdd $r_sap] [list MNS n 0.84 0.15 sa_x rdone vss vss $r_san] \
         [list MPSI p 3.78 0.18 sae sa_x vdd vdd $r_sd] [list MNSI n 1.26 0.15 sae sa_x vss vss $r_sd] \
         [list MPT p 0.84 0.18 tap mode_q vdd vdd $r_t] [list MNT n 0.42 0.15 tap mode_q vss vss $r_t]]
