@@ -11,8 +11,8 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 # xschem wants a ~/.xschem; CI runs with an empty HOME, so it gets one of its own under build/.
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all tools netlists synth stim sim test tcltest rtlcheck sizing clean
-all: netlists synth
+.PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing clean
+all: netlists synth layout
 
 tools:
 	@for t in xschem ngspice yosys tclsh iverilog vvp signoff; do \
@@ -37,6 +37,21 @@ synth: build/baum_seq.spice
 build/baum_seq.spice: rtl/baum_seq.sv rtl/synth.tcl rtl/v2spice.tcl | tools build
 	cd build && TMPDIR=/tmp yosys -q -c ../rtl/synth.tcl -l baum_seq.synth.log
 	tclsh rtl/v2spice.tcl build/baum_seq.synth.v $(HD_SPICE) > $@
+
+# The critical column drawn in Magic (build/layout/column.mag, its leaf cells beside it, and column.gds).
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+layout: build/layout/column.mag
+build/layout/column.mag: layout/column.tcl | build
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "missing kit file: $(MAGICRC)" >&2; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/column.tcl > magic.log 2>&1 || { cat magic.log >&2; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log >&2; rm -f $@; exit 1; fi
+	test -s $@ || { echo "Magic wrote no column.mag" >&2; exit 1; }
+
+# The layout plot of the datasheet (not run by CI): doc/column_layout.png from the GDS that Magic writes.
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
 
 # Bench stimulus and pin files, typed out by benches/stim.tcl and committed (tests/stim.test checks they are current).
 STIMS := pattern_fast:checker:10:1 pattern_low:checker:20:0 address_fast:address:10:1 access_fast:access:10:1 \
@@ -74,7 +89,7 @@ JOBS ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ { m = int($$2 / 1024 / 1024
 
 # What CI runs: every configuration of signoff/ (the locked limits files are included by them, not run).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlists synth tcltest rtlcheck
+test: netlists synth layout tcltest rtlcheck
 	@echo "signoff run with -j $(JOBS)"
 	status=0; for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status

@@ -28,10 +28,4 @@ xpre rbl wbl wblb pre_c_n wen_c vdd blpre
 xwd d wen_c wbl wblb vdd vss wdrv
 * read sense and output latch
 xsa rbl pre_c_n sae q vdd vss sense
-* Wire loads (estimate): each bitline runs over 16 cells of 2.6 um, about 42 um of metal 1 or 2 with neighbours,
-* at 0.2 fF/um: 8.3 fF each. The device loads are in the cells: on rbl 16 RPG drain junctions and gate overlaps,
-* the precharge drain and the sense inverter's gates; C_rbl, all included, is measured by charge in unit_column.
-cwrbl rbl vss 8.3f
-cwwbl wbl vss 8.3f
-cwwblb wblb vss 8.3f
 .ends column

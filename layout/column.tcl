@@ -1,0 +1,407 @@
+# BAUM critical column in Magic: leaf layouts, placement and wiring (make layout runs it in build/layout)
+
+drc off
+snap internal
+set um 200
+
+proc rect {layer x1 y1 x2 y2} {
+    global um
+    box values [expr {round($x1*$um)}] [expr {round($y1*$um)}] [expr {round($x2*$um)}] [expr {round($y2*$um)}]
+    paint $layer
+}
+
+# square of side s centred on (x, y)
+proc sq {layer x y {s 0.17}} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc newcell {name} {
+    load $name
+    box values 0 0 0 0
+}
+
+proc place {cell x y {orient ""}} {
+    global um
+    box values 0 0 0 0
+    if {$orient eq "v"} {
+        getcell $cell v child 0 0 parent [expr {round($x*$um)}] [expr {round($y*$um)}]
+    } else {
+        getcell $cell child 0 0 parent [expr {round($x*$um)}] [expr {round($y*$um)}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    global um
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# ---- Bitcell: 6T core and wiring, without its read stack
+# Rows are 2.96 um high and 4.845 um wide. Rails sit on the cell edges (vss at y = 0, vdd at y = H) and are drawn
+# across them, so a mirrored neighbour paints the same rail, tap and contact.
+set H 2.96
+set W 4.845
+set yc 1.09
+
+newcell bitcell
+
+# chain A: wbl PGL q PDL vss PDR qb PGR wblb
+rect ndiff 2.65 0.90 4.71 1.32
+foreach x {2.935 3.365 3.845 4.275} { rect poly $x 0.77 [expr {$x + 0.15}] 1.45 }
+foreach x {2.71 3.14 3.595 4.05 4.48} {
+    rect ndiffc $x 1.11 [expr {$x + 0.17}] 1.28
+    rect li $x 1.03 [expr {$x + 0.17}] 1.36
+}
+
+# pull-ups, hvt
+rect pdiff 3.08 2.305 4.28 2.725
+foreach x {3.14 3.595 4.05} {
+    rect pdiffc $x 2.345 [expr {$x + 0.17}] 2.515
+    rect li $x 2.265 [expr {$x + 0.17}] 2.595
+}
+rect poly 3.365 1.32 3.515 2.855
+rect poly 3.845 1.32 3.995 2.855
+rect pmoshvt 3.365 2.305 3.515 2.725
+rect pmoshvt 3.845 2.305 3.995 2.725
+rect nwell 0 2.125 $W $H
+
+# q: poly contacts on RPD and PDR at y1, m1 from the pull-down drain up to the pull-up drain
+rect poly 1.095 1.40 2.095 1.81
+rect poly 3.785 1.48 4.055 1.81
+sq pc 1.925 1.645
+sq pc 3.92 1.645
+rect li 1.76 1.56 4.085 1.73
+rect li 3.14 1.03 3.31 1.73
+foreach y {1.195 2.43} { sq mcon 3.225 $y }
+rect m1 3.11 1.05 3.34 2.575
+
+# qb: poly contact on PDL at y2, li over to the qb m1
+rect poly 3.305 1.82 3.575 2.15
+sq pc 3.44 1.985
+rect li 3.275 1.90 4.22 2.07
+foreach y {1.195 1.985 2.43} { sq mcon 4.135 $y }
+rect m1 4.02 1.05 4.25 2.575
+
+# write wordline: poly contacts of both pass gates on the wwl track
+foreach x {3.01 4.35} {
+    rect poly [expr {$x - 0.075}] 0.26 [expr {$x + 0.075}] 0.90
+    rect poly [expr {$x - 0.135}] 0.26 [expr {$x + 0.135}] 0.59
+    sq pc $x 0.425
+    rect li [expr {$x - 0.165}] 0.34 [expr {$x + 0.165}] 0.51
+    sq mcon $x 0.425
+}
+rect m1 0 0.31 $W 0.54
+
+# read wordline: RPG's poly contact under the wwl track, li up to the rwl track
+rect poly 0.42 0.26 0.77 0.65
+sq pc 0.635 0.425
+rect li 0.55 0.26 0.72 0.88
+sq mcon 0.635 0.795
+rect m1 0 0.68 $W 0.91
+
+# rails, taps and the vertical straps
+rect m1 0 -0.17 $W 0.17
+rect m1 0 [expr {$H - 0.17}] $W [expr {$H + 0.17}]
+rect psubdiff 1.32 -0.125 1.73 0.125
+sq psc 1.525 0
+rect li 1.36 -0.085 1.69 0.085
+sq mcon 1.525 0
+rect nsubdiff 1.32 [expr {$H - 0.125}] 1.73 [expr {$H + 0.125}]
+sq nsc 1.525 $H
+rect li 1.36 [expr {$H - 0.085}] 1.69 [expr {$H + 0.085}]
+sq mcon 1.525 $H
+rect li 2.15 -0.085 2.32 $yc
+sq mcon 2.235 0
+rect li 3.595 -0.085 3.765 1.36
+sq mcon 3.68 0
+rect li 3.595 2.265 3.765 [expr {$H + 0.085}]
+sq mcon 3.68 $H
+rect m2 1.375 -0.16 1.675 [expr {$H + 0.16}]
+sq via1 1.525 0 0.26
+rect m2 3.325 -0.16 3.925 [expr {$H + 0.16}]
+sq via1 3.625 $H 0.26
+
+# bitlines on metal2
+rect li 0.195 0.925 0.365 1.265
+sq mcon 0.28 1.18
+rect m1 0.12 1.05 0.44 1.31
+sq via1 0.28 1.18 0.26
+rect m2 0.15 0 0.41 $H
+rect m1 2.635 1.065 2.955 1.325
+sq mcon 2.795 1.195
+sq via1 2.795 1.195 0.26
+rect m2 2.665 0 2.925 $H
+rect m1 4.405 1.065 4.725 1.325
+sq mcon 4.565 1.195
+sq via1 4.565 1.195 0.26
+rect m2 4.435 0 4.695 $H
+save bitcell
+
+# ---- Read stack: RPG 0.78/0.35 and RPD 0.56/1.0, symmetric about its centre line, so every row's stack is the
+# same shape in the same orientation whichever way its bitcell is mirrored.
+newcell rstack
+rect ndiff 0.135 [expr {$yc - 0.39}] 1.02 [expr {$yc + 0.39}]
+rect ndiff 1.02 [expr {$yc - 0.28}] 2.38 [expr {$yc + 0.28}]
+rect poly 0.42 [expr {$yc - 0.52}] 0.77 [expr {$yc + 0.52}]
+rect poly 1.095 [expr {$yc - 0.41}] 2.095 [expr {$yc + 0.41}]
+foreach x {0.28 2.235} {
+    sq ndiffc $x $yc
+    rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
+}
+save rstack
+
+# ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch,
+# line 0 at y = -1.1). A chain is a list of contact nets and gates {net L W flavour}; a contact net that starts with
+# a dot is the shared node of two series devices and gets no contact. nfets sit left of the bus (right edges at
+# xn), pfets right of it (left edges at xp); every contact and gate has an m1 line to its net's metal2 track.
+set xn -1.0
+set xp 5.4
+set tracks {
+    vss -0.52  db -0.12  mf -0.12  sf -0.12  rbl 0.28  d 0.68  s 0.68  wen_c 1.08  m 1.08
+    pre_c_n 1.48  mb 1.48  sn 1.88  hv 2.28  saeb 2.28  wbl 2.795  saed 3.195  pre_c 3.595  q 3.595
+    sae 3.995  sb 3.995  wblb 4.565  vdd 5.04
+}
+proc liney {k} { expr {-1.1 - 0.4 * $k} }
+
+# m1 line at y from a device at x to the track of net, with its via
+proc line {net x y} {
+    global tracks drawn
+    set t [dict get $tracks $net]
+    set x1 [expr {min($x - 0.145, $t - 0.16)}]
+    set x2 [expr {max($x + 0.145, $t + 0.16)}]
+    rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    sq via1 $t $y 0.26
+    lappend drawn [list $y $x1 $x2 $net]
+}
+
+proc chain {side k0 items {wire 1}} {
+    global xn xp
+    if {$side eq "n"} { set diff ndiff; set cont ndiffc; set sgn -1; set edge $xn; set pcgap 0.275 } \
+    else              { set diff pdiff; set cont pdiffc; set sgn 1;  set edge $xp; set pcgap 0.32 }
+    # line of every item: contacts and short gates one line apart, a 1 um gate two lines from each contact
+    set k $k0
+    set lines {}
+    set prev ""
+    foreach it $items {
+        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
+        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
+        lappend lines $k
+        incr k
+        set prev $it
+    }
+    # widths at contacts: the wider neighbour
+    set n [llength $items]
+    for {set i 0} {$i < $n} {incr i} {
+        set it [lindex $items $i]
+        set y [liney [lindex $lines $i]]
+        if {[llength $it] > 1} {
+            lassign $it g L w flavour
+            set ya [liney [lindex $lines [expr {$i - 1}]]]
+            set yb [liney [lindex $lines [expr {$i + 1}]]]
+            set far [expr {$edge + $sgn * $w}]
+            rect $diff [expr {min($edge, $far)}] $yb [expr {max($edge, $far)}] $ya
+            set pcx [expr {$edge - $sgn * $pcgap}]
+            set xe [expr {$far + $sgn * 0.13}]
+            rect poly [expr {min($xe, $pcx)}] [expr {$y - $L / 2}] [expr {max($xe, $pcx)}] [expr {$y + $L / 2}]
+            rect poly [expr {$pcx - 0.135}] [expr {$y - 0.165}] [expr {$pcx + 0.135}] [expr {$y + 0.165}]
+            if {$flavour ne ""} {
+                rect $flavour [expr {min($edge, $far)}] [expr {$y - $L / 2}] [expr {max($edge, $far)}] [expr {$y + $L / 2}]
+            }
+            sq pc $pcx $y
+            rect li [expr {$pcx - 0.165}] [expr {$y - 0.085}] [expr {$pcx + 0.165}] [expr {$y + 0.085}]
+            sq mcon $pcx $y
+            if {$wire} { line $g $pcx $y }
+        } else {
+            set w 0
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j >= 0 && $j < $n} { set w [expr {max($w, [lindex [lindex $items $j] 2])}] }
+            }
+            set far [expr {$edge + $sgn * $w}]
+            rect $diff [expr {min($edge, $far)}] [expr {$y - 0.145}] [expr {max($edge, $far)}] [expr {$y + 0.145}]
+            if {[string index $it 0] eq "."} continue
+            # contacts every 0.34 um across the width, li over them
+            set count [expr {max(1, int(($w - 0.12 + 0.17) / 0.34))}]
+            set x0 [expr {$edge + $sgn * 0.145}]
+            for {set c 0} {$c < $count} {incr c} { sq $cont [expr {$x0 + $sgn * 0.34 * $c}] $y }
+            set x1 [expr {$x0 + $sgn * 0.34 * ($count - 1)}]
+            rect li [expr {min($x0, $x1) - 0.165}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.165}] [expr {$y + 0.085}]
+            sq mcon $x0 $y
+            if {$wire} { line $it $x0 $y }
+        }
+    }
+}
+
+# lines only, for a chain whose devices live in a subcell
+proc wires {side k0 items} {
+    global xn xp
+    if {$side eq "n"} { set sgn -1; set edge $xn; set pcgap 0.275 } else { set sgn 1; set edge $xp; set pcgap 0.32 }
+    set k $k0
+    set prev ""
+    foreach it $items {
+        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
+        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
+        set y [liney $k]
+        if {[llength $it] > 1} {
+            line [lindex $it 0] [expr {$edge - $sgn * $pcgap}] $y
+        } elseif {[string index $it 0] ne "."} {
+            line $it [expr {$edge + $sgn * 0.145}] $y
+        }
+        incr k
+        set prev $it
+    }
+}
+
+# ---- blpre: MPW, MPWB share vdd; MPR alone
+set blpre_chains {
+    p 0 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
+    p 6 {rbl {pre_c_n 0.15 0.42 ""} vdd}
+}
+newcell blpre
+foreach {side k items} $blpre_chains { chain $side $k $items }
+save blpre
+
+# ---- wdrv: both pull-down stacks on one strip sharing vss, data inverter below
+set wdrv_chains {
+    n 0 {wbl {db 0.15 0.84 ""} .x0 {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} .x1 {d 0.15 0.84 ""} wblb}
+    n 10 {db {d 0.15 0.42 ""} vss}
+    p 10 {db {d 0.15 0.42 ""} vdd}
+}
+newcell wdrv
+foreach {side k items} $wdrv_chains { chain $side $k $items }
+save wdrv
+
+# ---- sense: the skewed inverter with its header is a cell of its own, so that rdet can place the same one
+set skinv_chains {
+    n 14 {vss {rbl 1.0 0.42 ""} sn}
+    p 14 {vdd {pre_c 0.18 1.26 ""} hv {rbl 0.35 0.42 pmoslvt} sn}
+}
+newcell skinv
+foreach {side k items} $skinv_chains { chain $side $k $items 0 }
+save skinv
+
+set sense_chains {
+    n 20 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
+    p 20 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
+    n 26 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
+    p 26 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
+    n 32 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
+    p 34 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
+    n 40 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    p 40 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    n 46 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
+    p 48 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
+    n 54 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    p 54 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+}
+newcell sense
+place skinv 0 0
+foreach {side k items} $skinv_chains { wires $side $k $items }
+foreach {side k items} $sense_chains { chain $side $k $items }
+save sense
+
+# ---- Column: rows 0 to 15 upward from the periphery, odd rows mirrored onto their even neighbour
+newcell column
+for {set r 0} {$r < 16} {incr r} {
+    set y0 [expr {$r * $H}]
+    if {$r % 2} {
+        place bitcell 0 [expr {$y0 + $H}] v
+        place rstack 0 [expr {$y0 + $H - 2 * $yc}]
+    } else {
+        place bitcell 0 $y0
+        place rstack 0 $y0
+    }
+}
+place blpre 0 0
+place wdrv 0 0
+place sense 0 0
+
+# periphery wells and taps: one nwell over every pfet, taps at both ends of each side
+set kend 60
+set ybot [liney $kend]
+rect nwell [expr {$xp - 0.18}] [expr {$ybot - 0.4}] [expr {$xp + 2.08}] -0.19
+rect nsubdiff $xp -0.625 [expr {$xp + 0.6}] -0.375
+rect nsubdiff $xp [expr {$ybot - 0.125}] [expr {$xp + 0.6}] [expr {$ybot + 0.125}]
+rect psubdiff [expr {$xn - 0.6}] -0.125 $xn 0.125
+rect psubdiff [expr {$xn - 0.6}] [expr {$ybot - 0.125}] $xn [expr {$ybot + 0.125}]
+foreach {type x y} [list nsc [expr {$xp + 0.3}] -0.5 nsc [expr {$xp + 0.3}] $ybot \
+                         psc [expr {$xn - 0.3}] 0 psc [expr {$xn - 0.3}] $ybot] {
+    sq $type $x $y
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    sq mcon $x $y
+}
+line vdd [expr {$xp + 0.3}] $ybot
+line vss [expr {$xn - 0.3}] $ybot
+
+# supplies into the periphery: vss along row 0's rail, vdd from the array's strap over to its track
+rect m1 [expr {$xn - 0.6}] -0.17 0 0.17
+sq via1 [dict get $tracks vss] 0 0.26
+rect m2 3.325 -0.66 3.925 0
+sq via1 3.625 -0.5 0.26
+rect m1 3.325 -0.63 [expr {$xp + 0.445}] -0.37
+sq via1 [dict get $tracks vdd] -0.5 0.26
+
+# metal2 tracks: each net spans its lines; nets sharing a track must be apart
+set spans [dict create]
+foreach {side k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
+    set prev ""
+    foreach it $items {
+        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
+        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
+        set net [lindex $it 0]
+        if {[string index $net 0] ne "."} { dict lappend spans $net $k }
+        incr k
+        set prev $it
+    }
+}
+dict lappend spans vdd $kend
+dict lappend spans vss $kend
+set ends {vss 0.16 vdd -0.34 rbl 0 wbl 0 wblb 0}
+foreach {net t} $tracks {
+    set ks [lsort -integer [dict get $spans $net]]
+    set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
+    set bot [expr {[liney [lindex $ks end]] - 0.16}]
+    rect m2 [expr {$t - 0.13}] $bot [expr {$t + 0.13}] $top
+    lappend used($t) [list $net $top $bot]
+}
+foreach t [array names used] {
+    foreach a $used($t) {
+        foreach b $used($t) {
+            if {[lindex $a 0] ne [lindex $b 0] && [lindex $a 2] < [lindex $b 1] + 0.14 && [lindex $b 2] < [lindex $a 1] + 0.14} {
+                error "tracks of [lindex $a 0] and [lindex $b 0] overlap at x = $t"
+            }
+        }
+    }
+}
+
+# lines of two nets on one grid line must not touch
+foreach a $drawn {
+    foreach b $drawn {
+        lassign $a ya a1 a2 na
+        lassign $b yb b1 b2 nb
+        if {$na ne $nb && abs($ya - $yb) < 0.01 && $a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {
+            error "lines of $na and $nb meet at y = $ya"
+        }
+    }
+}
+
+# ports, in the schematic's order
+set index 1
+foreach kind {rwl wwl} yw {0.795 0.425} {
+    for {set r 0} {$r < 16} {incr r} {
+        set y [expr {$r % 2 ? ($r + 1) * $H - $yw : $r * $H + $yw}]
+        pin $kind$r m1 0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}] $index
+        incr index
+    }
+}
+foreach net {pre_c_n wen_c sae d q vdd vss} {
+    set t [dict get $tracks $net]
+    set k [lindex [lsort -integer [dict get $spans $net]] 0]
+    set y [liney $k]
+    pin $net m2 [expr {$t - 0.13}] [expr {$y - 0.13}] [expr {$t + 0.13}] [expr {$y + 0.13}] $index
+    incr index
+}
+save column
+gds write column
+quit -noprompt
