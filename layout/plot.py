@@ -1,0 +1,36 @@
+# Plot of the drawn column for the datasheet: klayout -zz -r layout/plot.py -rd gds=GDS -rd png=PNG
+import os
+import pya
+
+layers = {
+    (64, 20): "#d8e8ff",   # nwell
+    (65, 20): "#40a040",   # diff
+    (66, 20): "#d03030",   # poly
+    (67, 20): "#a060c0",   # li
+    (68, 20): "#3070d0",   # met1
+    (69, 20): "#e0a020",   # met2
+    (66, 44): "#202020",   # licon
+    (67, 44): "#202020",   # mcon
+    (68, 44): "#202020",   # via
+}
+
+view = pya.LayoutView()
+view.load_layout(gds, False)
+view.max_hier()
+view.clear_layers()
+for (layer, datatype), color in layers.items():
+    props = pya.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.fill_color = int(color[1:], 16)
+    props.frame_color = int(color[1:], 16)
+    props.dither_pattern = 0 if layer in (64,) else 5
+    view.insert_layer(view.end_layers(), props)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
+height = 1600
+width = int(height * box.width() / box.height())
+view.zoom_box(box)
+view.save_image(png, width, height)
+print(f"wrote {png}: {width} x {height}, {os.path.getsize(png)} bytes")
