@@ -154,16 +154,40 @@ save rstack
 
 # ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch,
 # line 0 at y = -1.1). A chain is a list of contact nets and gates {net L W flavour}; a contact net that starts with
-# a dot is the shared node of two series devices and gets no contact. nfets sit left of the bus (right edges at
-# xn), pfets right of it (left edges at xp); every contact and gate has an m1 line to its net's metal2 track.
+# a dot is the shared node of two series devices and gets no contact. Chains sit left of the bus (right edges at xn)
+# or right of it (left edges at xp); every contact and gate has an m1 line to its net's metal2 track. The devices
+# on rbl sit left, next to its track, in a well of their own fed by vddl, so that no rbl line crosses the bus.
 set xn -1.0
 set xp 5.4
 set tracks {
-    vss -0.52  db -0.12  mf -0.12  sf -0.12  rbl 0.28  d 0.68  s 0.68  wen_c 1.08  m 1.08
-    pre_c_n 1.48  mb 1.48  sn 1.88  hv 2.28  saeb 2.28  wbl 2.795  saed 3.195  pre_c 3.595  q 3.595
-    sae 3.995  sb 3.995  wblb 4.565  vdd 5.04
+    vddl -0.92  vss -0.52  mf -0.12  sf -0.12  rbl 0.28  db 0.68  m 0.68  s 0.68  d 1.08  hv 1.08  q 1.08
+    wen_c 1.48  sn 1.48  mb 1.48  pre_c_n 1.88  saeb 2.28  wbl 2.795  saed 3.195  pre_c 3.595  sb 3.995  sae 3.995
+    wblb 4.565  vdd 5.04
 }
 proc liney {k} { expr {-1.1 - 0.4 * $k} }
+
+# where: n or p, then l or r
+proc geom {where} {
+    global xn xp
+    set type [string index $where 0]
+    set side [string index $where 1]
+    list [expr {$type eq "n" ? "ndiff" : "pdiff"}] [expr {$type eq "n" ? "ndiffc" : "pdiffc"}] \
+         [expr {$side eq "l" ? -1 : 1}] [expr {$side eq "l" ? $xn : $xp}] [expr {$type eq "n" ? 0.275 : 0.32}]
+}
+
+# line of every item: contacts and short gates one line apart, a 1 um gate two lines from each contact
+proc chainlines {k items} {
+    set lines {}
+    set prev ""
+    foreach it $items {
+        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
+        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
+        lappend lines $k
+        incr k
+        set prev $it
+    }
+    return $lines
+}
 
 # m1 line at y from a device at x to the track of net, with its via
 proc line {net x y} {
@@ -176,22 +200,9 @@ proc line {net x y} {
     lappend drawn [list $y $x1 $x2 $net]
 }
 
-proc chain {side k0 items {wire 1}} {
-    global xn xp
-    if {$side eq "n"} { set diff ndiff; set cont ndiffc; set sgn -1; set edge $xn; set pcgap 0.275 } \
-    else              { set diff pdiff; set cont pdiffc; set sgn 1;  set edge $xp; set pcgap 0.32 }
-    # line of every item: contacts and short gates one line apart, a 1 um gate two lines from each contact
-    set k $k0
-    set lines {}
-    set prev ""
-    foreach it $items {
-        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
-        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
-        lappend lines $k
-        incr k
-        set prev $it
-    }
-    # widths at contacts: the wider neighbour
+proc chain {where k0 items {wire 1}} {
+    lassign [geom $where] diff cont sgn edge pcgap
+    set lines [chainlines $k0 $items]
     set n [llength $items]
     for {set i 0} {$i < $n} {incr i} {
         set it [lindex $items $i]
@@ -214,6 +225,7 @@ proc chain {side k0 items {wire 1}} {
             sq mcon $pcx $y
             if {$wire} { line $g $pcx $y }
         } else {
+            # a contact is as wide as its wider neighbour
             set w 0
             foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
                 if {$j >= 0 && $j < $n} { set w [expr {max($w, [lindex [lindex $items $j] 2])}] }
@@ -234,71 +246,75 @@ proc chain {side k0 items {wire 1}} {
 }
 
 # lines only, for a chain whose devices live in a subcell
-proc wires {side k0 items} {
-    global xn xp
-    if {$side eq "n"} { set sgn -1; set edge $xn; set pcgap 0.275 } else { set sgn 1; set edge $xp; set pcgap 0.32 }
-    set k $k0
-    set prev ""
-    foreach it $items {
-        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
-        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
-        set y [liney $k]
+proc wires {where k0 items} {
+    lassign [geom $where] diff cont sgn edge pcgap
+    foreach it $items k [chainlines $k0 $items] {
         if {[llength $it] > 1} {
-            line [lindex $it 0] [expr {$edge - $sgn * $pcgap}] $y
+            line [lindex $it 0] [expr {$edge - $sgn * $pcgap}] [liney $k]
         } elseif {[string index $it 0] ne "."} {
-            line $it [expr {$edge + $sgn * 0.145}] $y
+            line $it [expr {$edge + $sgn * 0.145}] [liney $k]
         }
-        incr k
-        set prev $it
     }
 }
 
-# ---- blpre: MPW, MPWB share vdd; MPR alone
+# substrate or well tap at line k on the left (l) or right (r), tied to net
+proc tap {type side k net} {
+    global xn xp
+    set y [liney $k]
+    set x [expr {$side eq "l" ? $xn - 0.3 : $xp + 0.3}]
+    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] [expr {$x - 0.3}] [expr {$y - 0.125}] [expr {$x + 0.3}] [expr {$y + 0.125}]
+    sq [expr {$type eq "n" ? "nsc" : "psc"}] $x $y
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    sq mcon $x $y
+    line $net $x $y
+}
+
+# ---- blpre: MPW and MPWB share vdd; MPR sits left with the sense inverter
 set blpre_chains {
-    p 0 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
-    p 6 {rbl {pre_c_n 0.15 0.42 ""} vdd}
+    pr 0 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
+    pl 15 {rbl {pre_c_n 0.15 0.42 ""} vddl}
 }
 newcell blpre
-foreach {side k items} $blpre_chains { chain $side $k $items }
+foreach {where k items} $blpre_chains { chain $where $k $items }
 save blpre
 
 # ---- wdrv: both pull-down stacks on one strip sharing vss, data inverter below
 set wdrv_chains {
-    n 0 {wbl {db 0.15 0.84 ""} .x0 {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} .x1 {d 0.15 0.84 ""} wblb}
-    n 10 {db {d 0.15 0.42 ""} vss}
-    p 10 {db {d 0.15 0.42 ""} vdd}
+    nl 0 {wbl {db 0.15 0.84 ""} .x0 {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} .x1 {d 0.15 0.84 ""} wblb}
+    nl 10 {db {d 0.15 0.42 ""} vss}
+    pr 10 {db {d 0.15 0.42 ""} vdd}
 }
 newcell wdrv
-foreach {side k items} $wdrv_chains { chain $side $k $items }
+foreach {where k items} $wdrv_chains { chain $where $k $items }
 save wdrv
 
 # ---- sense: the skewed inverter with its header is a cell of its own, so that rdet can place the same one
 set skinv_chains {
-    n 14 {vss {rbl 1.0 0.42 ""} sn}
-    p 14 {vdd {pre_c 0.18 1.26 ""} hv {rbl 0.35 0.42 pmoslvt} sn}
+    pl 19 {vddl {pre_c 0.18 1.26 ""} hv {rbl 0.35 0.42 pmoslvt} sn}
+    nl 27 {vss {rbl 1.0 0.42 ""} sn}
 }
 newcell skinv
-foreach {side k items} $skinv_chains { chain $side $k $items 0 }
+foreach {where k items} $skinv_chains { chain $where $k $items 0 }
 save skinv
 
 set sense_chains {
-    n 20 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    p 20 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
-    n 26 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
-    p 26 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
-    n 32 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
-    p 34 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
-    n 40 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    p 40 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    n 46 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
-    p 48 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
-    n 54 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    p 54 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    nl 35 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
+    pr 37 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
+    nl 43 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
+    pr 43 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
+    nl 49 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    pr 49 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    nl 55 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
+    pr 57 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
+    nl 63 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    pr 63 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    nl 69 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
+    pr 69 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
 }
 newcell sense
 place skinv 0 0
-foreach {side k items} $skinv_chains { wires $side $k $items }
-foreach {side k items} $sense_chains { chain $side $k $items }
+foreach {where k items} $skinv_chains { wires $where $k $items }
+foreach {where k items} $sense_chains { chain $where $k $items }
 save sense
 
 # ---- Column: rows 0 to 15 upward from the periphery, odd rows mirrored onto their even neighbour
@@ -317,47 +333,47 @@ place blpre 0 0
 place wdrv 0 0
 place sense 0 0
 
-# periphery wells and taps: one nwell over every pfet, taps at both ends of each side
-set kend 60
+# periphery wells and taps: an nwell over the right side, one over the left side's pfets (lines 15 to 25), taps at
+# the ends of each side, in the left well and halfway down
+set kend 75
 set ybot [liney $kend]
 rect nwell [expr {$xp - 0.18}] [expr {$ybot - 0.4}] [expr {$xp + 2.08}] -0.19
+rect nwell [expr {$xn - 1.44}] [expr {[liney 25] - 0.305}] [expr {$xn + 0.18}] [expr {[liney 15] + 0.325}]
 rect nsubdiff $xp -0.625 [expr {$xp + 0.6}] -0.375
-rect nsubdiff $xp [expr {$ybot - 0.125}] [expr {$xp + 0.6}] [expr {$ybot + 0.125}]
+sq nsc [expr {$xp + 0.3}] -0.5
+rect li [expr {$xp + 0.135}] -0.585 [expr {$xp + 0.465}] -0.415
+sq mcon [expr {$xp + 0.3}] -0.5
 rect psubdiff [expr {$xn - 0.6}] -0.125 $xn 0.125
-rect psubdiff [expr {$xn - 0.6}] [expr {$ybot - 0.125}] $xn [expr {$ybot + 0.125}]
-foreach {type x y} [list nsc [expr {$xp + 0.3}] -0.5 nsc [expr {$xp + 0.3}] $ybot \
-                         psc [expr {$xn - 0.3}] 0 psc [expr {$xn - 0.3}] $ybot] {
-    sq $type $x $y
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    sq mcon $x $y
-}
-line vdd [expr {$xp + 0.3}] $ybot
-line vss [expr {$xn - 0.3}] $ybot
+sq psc [expr {$xn - 0.3}] 0
+rect li [expr {$xn - 0.465}] -0.085 [expr {$xn - 0.135}] 0.085
+sq mcon [expr {$xn - 0.3}] 0
+tap n l 25 vddl
+tap p l 33 vss
+tap n r 33 vdd
+tap p l $kend vss
+tap n r $kend vdd
 
-# supplies into the periphery: vss along row 0's rail, vdd from the array's strap over to its track
+# supplies into the periphery: vss along row 0's rail, vdd from the array's strap over to both vdd tracks
 rect m1 [expr {$xn - 0.6}] -0.17 0 0.17
 sq via1 [dict get $tracks vss] 0 0.26
 rect m2 3.325 -0.66 3.925 0
-sq via1 3.625 -0.5 0.26
-rect m1 3.325 -0.63 [expr {$xp + 0.445}] -0.37
-sq via1 [dict get $tracks vdd] -0.5 0.26
+rect m1 -1.08 -0.63 [expr {$xp + 0.445}] -0.37
+foreach x [list 3.625 [dict get $tracks vdd] [dict get $tracks vddl]] { sq via1 $x -0.5 0.26 }
 
 # metal2 tracks: each net spans its lines; nets sharing a track must be apart
 set spans [dict create]
-foreach {side k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
-    set prev ""
-    foreach it $items {
-        if {[llength $it] > 1 && [lindex $it 1] > 0.5} { incr k }
-        if {[llength $prev] > 1 && [lindex $prev 1] > 0.5} { incr k }
+foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
+    foreach it $items line [chainlines $k $items] {
         set net [lindex $it 0]
-        if {[string index $net 0] ne "."} { dict lappend spans $net $k }
-        incr k
-        set prev $it
+        if {[string index $net 0] ne "."} { dict lappend spans $net $line }
     }
 }
+dict lappend spans vddl 25
+dict lappend spans vss 33
+dict lappend spans vdd 33
 dict lappend spans vdd $kend
 dict lappend spans vss $kend
-set ends {vss 0.16 vdd -0.34 rbl 0 wbl 0 wblb 0}
+set ends {vss 0.16 vdd -0.34 vddl -0.34 rbl 0 wbl 0 wblb 0}
 foreach {net t} $tracks {
     set ks [lsort -integer [dict get $spans $net]]
     set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
