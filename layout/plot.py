@@ -28,9 +28,16 @@ for (layer, datatype), color in layers.items():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
-height = 1600
-width = int(height * box.width() / box.height())
+# lay the column on its side, row 0 and the periphery on the left
+cellview = view.active_cellview()
+top = cellview.cell
+turned = cellview.layout().create_cell("turned")
+turned.insert(pya.CellInstArray(top.cell_index(), pya.Trans(pya.Trans.R270, 0, 0)))
+cellview.cell = turned
+view.max_hier()
+box = turned.dbbox().enlarged(0.5, 0.5)
+width = 1600
+height = int(width * box.height() / box.width())
 view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"wrote {png}: {width} x {height}, {os.path.getsize(png)} bytes")
