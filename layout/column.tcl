@@ -258,7 +258,7 @@ proc wires {where k0 items} {
 }
 
 # substrate or well tap at line k on the left (l) or right (r), tied to net
-proc tap {type side k net} {
+proc tap {type side k net {wire 1}} {
     global xn xp
     set y [liney $k]
     set x [expr {$side eq "l" ? $xn - 0.3 : $xp + 0.3}]
@@ -266,7 +266,7 @@ proc tap {type side k net} {
     sq [expr {$type eq "n" ? "nsc" : "psc"}] $x $y
     rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     sq mcon $x $y
-    line $net $x $y
+    if {$wire} { line $net $x $y }
 }
 
 # ---- blpre: MPW and MPWB share vdd; MPR sits left with the sense inverter
@@ -276,6 +276,7 @@ set blpre_chains {
 }
 newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
+rect nwell [expr {$xn - 1.44}] [liney 18] [expr {$xn + 0.18}] [expr {[liney 15] + 0.325}]
 save blpre
 
 # ---- wdrv: both pull-down stacks on one strip sharing vss, data inverter below
@@ -288,13 +289,16 @@ newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
 save wdrv
 
-# ---- sense: the skewed inverter with its header is a cell of its own, so that rdet can place the same one
+# ---- sense: the skewed inverter with its header, its well and tap is a cell of its own, so that rdet can place the
+# same one
 set skinv_chains {
     pl 19 {vddl {pre_c 0.18 1.26 ""} hv {rbl 0.35 0.42 pmoslvt} sn}
     nl 27 {vss {rbl 1.0 0.42 ""} sn}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }
+rect nwell [expr {$xn - 1.44}] [expr {[liney 25] - 0.305}] [expr {$xn + 0.18}] [liney 18]
+tap n l 25 vddl 0
 save skinv
 
 set sense_chains {
@@ -314,6 +318,7 @@ set sense_chains {
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
+line vddl [expr {$xn - 0.3}] [liney 25]
 foreach {where k items} $sense_chains { chain $where $k $items }
 save sense
 
@@ -333,12 +338,11 @@ place blpre 0 0
 place wdrv 0 0
 place sense 0 0
 
-# periphery wells and taps: an nwell over the right side, one over the left side's pfets (lines 15 to 25), taps at
-# the ends of each side, in the left well and halfway down
+# periphery wells and taps: an nwell over the right side (the left side's well comes with blpre and skinv), taps at
+# the ends of each side and halfway down
 set kend 75
 set ybot [liney $kend]
 rect nwell [expr {$xp - 0.18}] [expr {$ybot - 0.4}] [expr {$xp + 2.08}] -0.19
-rect nwell [expr {$xn - 1.44}] [expr {[liney 25] - 0.305}] [expr {$xn + 0.18}] [expr {[liney 15] + 0.325}]
 rect nsubdiff $xp -0.625 [expr {$xp + 0.6}] -0.375
 sq nsc [expr {$xp + 0.3}] -0.5
 rect li [expr {$xp + 0.135}] -0.585 [expr {$xp + 0.465}] -0.415
@@ -347,7 +351,6 @@ rect psubdiff [expr {$xn - 0.6}] -0.125 $xn 0.125
 sq psc [expr {$xn - 0.3}] 0
 rect li [expr {$xn - 0.465}] -0.085 [expr {$xn - 0.135}] 0.085
 sq mcon [expr {$xn - 0.3}] 0
-tap n l 25 vddl
 tap p l 33 vss
 tap n r 33 vdd
 tap p l $kend vss
