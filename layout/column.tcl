@@ -1,5 +1,6 @@
 # BAUM critical column in Magic: leaf layouts, placement and wiring (make layout runs it in build/layout)
 
+# coordinates are in um; Magic's internal unit is 5 nm
 drc off
 snap internal
 set um 200
@@ -32,7 +33,6 @@ proc place {cell x y {orient ""}} {
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
-    global um
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index

@@ -3,7 +3,7 @@
 **Seen.** unit_replica on the extracted column (`signoff sim signoff/baum.toml unit_replica --corner tt`, 2026-12-25)
 measures C_rbl by charge at 25.6 fF in FAST and 25.3 fF in LOW, against the architecture's 20 fF budget and the
 schematic's 21.7 fF. The replica's margin drops with it: rep_margin_fast_pct is -0.4 % (rep_ratio 1.56 against the
-rule's 1.57), rep_margin_low_pct +1.8 %.
+rule's 1.57), rep_margin_low_pct +1.8 %. unit_column gives 24.8 fF (FAST) and 24.9 fF (LOW) on the same layout.
 
 **Cause.** The extracted netlist puts 11.5 fF of wiring on rbl (the sum of every capacitor on rbl in
 build/extracted/column.spice, couplings to other nets counted whole) against the 8.3 fF estimate. About 7.8 fF of
