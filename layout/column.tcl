@@ -153,16 +153,15 @@ foreach x {0.28 2.235} {
 save rstack
 
 # ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch,
-# line 0 at y = -1.1). A chain is a list of contact nets and gates {net L W flavour}; a contact net that starts with
-# a dot is the shared node of two series devices and gets no contact. Chains sit left of the bus (right edges at xn)
-# or right of it (left edges at xp); every contact and gate has an m1 line to its net's metal2 track. The devices
-# on rbl sit left, next to its track, in a well of their own fed by vddl, so that no rbl line crosses the bus.
-set xn -1.0
-set xp 5.4
+# line 0 at y = -1.1), within the column's pitch. A chain is a list of contact nets and gates {net L W flavour}; a
+# contact net that starts with a dot is the shared node of two series devices and gets no contact. nfet chains end at
+# xn, pfet chains start at xp, with their gate contacts in the gap between; every contact and gate has an m1 line to
+# its net's metal2 track, and the tracks run over the devices.
+set xn 1.2
+set xp 2.6
 set tracks {
-    vddl -0.92  vss -0.52  mf -0.12  sf -0.12  rbl 0.28  db 0.68  m 0.68  s 0.68  d 1.08  hv 1.08  q 1.08
-    wen_c 1.48  sn 1.48  mb 1.48  pre_c_n 1.88  saeb 2.28  wbl 2.795  saed 3.195  pre_c 3.595  sb 3.995  sae 3.995
-    wblb 4.565  vdd 5.04
+    rbl 0.28  mf 0.28  sf 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  m 1.48  sb 1.48  wen_c 1.88  sn 1.88  s 1.88
+    pre_c_n 2.28  wbl 2.795  mb 2.795  pre_c 3.195  vdd 3.625  saed 4.025  wblb 4.565  q 4.565  sae 4.565
 }
 proc liney {k} { expr {-1.1 - 0.4 * $k} }
 
@@ -257,26 +256,23 @@ proc wires {where k0 items} {
     }
 }
 
-# substrate or well tap at line k on the left (l) or right (r), tied to net
-proc tap {type side k net {wire 1}} {
-    global xn xp
+# substrate or well tap at (x, line k), tied to net
+proc tap {type x k net} {
     set y [liney $k]
-    set x [expr {$side eq "l" ? $xn - 0.3 : $xp + 0.3}]
     rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] [expr {$x - 0.3}] [expr {$y - 0.125}] [expr {$x + 0.3}] [expr {$y + 0.125}]
     sq [expr {$type eq "n" ? "nsc" : "psc"}] $x $y
     rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
     sq mcon $x $y
-    if {$wire} { line $net $x $y }
+    line $net $x $y
 }
 
-# ---- blpre: MPW and MPWB share vdd; MPR sits left with the sense inverter
+# ---- blpre: MPW and MPWB share vdd; MPR sits beside the sense inverter
 set blpre_chains {
-    pr 0 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
-    pl 15 {rbl {pre_c_n 0.15 0.42 ""} vddl}
+    pr 2 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
+    pr 14 {vdd {pre_c_n 0.15 0.42 ""} rbl}
 }
 newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
-rect nwell [expr {$xn - 1.44}] [liney 18] [expr {$xn + 0.18}] [expr {[liney 15] + 0.325}]
 save blpre
 
 # ---- wdrv: both pull-down stacks on one strip sharing vss, data inverter below
@@ -289,36 +285,33 @@ newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
 save wdrv
 
-# ---- sense: the skewed inverter with its header, its well and tap is a cell of its own, so that rdet can place the
-# same one
+# ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
 set skinv_chains {
-    pl 19 {vddl {pre_c 0.18 1.26 ""} hv {rbl 0.35 0.42 pmoslvt} sn}
-    nl 27 {vss {rbl 1.0 0.42 ""} sn}
+    nl 14 {vss {rbl 1.0 0.42 ""} sn}
+    pr 18 {sn {rbl 0.35 0.42 pmoslvt} .hv {pre_c 0.18 1.26 ""} vdd}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }
-rect nwell [expr {$xn - 1.44}] [expr {[liney 25] - 0.305}] [expr {$xn + 0.18}] [liney 18]
-tap n l 25 vddl 0
+rect nwell [expr {$xp - 0.18}] [expr {[liney 22] - 0.325}] [expr {$xp + 1.44}] [expr {[liney 18] + 0.325}]
 save skinv
 
 set sense_chains {
-    nl 35 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
-    pr 37 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
-    nl 43 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
-    pr 43 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
-    nl 49 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    pr 49 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    nl 55 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
-    pr 57 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
-    nl 63 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    pr 63 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
-    nl 69 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    pr 69 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
+    nl 20 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
+    pr 24 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
+    nl 30 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
+    pr 30 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
+    nl 36 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    pr 36 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    nl 42 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
+    pr 44 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
+    nl 50 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    pr 50 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    nl 56 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
+    pr 56 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
 }
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
-line vddl [expr {$xn - 0.3}] [liney 25]
 foreach {where k items} $sense_chains { chain $where $k $items }
 save sense
 
@@ -338,30 +331,16 @@ place blpre 0 0
 place wdrv 0 0
 place sense 0 0
 
-# periphery wells and taps: an nwell over the right side (the left side's well comes with blpre and skinv), taps at
-# the ends of each side and halfway down
-set kend 75
+# periphery well and taps: one nwell over every pfet, substrate taps left of the nfets and well taps right of the
+# vdd track, at the top, halfway down and at the bottom
+set kend 62
 set ybot [liney $kend]
-rect nwell [expr {$xp - 0.18}] [expr {$ybot - 0.4}] [expr {$xp + 2.08}] -0.19
-rect nsubdiff $xp -0.625 [expr {$xp + 0.6}] -0.375
-sq nsc [expr {$xp + 0.3}] -0.5
-rect li [expr {$xp + 0.135}] -0.585 [expr {$xp + 0.465}] -0.415
-sq mcon [expr {$xp + 0.3}] -0.5
-rect psubdiff [expr {$xn - 0.6}] -0.125 $xn 0.125
-sq psc [expr {$xn - 0.3}] 0
-rect li [expr {$xn - 0.465}] -0.085 [expr {$xn - 0.135}] 0.085
-sq mcon [expr {$xn - 0.3}] 0
-tap p l 33 vss
-tap n r 33 vdd
-tap p l $kend vss
-tap n r $kend vdd
+rect nwell [expr {$xp - 1.06}] [expr {$ybot - 0.305}] 4.8 [expr {[liney 0] + 0.305}]
+foreach k [list 26 $kend] { tap p [expr {$xn - 0.3}] $k vss }
+foreach k [list 0 42 $kend] { tap n 4.25 $k vdd }
 
-# supplies into the periphery: vss along row 0's rail, vdd from the array's strap over to both vdd tracks
-rect m1 [expr {$xn - 0.6}] -0.17 0 0.17
+# supplies: vss from row 0's rail, vdd straight on from the array's strap
 sq via1 [dict get $tracks vss] 0 0.26
-rect m2 3.325 -0.66 3.925 0
-rect m1 -1.08 -0.63 [expr {$xp + 0.445}] -0.37
-foreach x [list 3.625 [dict get $tracks vdd] [dict get $tracks vddl]] { sq via1 $x -0.5 0.26 }
 
 # metal2 tracks: each net spans its lines; nets sharing a track must be apart
 set spans [dict create]
@@ -371,12 +350,9 @@ foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_
         if {[string index $net 0] ne "."} { dict lappend spans $net $line }
     }
 }
-dict lappend spans vddl 25
-dict lappend spans vss 33
-dict lappend spans vdd 33
-dict lappend spans vdd $kend
-dict lappend spans vss $kend
-set ends {vss 0.16 vdd -0.34 vddl -0.34 rbl 0 wbl 0 wblb 0}
+dict lappend spans vss 26 $kend
+dict lappend spans vdd 0 42 $kend
+set ends {vss 0.16 vdd 0 rbl 0 wbl 0 wblb 0}
 foreach {net t} $tracks {
     set ks [lsort -integer [dict get $spans $net]]
     set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
