@@ -36,7 +36,7 @@ turned.insert(pya.CellInstArray(top.cell_index(), pya.Trans(pya.Trans.R270, 0, 0
 cellview.cell = turned
 view.max_hier()
 box = turned.dbbox().enlarged(0.5, 0.5)
-width = 1600
+width = 2400
 height = int(width * box.height() / box.width())
 view.zoom_box(box)
 view.save_image(png, width, height)

@@ -1,17 +1,17 @@
 # Read bitline load of the drawn column
 
 **Seen.** unit_replica on the extracted column (`signoff sim signoff/baum.toml unit_replica --corner tt`, 2026-12-25)
-measures C_rbl by charge at 25.6 fF in FAST and 25.3 fF in LOW, against the architecture's 20 fF budget and the
-schematic's 21.7 fF. The replica's margin drops with it: rep_margin_fast_pct is -0.4 % (rep_ratio 1.56 against the
-rule's 1.57), rep_margin_low_pct +1.8 %. unit_column gives 24.8 fF (FAST) and 24.9 fF (LOW) on the same layout.
+measures C_rbl by charge at 24.4 fF in FAST and 24.2 fF in LOW, against the architecture's 20 fF budget and the
+schematic's 21.7 fF; unit_column gives 23.9 and 24.0 fF on the same layout. The replica keeps its margin
+(rep_margin_fast_pct +3.8 %, rep_margin_low_pct +6.0 %).
 
-**Cause.** The extracted netlist puts 11.5 fF of wiring on rbl (the sum of every capacitor on rbl in
-build/extracted/column.spice, couplings to other nets counted whole) against the 8.3 fF estimate. About 7.8 fF of
-it is the array's metal2 bitline with its pads over 16 rows of 2.96 um (an extraction of the array alone), the rest
-the periphery's track and lines; MPR's drain also came out larger (0.20 um2 against 0.12 um2) because the periphery's
-grid puts 0.47 um of diffusion beside each end contact. Moving MPR and the skewed inverter next to rbl's track (no rbl
-line crossing the bus) took the wiring from 12.4 to 11.5 fF and the charge figure from 27.8 to 25.6 fF.
+**Cause.** The extracted netlist puts 10.7 fF of wiring on rbl (the sum of every capacitor on rbl in
+build/extracted/column.spice, couplings to other nets counted whole) against the schematic's 8.3 fF estimate. About
+7.8 fF of it is the array's metal2 bitline with its pads over 16 rows of 2.96 um (an extraction of the array alone),
+2.9 fF the periphery's track and lines. MPR's drain also came out larger (0.20 um2 against 0.12 um2), because the
+periphery's grid puts 0.47 um of diffusion beside each end contact. The first periphery, drawn wider than the column
+with a bus between its nfets and pfets, gave 12.4 fF of wiring and 27.8 fF by charge.
 
-**Fix.** Not made. The array's share is set by the row pitch and the 16 RPG junctions; the periphery's share needs the
-pitch-matched periphery (rbl's devices right under the array, no bus). The replica's load must follow the extracted
-C_rbl; until then c_rbl stays on signoff/pending with the extracted figure.
+**Fix.** Not made. The array's share is set by the row pitch and the 16 RPG junctions, and what is left in the
+periphery is under 3 fF; the budget needs the read stack's pick made again (doc/notes/c-rbl-budget.md) with the
+drawn bitline's 7.8 fF in it. Until then c_rbl stays on signoff/pending with the extracted figure.
