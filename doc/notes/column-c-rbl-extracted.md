@@ -9,8 +9,8 @@ schematic's 21.7 fF; unit_column gives 23.9 and 24.0 fF on the same layout. The 
 build/extracted/column.spice, couplings to other nets counted whole) against the schematic's 8.3 fF estimate. About
 7.8 fF of it is the array's metal2 bitline with its pads over 16 rows of 2.96 um (an extraction of the array alone),
 2.9 fF the periphery's track and lines. MPR's drain also came out larger (0.20 um2 against 0.12 um2), because the
-periphery's grid puts 0.47 um of diffusion beside each end contact. The first periphery, drawn wider than the column
-with a bus between its nfets and pfets, gave 12.4 fF of wiring and 27.8 fF by charge.
+periphery's grid puts 0.47 um of diffusion beside each end contact. The periphery drawn first, wider than the column
+with a bus between its nfets and pfets, gave 11.5 to 12.4 fF of wiring and 25.6 to 27.8 fF by charge.
 
 **Fix.** Not made. The array's share is set by the row pitch and the 16 RPG junctions, and what is left in the
 periphery is under 3 fF; the budget needs the read stack's pick made again (doc/notes/c-rbl-budget.md) with the
