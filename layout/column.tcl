@@ -298,16 +298,16 @@ save skinv
 set sense_chains {
     nl 20 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
     pr 24 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
-    nl 30 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
-    pr 30 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
-    nl 36 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    pr 36 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    nl 42 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
-    pr 44 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
-    nl 50 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    pr 50 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
-    nl 56 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    pr 56 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
+    nl 30 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
+    pr 30 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
+    nl 36 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
+    pr 36 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
+    nl 42 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    pr 42 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    nl 48 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
+    pr 50 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
+    nl 56 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    pr 56 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
 }
 newcell sense
 place skinv 0 0
@@ -337,7 +337,7 @@ set kend 62
 set ybot [liney $kend]
 rect nwell [expr {$xp - 1.06}] [expr {$ybot - 0.305}] 4.8 [expr {[liney 0] + 0.305}]
 foreach k [list 26 $kend] { tap p [expr {$xn - 0.3}] $k vss }
-foreach k [list 0 42 $kend] { tap n 4.25 $k vdd }
+foreach k [list 0 48 $kend] { tap n 4.25 $k vdd }
 
 # supplies: vss from row 0's rail, vdd straight on from the array's strap
 sq via1 [dict get $tracks vss] 0 0.26
@@ -351,7 +351,7 @@ foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_
     }
 }
 dict lappend spans vss 26 $kend
-dict lappend spans vdd 0 42 $kend
+dict lappend spans vdd 0 48 $kend
 set ends {vss 0.16 vdd 0 rbl 0 wbl 0 wblb 0}
 foreach {net t} $tracks {
     set ks [lsort -integer [dict get $spans $net]]
