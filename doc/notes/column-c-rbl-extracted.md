@@ -2,7 +2,7 @@
 
 **Seen.** unit_replica on the extracted column (`signoff sim signoff/baum.toml unit_replica --corner tt`, 2026-12-25)
 measures C_rbl by charge at 24.4 fF in FAST and 24.2 fF in LOW, against the architecture's 20 fF budget and the
-schematic's 21.7 fF; unit_column gives 23.9 and 24.0 fF on the same layout. The replica keeps its margin
+schematic's 21.7 fF; unit_column gives 23.8 and 24.0 fF on the same layout. The replica keeps its margin
 (rep_margin_fast_pct +3.8 %, rep_margin_low_pct +6.0 %).
 
 **Cause.** The extracted netlist puts 10.7 fF of wiring on rbl (the sum of every capacitor on rbl in
