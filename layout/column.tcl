@@ -123,20 +123,23 @@ sq via1 1.525 0 0.26
 rect m2 3.325 -0.16 3.925 [expr {$H + 0.16}]
 sq via1 3.625 $H 0.26
 
-# bitlines on metal2
+# bitlines on metal2, 0.14 um wide with pads at the vias
 rect li 0.195 0.925 0.365 1.265
 sq mcon 0.28 1.18
 rect m1 0.12 1.05 0.44 1.31
 sq via1 0.28 1.18 0.26
-rect m2 0.15 0 0.41 $H
+rect m2 0.21 0 0.35 $H
+rect m2 0.15 1.02 0.41 1.34
 rect m1 2.635 1.065 2.955 1.325
 sq mcon 2.795 1.195
 sq via1 2.795 1.195 0.26
-rect m2 2.665 0 2.925 $H
+rect m2 2.725 0 2.865 $H
+rect m2 2.665 1.035 2.925 1.355
 rect m1 4.405 1.065 4.725 1.325
 sq mcon 4.565 1.195
 sq via1 4.565 1.195 0.26
-rect m2 4.435 0 4.695 $H
+rect m2 4.495 0 4.635 $H
+rect m2 4.435 1.035 4.695 1.355
 save bitcell
 
 # ---- Read stack: RPG 0.78/0.35 and RPD 0.56/1.0, symmetric about its centre line, so every row's stack is the
@@ -196,6 +199,7 @@ proc line {net x y} {
     set x2 [expr {max($x + 0.145, $t + 0.16)}]
     rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     sq via1 $t $y 0.26
+    rect m2 [expr {$t - 0.13}] [expr {$y - 0.16}] [expr {$t + 0.13}] [expr {$y + 0.16}]
     lappend drawn [list $y $x1 $x2 $net]
 }
 
@@ -341,8 +345,9 @@ foreach k [list 0 48 $kend] { tap n 4.25 $k vdd }
 
 # supplies: vss from row 0's rail, vdd straight on from the array's strap
 sq via1 [dict get $tracks vss] 0 0.26
+sq m2 [dict get $tracks vss] 0 0.32
 
-# metal2 tracks: each net spans its lines; nets sharing a track must be apart
+# metal2 tracks, 0.14 um wide with pads at the vias: each net spans its lines; nets sharing a track must be apart
 set spans [dict create]
 foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
     foreach it $items line [chainlines $k $items] {
@@ -357,7 +362,7 @@ foreach {net t} $tracks {
     set ks [lsort -integer [dict get $spans $net]]
     set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
     set bot [expr {[liney [lindex $ks end]] - 0.16}]
-    rect m2 [expr {$t - 0.13}] $bot [expr {$t + 0.13}] $top
+    rect m2 [expr {$t - 0.07}] $bot [expr {$t + 0.07}] $top
     lappend used($t) [list $net $top $bot]
 }
 foreach t [array names used] {
