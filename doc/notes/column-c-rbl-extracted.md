@@ -1,17 +1,18 @@
 # Read bitline load of the drawn column
 
 **Seen.** unit_replica on the extracted column (`signoff sim signoff/baum.toml unit_replica --corner tt`, 2026-12-25)
-measures C_rbl by charge at 24.4 fF in FAST and 24.2 fF in LOW, against the architecture's 20 fF budget and the
-schematic's 21.7 fF; unit_column gives 23.8 and 24.0 fF on the same layout. The replica keeps its margin
-(rep_margin_fast_pct +3.8 %, rep_margin_low_pct +6.0 %).
+measures C_rbl by charge at 23.8 fF in FAST and 23.5 fF in LOW, against the architecture's 20 fF budget and the
+schematic's 21.7 fF; unit_column gives 23.3 and 23.4 fF on the same layout. The replica keeps its margin
+(rep_margin_fast_pct +6.4 %, rep_margin_low_pct +8.8 %).
 
-**Cause.** The extracted netlist puts 10.7 fF of wiring on rbl (the sum of every capacitor on rbl in
+**Cause.** The extracted netlist puts 10.1 fF of wiring on rbl (the sum of every capacitor on rbl in
 build/extracted/column.spice, couplings to other nets counted whole) against the schematic's 8.3 fF estimate. About
-7.8 fF of it is the array's metal2 bitline with its pads over 16 rows of 2.96 um (an extraction of the array alone),
-2.9 fF the periphery's track and lines. MPR's drain also came out larger (0.20 um2 against 0.12 um2), because the
+7.4 fF of it is the array's metal2 bitline with its pads over 16 rows of 2.96 um (an extraction of the array alone),
+2.7 fF the periphery's track and lines. MPR's drain also came out larger (0.20 um2 against 0.12 um2), because the
 periphery's grid puts 0.47 um of diffusion beside each end contact. The periphery drawn first, wider than the column
-with a bus between its nfets and pfets, gave 11.5 to 12.4 fF of wiring and 25.6 to 27.8 fF by charge.
+with a bus between its nfets and pfets, gave 11.5 to 12.4 fF of wiring and 25.6 to 27.8 fF by charge; drawing it
+within the pitch and the bitlines on 0.14 um metal2 brought it to the figures above.
 
 **Fix.** Not made. The array's share is set by the row pitch and the 16 RPG junctions, and what is left in the
 periphery is under 3 fF; the budget needs the read stack's pick made again (doc/notes/c-rbl-budget.md) with the
-drawn bitline's 7.8 fF in it. Until then c_rbl stays on signoff/pending with the extracted figure.
+drawn bitline's 7.4 fF in it. Until then c_rbl stays on signoff/pending with the extracted figure.
