@@ -5,6 +5,7 @@
 * is probed and started as v(xcK.qR), v(xcK.qbR) (.ic too); bitlines xcK.rbl, xcK.wbl, xcK.wblb; the sense
 * inverter's output xcK.xsa.sn, the latch's master and slave nodes xcK.xsa.m and xcK.xsa.s.
 * Row 0 sits next to the periphery (blpre, wdrv, sense), row 15 at the far end.
+* Drawn by layout/column.tcl: the benches get its extracted netlist, which carries the wiring, so no wire loads here.
 .subckt column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n wen_c sae d q vdd vss
 xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
 xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
