@@ -20,14 +20,15 @@
 * ---- The capacitors, sized at the kit's low MIM limit (second review, case 4). The kit's MIM model is
 *   C = ca (W + dw)(L + dw): ca = 2.00 fF/um2, dw = 0.15 um typical; cap = low: ca = 1.78, dw = 0.055;
 *   cap = high: ca = 2.23, dw = 0.245; mismatch 0.47 % um / sqrt(area), negligible here.
-*   Measured (unit_replica, tt, this stack, with cfix 4.6 x 4.6 and CT 2.2 x 2.2, typical MIM 45.1 and 11.0 fF):
-*   C_rbl = 21.7 fF (over its 20 fF budget: listed as pending), C_rep = 72.6 fF FAST, 80.8 fF LOW; so rrbl's own
-*   load without the MIMs is 27.5 fF in FAST (the floating tap and its plate junction included) and 24.7 fF in LOW.
-*   cfix, in both modes (case 3: FAST has no tap): 4.9 x 4.9 um: 43.7 fF low, 51.1 typical, 59.8 high.
-*     FAST at cap = low: C_rep = 27.5 + 43.7 = 71.2 fF = 1.64 (2 C_rbl), rule 1.566 at 1.8 V: +4.8 %.
+*   Measured on the schematic column (unit_replica, tt, cfix 4.6 x 4.6 and CT 2.2 x 2.2, typical MIM 45.1 and 11.0 fF):
+*   rrbl's own load without the MIMs is 27.5 fF in FAST (the floating tap and its plate junction included) and 24.7 fF
+*   in LOW, with the 8.3 fF wire estimate; the drawn column's rbl carries 10.1 fF of wire (its extraction), which
+*   rrbl copies below, so 29.3 and 26.5 fF. C_rbl of the drawn column, by charge: 23.8 fF (unit_replica, tt, extracted).
+*   cfix, in both modes (case 3: FAST has no tap): 5.3 x 5.3 um: 51.0 fF low, 59.4 typical, 68.6 high.
+*     FAST at cap = low: C_rep = 29.3 + 51.0 = 80.3 fF = 1.69 (2 C_rbl), rule 1.593 at 1.62 V: +5.9 %.
 *   rtap's CT, LOW only: 2.4 x 2.4 um: 10.7 fF low, 13.0 typical, 15.5 high.
-*     LOW at cap = low: C_rep = 24.7 + 43.7 + 10.7 = 79.1 fF = 1.82 (2 C_rbl), rule 1.735 at 1.3 V: +5 %.
-*   MIM area 24.0 + 5.8 = 30 um2. The first cut's stack (RPG 0.6/0.15, RPD 0.42/0.5, s about 5.4 %) needed 41 um2.
+*     LOW at cap = low: C_rep = 26.5 + 51.0 + 10.7 = 88.2 fF = 1.85 (2 C_rbl), rule 1.752 at 1.25 V: +5.8 %.
+*   MIM area 28.1 + 5.8 = 34 um2. The first cut's stack (RPG 0.6/0.15, RPD 0.42/0.5, s about 5.4 %) needed 41 um2.
 * ---- Still to be shown (project row read_4sigma, not built yet): one cell 4 s weak in the farthest row, fixed-seed
 *   mismatch samples over sense, rdet and the replica cells, must read right in LOW at ss, snfp and fnsp with cap = low
 *   (the signoff corners ss, snfp and fnsp carry cap = high, which only makes rdone later), and in FAST likewise.
@@ -62,12 +63,12 @@ xp0 rrbl vdd vdd pre_c_n vdd vdd blpre
 xp1 rrbl vdd vdd pre_c_n vdd vdd blpre
 xp2 rrbl vdd vdd pre_c_n vdd vdd blpre
 xp3 rrbl vdd vdd pre_c_n vdd vdd blpre
-* fixed load, both modes: kit MIM, 4.9 x 4.9 um (sizing above); top plate on rrbl, bottom plate (metal 3) on vss
-xcfix rrbl vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+* fixed load, both modes: kit MIM, 5.3 x 5.3 um (sizing above); top plate on rrbl, bottom plate (metal 3) on vss
+xcfix rrbl vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * LOW-mode tap: MIM to a plate grounded in LOW, precharged to vdd with rrbl in FAST
 xtap rrbl tap pre_c_n vdd vss rtap
 * detector: the sense's skewed inverter, then a buffer
 xdet rrbl pre_c_n rdone vdd vss rdet
-* wire load (estimate), as the column's rbl: 16 cells of 2.6 um, about 42 um at 0.2 fF/um
-cwrrbl rrbl vss 8.3f
+* wire load, as the drawn column's rbl (its extraction: 10.1 fF on rbl, couplings counted whole)
+cwrrbl rrbl vss 10.1f
 .ends replica
