@@ -44,6 +44,7 @@ STIMS := pattern_fast:checker:10:1 pattern_low:checker:20:0 address_fast:address
 stim:
 	tclsh benches/stim.tcl pins > benches/pins.spice
 	tclsh benches/stim.tcl modechange > benches/stim/mode_change.spice
+	tclsh benches/stim.tcl short checker > benches/stim/column_rw.spice
 	for s in $(STIMS); do IFS=: read n sch per mode <<< "$$s"; tclsh benches/stim.tcl $$sch $$per $$mode > benches/stim/$$n.spice; done
 
 # The sequencer's own quick self-checking bench, on the RTL and on the synthesised kit-cell netlist (the locked logic

@@ -2,10 +2,11 @@
 # Read-back check of a BAUM macro bench: samples the q pins at the end of every read of the schedule and compares them
 # with the word that the schedule last wrote there. Prints bits_ok (bits read right) and bits_total.
 #
-#   tclsh meas/readback.tcl PATTERN PERIOD_NS FILE
+#   tclsh meas/readback.tcl PATTERN PERIOD_NS FILE [BITS]
 #
 # FILE is the deck's `wrdata` output with wr_singlescale and wr_vecnames: a header "time v(vdd) v(q0) ... v(q15)", then
-# one row of numbers a time point. The read in cycle c is sampled 0.2 ns before the next clock rise, at (c + 1.5) T -
+# one row of numbers a time point. BITS (1 to 16, default 16) counts only q0 to q(BITS-1), for a bench of fewer
+# columns than the macro (the short bench's column is bit 0). The read in cycle c is sampled 0.2 ns before the next clock rise, at (c + 1.5) T -
 # 0.2 ns (the clock rises at k T + T/2; meas/patterns.tcl gives the cycles). A bit is right only at a clean level:
 # within 20 % of the supply v(vdd) of the rail that the written word asks for. A missing or garbled file, a missing
 # column, or a sample time outside the run is an error (exit 1).
@@ -17,13 +18,13 @@ namespace eval readback {
 }
 
 # {columns rows}: the column names and the rows of numbers, in time order.
-proc readback::parse {path} {
+proc readback::parse {path {nbits 16}} {
     if {![file readable $path]} { error "no waveform file $path" }
     set f [open $path]; set text [read $f]; close $f
     set lines [split [string trim $text] \n]
     set head [regexp -all -inline {\S+} [lindex $lines 0]]
     set want [list time v(vdd)]
-    for {set b 0} {$b < 16} {incr b} { lappend want v(q$b) }
+    for {set b 0} {$b < $nbits} {incr b} { lappend want v(q$b) }
     foreach name $want {
         if {[lsearch -exact $head $name] < 0} { error "the file has no column $name (it has: $head)" }
     }
@@ -58,7 +59,7 @@ proc readback::at {rows col t} {
 }
 
 # {bits_ok bits_total} for a schedule at period T (seconds) over parsed data.
-proc readback::count {pattern period parsed} {
+proc readback::count {pattern period parsed {nbits 16}} {
     variable before_edge
     lassign $parsed head rows
     set vcol [lsearch -exact $head v(vdd)]
@@ -68,7 +69,7 @@ proc readback::count {pattern period parsed} {
         set t [expr {($cycle + 1.5) * $period - $before_edge}]
         set vsup [at $rows $vcol $t]
         if {$vsup <= 0} { error "the supply is $vsup V at $t s" }
-        for {set b 0} {$b < 16} {incr b} {
+        for {set b 0} {$b < $nbits} {incr b} {
             set v [at $rows [lsearch -exact $head v(q$b)] $t]
             set rail [expr {(($word >> $b) & 1) ? $vsup : 0.0}]
             if {abs($v - $rail) <= 0.2 * $vsup} { incr ok }
@@ -79,11 +80,13 @@ proc readback::count {pattern period parsed} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "readback.tcl"} {
-    if {[llength $argv] != 3 || ![string is double -strict [lindex $argv 1]] || [lindex $argv 1] <= 0} {
-        puts stderr "usage: readback.tcl PATTERN PERIOD_NS FILE"; exit 2
+    lassign $argv pattern period path nbits
+    if {$nbits eq ""} { set nbits 16 }
+    if {[llength $argv] ni {3 4} || ![string is double -strict $period] || $period <= 0
+        || ![string is integer -strict $nbits] || $nbits < 1 || $nbits > 16} {
+        puts stderr "usage: readback.tcl PATTERN PERIOD_NS FILE \[BITS 1-16\]"; exit 2
     }
-    lassign $argv pattern period path
-    if {[catch {readback::count $pattern [expr {$period * 1e-9}] [readback::parse $path]} result]} {
+    if {[catch {readback::count $pattern [expr {$period * 1e-9}] [readback::parse $path $nbits] $nbits} result]} {
         puts stderr "readback: $result"; exit 1
     }
     lassign $result ok total

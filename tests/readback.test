@@ -82,4 +82,51 @@ test readback-3.0 {the script prints bits_ok and bits_total, and exits 1 on a ba
 } -result {{bits_ok = 48
 bits_total = 48} 1}
 
+# One-column files (the short bench: bit 0 only), typed out here for the checker schedule at 20 ns: q0 sits at each
+# read's expected level from that read's sae to the next, and vdd at 1.25 V. flip: a list of read indexes to get wrong.
+proc column_file {name {flip {}} {header {time v(vdd) v(q0)}}} {
+    set period 20e-9
+    set rows [list "0 1.25 0"]
+    set k 0
+    foreach read [patterns::reads checker] {
+        lassign $read cycle addr word
+        set v [expr {($word & 1) ^ ($k in $flip) ? 1.25 : 0.0}]
+        foreach dt {0.9 1.45} { lappend rows "[expr {($cycle + $dt) * $period}] 1.25 $v" }
+        incr k
+    }
+    lappend rows "[expr {67 * $period}] 1.25 0"
+    makeFile "$header\n[join $rows \n]" $name
+}
+
+test readback-4.0 {one column, all 32 reads right: 32 of 32} -body {
+    readback::count checker 20e-9 [readback::parse [column_file col_good.txt] 1] 1
+} -result {32 32}
+
+test readback-4.1 {one column, the fifth and the thirtieth reads wrong: 30 of 32} -body {
+    readback::count checker 20e-9 [readback::parse [column_file col_two.txt {4 29}] 1] 1
+} -result {30 32}
+
+test readback-4.2 {one column, the inverse pattern throughout: 0 of 32} -body {
+    set all {}
+    for {set i 0} {$i < 32} {incr i} { lappend all $i }
+    readback::count checker 20e-9 [readback::parse [column_file col_inverse.txt $all] 1] 1
+} -result {0 32}
+
+test readback-4.3 {a one-column file read for 16 bits fails on the missing q1} -body {
+    readback::parse [column_file col_short.txt] 16
+} -returnCodes error -match glob -result {the file has no column v(q1)*}
+
+test readback-4.4 {a one-column file without q0 fails} -body {
+    readback::parse [column_file col_noq.txt {} {time v(vdd) v(q)}] 1
+} -returnCodes error -match glob -result {the file has no column v(q0)*}
+
+test readback-4.5 {the script takes BITS; 0, 17 and a word are refused} -body {
+    set path [column_file col_cli.txt]
+    set ok [exec tclsh [file join $here .. meas readback.tcl] checker 20 $path 1]
+    set codes {}
+    foreach b {0 17 one} { lappend codes [catch {exec tclsh [file join $here .. meas readback.tcl] checker 20 $path $b}] }
+    list $ok $codes
+} -result {{bits_ok = 32
+bits_total = 32} {1 1 1}}
+
 cleanupTests

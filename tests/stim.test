@@ -57,6 +57,8 @@ test stim-3.1 {every committed stimulus has rising times and 150 ps edges throug
     # step with no edge. Every level change must take 0.15 ns, and times must rise.
     set bad {}
     foreach f [glob [file join $root benches stim *.spice]] {
+        # the short bench's times are expressions in per (stim-5.0)
+        if {[file tail $f] eq "column_rw.spice"} continue
         foreach {- src body} [regexp -all -inline {\n(V\S+) \S+ 0 pwl\(([^)]*)\)} "\n[slurp $f]"] {
             set pts [regexp -all -inline {\S+} $body]
             set tprev -1; set vprev ""
@@ -90,5 +92,24 @@ test stim-4.1 {mode change: every input level is scaled by the driver supply, wh
     set text [exec tclsh $gen modechange]
     list [regexp -all {\nB\S+_s (\S+)_s 0 V = v\(vdrv\) \* v\(\1_l\)} "\n$text"] [regexp -all {\{v} $text]
 } -result {25 0}
+
+test stim-5.0 {short bench: the committed file is the generator's output; 32 read pulses of 0.45 per and 32 write pulses to the clock's fall} -body {
+    set text [exec tclsh $gen short checker]
+    set same [expr {$text eq [string trimright [slurp [file join $root benches stim column_rw.spice]] \n]}]
+    regexp {Vrd_s rd_s 0 pwl\(([^)]*)\)} $text -> rd
+    regexp {Vwr_s wr_s 0 pwl\(([^)]*)\)} $text -> wr
+    list $same [regexp -all {\{[0-9.]+\*per\+tr\} \{sup\}} $rd] [lrange $rd 2 9] [regexp -all {\{[0-9.]+\*per\+tr\} \{sup\}} $wr] [lrange $wr 2 9]
+} -result {1 32 {18.5*per 0 18.5*per+tr sup 18.95*per sup 18.95*per+tr 0} 32 {2.5*per 0 2.5*per+tr sup 3*per sup 3*per+tr 0}}
+
+test stim-5.1 {short bench: d is bit 0 of the checkerboard, 0 at word 0 and 1 at word 1, inverted in the second half; a3 rises at the eighth write} -body {
+    set text [exec tclsh $gen short checker]
+    regexp {Vd_s d_s 0 pwl\(([^)]*)\)} $text -> d
+    regexp {Va3_s a3_s 0 pwl\(([^)]*)\)} $text -> a3
+    list [lrange $d 2 5] [lrange $a3 2 5]
+} -result {{3.5*per 0 3.5*per+tr sup} {10.5*per 0 10.5*per+tr sup}}
+
+test stim-5.2 {short bench: an unknown schedule is refused} -body {
+    catch {exec tclsh $gen short nosuch}
+} -result 1
 
 cleanupTests
