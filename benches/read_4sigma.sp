@@ -142,6 +142,8 @@ set ua_v = "$&iread_ua"
 
 set bits = 0
 set first = 0
+set timed = 0
+set trd = 0
 if c_both > 0.5
   set runs = ( 1 0 )
 else
@@ -188,14 +190,29 @@ foreach dd $runs
     set first = "$&x"
     let x = $bits + (qb gt 0.8*sv)
     set bits = "$&x"
+* a read that fails may leave rbl above the trip or sae missing: those measures then keep the -1 set here, and the
+* margin is left out, while bits_ok still counts the read
+    let tx = -1
+    let ts = -1
+    let tw = -1
+    let td = -1
     meas tran tx when v(xcol.xsa.sn)=v(xcol.rbl) cross=1 from=$&t2
     meas tran ts when v(sae)=$&h rise=1 from=$&t2
     meas tran tw when v(xh.rrwl)=$&h rise=1 from=$&t2
     meas tran td when v(xh.rdone)=$&h rise=1 from=$&t2
-    let x = 1e9*(ts - tx)
-    set margin = "$&x"
-    let x = 1e9*(td - tw)
-    set trd = "$&x"
+    if tx > 0
+      if ts > 0
+        let x = 1e9*(ts - tx)
+        set margin = "$&x"
+        set timed = 1
+      end
+    end
+    if tw > 0
+      if td > 0
+        let x = 1e9*(td - tw)
+        set trd = "$&x"
+      end
+    end
   else
     let x = $first + (qa gt 0.8*sv)
     set first = "$&x"
@@ -207,8 +224,10 @@ end
 if $ok = 1
   echo "bits_ok = $bits"
   echo "first_ok = $first"
-  echo "margin_ns = $margin"
-  echo "t_rdone_ns = $trd"
+  if $timed = 1
+    echo "margin_ns = $margin"
+    echo "t_rdone_ns = $trd"
+  end
 end
 echo "iread_ratio = $ratio_v"
 echo "iread_lin = $lin_v"
