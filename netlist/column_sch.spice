@@ -1,6 +1,7 @@
 * BAUM column for the mismatch benches: the column's own leaf cells under another name, so that the devices of one
 * cell stay reachable by name (m.xcol.xb15.xmrpg.msky130_fd_pr__nfet_01v8) once the drawn column's extracted netlist
-* renumbers its own. Hand-written; rows, ports and probes as in the column.
+* renumbers its own. Hand-written, but for the 16 cell lines, which a one-line shell loop typed out; rows, ports and
+* probes as in the column.
 * rbl_wire is the read bitline's wire capacitance. It is the schematic column's 42 um estimate until the drawn
 * column is extracted; then it takes the extracted rbl wiring, so that rbl here carries what rbl carries there.
 .subckt column_sch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

@@ -16,3 +16,9 @@ through again at ss, 0 and 70 C); access_low keeps 0.04 ns, with which it ran th
 were made with 0.01 ns);
 the longer benches keep 0.2 ns, which has run through at tt. A run that still stops this way fails its row in CI, as any
 run that can't finish must.
+
+**Seen again.** write_release in LOW at fnsp and ff (stop at 81 ns, four 20 ns cycles after 1 ns) stopped the same way
+at its stop time, "trouble with node vmode#branch", with a 20 ps step bound. Stopping 37.3 ps after the cycle grid
+(81.0373 ns) ran through at fnsp, ff, ss and snfp; the short-bench decks (read_4sigma, write_release, column_rw) now all
+stop off the grid. That the stop time lies on a multiple of the step bound may be part of the cause; it was not
+tried further.

@@ -1,0 +1,21 @@
+# The inverted tap drive reads right on the short bench
+
+**Failure.** The planted fault fault_tap_inverted (ctl drives tap = mode_q, so the replica's LOW tap is off in LOW)
+must fail read_4sigma_low, and it does not: the 4-sigma cell still reads. The tap is about 11 fF of the replica's 79
+fF at cap = low, so rdone comes about 0.1 ns earlier, and read_4sigma's margin in LOW is larger than that at every
+corner.
+
+**Shown.** `signoff sim signoff/baum.toml read_4sigma --corner ff --at fast=0 --samples 0` on a patched copy
+(schematic, 2026-12-25): bits_ok 2 of 2, margin_ns 0.57 against 0.67 without the fault, t_rdone_ns 1.25 against 1.36.
+The LOW margins of the clean design run from 0.67 ns (ff) to 1.9 ns (ss), and 1.0 to 1.5 ns at cap = low
+(signoff/caplow.toml), while the weak cell, sense, rdet and replica cells sit at the 4-sigma and 3-sigma points.
+
+**Cause.** The replica rule gives the LOW tap about 5 % of slack at cap = low, but the bench shows far more: the rule
+takes s = 3.5 % where the model gives 1.9 to 2.4 % in LOW, sigma_trip = 15 mV where the sense's devices give 9.6 mV,
+and it leaves out the delay from rdone through ctl's sae drivers, which the latch sees as margin. A 13 % loss of C_rep
+therefore stays inside the margin.
+
+**Open.** Nothing in the design was changed. The fault stays in as a listed miss (signoff/pending). Two ways forward,
+for the lead: aim the fault at a figure of the replica rule itself (unit_replica's rep_margin_low_pct, which should
+fall by about 13 points without the tap, an estimate not run) in a row at cap = low, or take the rule's slack back
+into access time, after which read_4sigma_low would see the tap.
