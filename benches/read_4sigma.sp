@@ -7,10 +7,10 @@
 * Parameters: fast (1 FAST from vdd, 10 ns cycle; 0 LOW from vlow, 20 ns), worst (1: sense, rdet and the two replica
 * cells at their 3-sigma worst too; 0: left to the run's mismatch samples, for read_4sigma_mc), both (1: both data
 * runs; 0: the data = 1 run alone, the slow read).
-* Figures: bits_ok (second reads right, of 2, or of 1 with both = 0), first_ok (first reads right, likewise), margin_ns (rbl crossing the
-* sense trip to sae at 50 %, second read of data 1), t_rdone_ns (rrwl 50 % to rdone 50 %, same read), iread_ratio
-* (the weak stack's DC Iread over the nominal stack's, rwl and rbl at the supply, q high) beside iread_lin (1 - 4 s,
-* with s from 1-sigma steps of each device at the same bias).
+* Figures: bits_ok (second reads right, of 2, or of 1 with both = 0), first_ok (first reads right, likewise),
+* margin_ns (rbl crossing the sense trip to sae at 50 %, second read of data 1), t_rdone_ns (rrwl 50 % to rdone
+* 50 %, same read), iread_ratio (the weak stack's DC Iread over the nominal stack's, rwl and rbl at the supply, q high)
+* beside iread_lin (1 - 4 s, with s from 1-sigma steps of each device at the same bias).
 .param fast=1
 .param worst=1
 .param both=1
@@ -19,7 +19,7 @@
 .param per='fast==1 ? 10n : 20n'
 .param tr=150p
 .param t1=1n
-* rd is held for 0.45 of the cycle; rdone comes at most 0.3 of it after rd at ss in both modes
+* rd is held for 0.45 of the cycle; rdone came 0.32 of it after rd at most (ss, LOW, schematic)
 .param rdw='0.45*per'
 .csparam per_c=per
 .csparam t1_c=t1
