@@ -7,11 +7,10 @@
 * The fall is a 200 ns ramp, slow enough to be DC (about 6 mV a nanosecond, against flips of well under a nanosecond),
 * in place of a DC sweep: ngspice solves each flip's sweep point again from scratch, which loses the other cells'
 * branches and took 12 s a run with one sweep a cell.
-* Figures: wtp_v (the lowest flip point of the 16 cells, bitline volts), wtp_rel (the same over the supply), drive_low_v
-* (the write driver's low level against a cell at full strength) and wtp_margin_rel ((wtp_v - drive_low_v) over the
-* supply). A cell that never flips leaves its measure empty, which voids the run.
+* The waveforms go to flip.txt, where meas/flip.tcl finds each cell's flip point and prints wtp_v (the lowest of the
+* 16, bitline volts), wtp_rel (over the supply), drive_low_v (the write driver's low level against a cell at full
+* strength) and wtp_margin_rel ((wtp_v - drive_low_v) over the supply).
 .param sup={vdd}
-.csparam sup_c=sup
 Vdd vdd 0 'sup'
 Vwwl wwl 0 'sup'
 Vhi hi 0 'sup'
@@ -61,53 +60,8 @@ vrblf rblf 0 'sup'
 .control
 set num_threads=1
 tran 0.1n 202n 0 0.5n
-let sv = sup_c
-let h = 0.5*sv
-* every cell must start on its stored branch
-let bad = 0 + (v(qa0)[0] lt 0.9*sv) + (v(qbb0)[0] lt 0.9*sv) + (v(qa1)[0] lt 0.9*sv) + (v(qbb1)[0] lt 0.9*sv) + (v(qa2)[0] lt 0.9*sv) + (v(qbb2)[0] lt 0.9*sv) + (v(qa3)[0] lt 0.9*sv) + (v(qbb3)[0] lt 0.9*sv) + (v(qa4)[0] lt 0.9*sv) + (v(qbb4)[0] lt 0.9*sv) + (v(qa5)[0] lt 0.9*sv) + (v(qbb5)[0] lt 0.9*sv) + (v(qa6)[0] lt 0.9*sv) + (v(qbb6)[0] lt 0.9*sv) + (v(qa7)[0] lt 0.9*sv) + (v(qbb7)[0] lt 0.9*sv)
-meas tran fa0 find v(bl) when v(qa0)=$&h fall=1
-meas tran fb0 find v(bl) when v(qbb0)=$&h fall=1
-meas tran fa1 find v(bl) when v(qa1)=$&h fall=1
-meas tran fb1 find v(bl) when v(qbb1)=$&h fall=1
-meas tran fa2 find v(bl) when v(qa2)=$&h fall=1
-meas tran fb2 find v(bl) when v(qbb2)=$&h fall=1
-meas tran fa3 find v(bl) when v(qa3)=$&h fall=1
-meas tran fb3 find v(bl) when v(qbb3)=$&h fall=1
-meas tran fa4 find v(bl) when v(qa4)=$&h fall=1
-meas tran fb4 find v(bl) when v(qbb4)=$&h fall=1
-meas tran fa5 find v(bl) when v(qa5)=$&h fall=1
-meas tran fb5 find v(bl) when v(qbb5)=$&h fall=1
-meas tran fa6 find v(bl) when v(qa6)=$&h fall=1
-meas tran fb6 find v(bl) when v(qbb6)=$&h fall=1
-meas tran fa7 find v(bl) when v(qa7)=$&h fall=1
-meas tran fb7 find v(bl) when v(qbb7)=$&h fall=1
-* least of the 16 flip points
-let w = fa0
-let w = 0.5*(w + fa1 - abs(w - fa1))
-let w = 0.5*(w + fa2 - abs(w - fa2))
-let w = 0.5*(w + fa3 - abs(w - fa3))
-let w = 0.5*(w + fa4 - abs(w - fa4))
-let w = 0.5*(w + fa5 - abs(w - fa5))
-let w = 0.5*(w + fa6 - abs(w - fa6))
-let w = 0.5*(w + fa7 - abs(w - fa7))
-let w = 0.5*(w + fb0 - abs(w - fb0))
-let w = 0.5*(w + fb1 - abs(w - fb1))
-let w = 0.5*(w + fb2 - abs(w - fb2))
-let w = 0.5*(w + fb3 - abs(w - fb3))
-let w = 0.5*(w + fb4 - abs(w - fb4))
-let w = 0.5*(w + fb5 - abs(w - fb5))
-let w = 0.5*(w + fb6 - abs(w - fb6))
-let w = 0.5*(w + fb7 - abs(w - fb7))
-let rel = w/sv
-meas tran drive_low_v find v(dwbl) at=1n
-let mrel = (w - drive_low_v)/sv
-if bad = 0
-  echo "wtp_v = $&w"
-  echo "wtp_rel = $&rel"
-  echo "drive_low_v = $&drive_low_v"
-  echo "wtp_margin_rel = $&mrel"
-else
-  echo "error: $&bad cells did not start on their stored branch"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata flip.txt v(bl) v(vdd) v(dwbl) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qbb0) v(qbb1) v(qbb2) v(qbb3) v(qbb4) v(qbb5) v(qbb6) v(qbb7)
 .endc
 .end

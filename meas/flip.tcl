@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# Write trip of the write_margin bench: the bitline voltage at which each cell's stored node falls through half the
+# supply while the bitline falls, and the least of them against the write driver's own low level.
+#
+#   tclsh meas/flip.tcl FILE
+#
+# FILE is the deck's `wrdata` output with wr_singlescale and wr_vecnames: a header "time v(bl) v(vdd) v(dwbl)
+# v(NODE) ...", then one row of numbers a time point. v(bl) is the falling bitline, v(dwbl) the write driver's bitline
+# held low against a full-strength cell (its level in the first row is taken), and every other column a cell's stored
+# node, which must start above 0.9 of the supply. Prints wtp_v (the least flip point, V), wtp_rel (over the supply),
+# drive_low_v and wtp_margin_rel ((wtp_v - drive_low_v) over the supply). A missing or garbled file or column, a
+# bitline that does not fall, or a node that does not start high or never flips is an error (exit 1).
+
+namespace eval flip {}
+
+# {head rows}: the column names and the rows of numbers, in time order.
+proc flip::parse {path} {
+    if {![file readable $path]} { error "no waveform file $path" }
+    set f [open $path]; set text [read $f]; close $f
+    set lines [split [string trim $text] \n]
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name {time v(bl) v(vdd) v(dwbl)} {
+        if {[lsearch -exact $head $name] < 0} { error "the file has no column $name (it has: $head)" }
+    }
+    if {[llength $head] < 5} { error "the file has no stored-node column" }
+    set rows {}
+    set last -1
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $head]} { error "garbled row '$line'" }
+        foreach w $words {
+            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} { error "not a number '$w' in row '$line'" }
+        }
+        if {[lindex $words 0] < $last} { error "time runs backwards at '$line'" }
+        set last [lindex $words 0]
+        lappend rows $words
+    }
+    if {[llength $rows] < 2} { error "the file $path holds fewer than two time points" }
+    return [list $head $rows]
+}
+
+# The bitline voltage where the node in column col first falls through half the supply, by linear interpolation.
+proc flip::point {head rows col} {
+    set ibl [lsearch -exact $head v(bl)]
+    set ivdd [lsearch -exact $head v(vdd)]
+    set name [lindex $head $col]
+    set first [lindex $rows 0]
+    if {[lindex $first $col] < 0.9 * [lindex $first $ivdd]} { error "$name does not start on its stored value" }
+    set prev $first
+    foreach r [lrange $rows 1 end] {
+        set h [expr {0.5 * [lindex $r $ivdd]}]
+        set v0 [lindex $prev $col]; set v1 [lindex $r $col]
+        if {$v0 >= $h && $v1 < $h} {
+            set k [expr {($v0 - $h) / ($v0 - $v1)}]
+            return [expr {[lindex $prev $ibl] + $k * ([lindex $r $ibl] - [lindex $prev $ibl])}]
+        }
+        set prev $r
+    }
+    error "$name never falls through half the supply"
+}
+
+# dict wtp_v wtp_rel drive_low_v wtp_margin_rel over parsed data.
+proc flip::trip {parsed} {
+    lassign $parsed head rows
+    set ibl [lsearch -exact $head v(bl)]
+    set ivdd [lsearch -exact $head v(vdd)]
+    set vsup [lindex $rows 0 $ivdd]
+    if {$vsup <= 0} { error "the supply is $vsup V" }
+    if {[lindex $rows end $ibl] >= [lindex $rows 0 $ibl]} { error "the bitline does not fall" }
+    set least ""
+    for {set c 0} {$c < [llength $head]} {incr c} {
+        if {[lindex $head $c] in {time v(bl) v(vdd) v(dwbl)}} continue
+        set p [point $head $rows $c]
+        if {$least eq "" || $p < $least} { set least $p }
+    }
+    set drive [lindex $rows 0 [lsearch -exact $head v(dwbl)]]
+    return [dict create wtp_v $least wtp_rel [expr {$least / $vsup}] drive_low_v $drive \
+        wtp_margin_rel [expr {($least - $drive) / $vsup}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "flip.tcl"} {
+    if {[llength $argv] != 1} { puts stderr "usage: flip.tcl FILE"; exit 2 }
+    if {[catch {flip::trip [flip::parse [lindex $argv 0]]} result]} {
+        puts stderr "flip: $result"; exit 1
+    }
+    dict for {k v} $result { puts "$k = [format %.5g $v]" }
+}
