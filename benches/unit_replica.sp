@@ -1,8 +1,8 @@
 * unit_replica: the BAUM replica column (netlist/replica.spice) beside one BAUM column (netlist/column.spice), in FAST
 * mode (from vdd, 10 ns cycle, tap low) and then in LOW mode (from vlow, 20 ns cycle, tap high): the replica's load by
 * charge, two back-to-back reads, and the column's read of a stored 1 under the same wordline edge for comparison.
-* Drivers: pre_c_n and tap come from kit sky130_fd_sc_hd__buf_2s fed by PWLs with 150 ps edges on their own supply
-* (vdrv); rrwl and the column's rwl15 each come from an ideal-edge PWL through a kit buf_2 then buf_4 (about a wordline
+* Drivers: pre_c_n comes from a kit sky130_fd_sc_hd__buf_2 fed by a PWL with 150 ps edges on its own supply (vdrv);
+* tap comes from the macro's own ctl, whose mode_q a buf_2 holds (its other inputs low, its other outputs unloaded); rrwl and the column's rwl15 each come from an ideal-edge PWL through a kit buf_2 then buf_4 (about a wordline
 * driver's strength), each loaded like a row (64 fF: 15 more RPG gates 0.78/0.35 of about 3 fF and the row's wire, as unit_column). rdone drives
 * a kit inv_1 input and 10 fF of wire (its run to ctl and the sequencer). The column's other inputs are held by kit
 * buf_2s: its other wordlines, wen_c (write bitlines precharged, drivers off), sae and d low.
@@ -50,13 +50,15 @@ cq q 0 10f
 vpre pre_in 0 PWL(0 0 '1.0n*ts' 0 '1.0n*ts+tr' 'sup' '3.8n*ts' 'sup' '3.8n*ts+tr' 0
 + '11.0n*ts' 0 '11.0n*ts+tr' 'sup' '13.8n*ts' 'sup' '13.8n*ts+tr' 0
 + '19.0n*ts' 0 '19.0n*ts+tr' 'sup' '20.4n*ts' 'sup')
-vtap tap_in 0 'low==1 ? sup : 0'
+vmode mode_in 0 'low==1 ? 0 : sup'
 vwl wl_in 0 PWL(0 0 '1.2n*ts' 0 '1.2n*ts+tr' 'sup' '3.4n*ts' 'sup' '3.4n*ts+tr' 0
 + '11.2n*ts' 0 '11.2n*ts+tr' 'sup' '13.4n*ts' 'sup' '13.4n*ts+tr' 0)
 vlo lo_in 0 0
 
 xbpre pre_in 0 0 vdrv vdrv pre_c_n sky130_fd_sc_hd__buf_2
-xbtap tap_in 0 0 vdrv vdrv tap sky130_fd_sc_hd__buf_2
+xbmode mode_in 0 0 vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
+xblo lo_in 0 0 vdrv vdrv lo sky130_fd_sc_hd__buf_2
+xctl lo lo lo lo lo mode_q ctl_wl_en ctl_pre_c_n ctl_wen_c ctl_sae tap vdd 0 ctl
 * pre_c_n: 15 more columns' precharge gates and the row's wire (unit_column's 43 fF); tap: its wire from ctl
 cpre pre_c_n 0 43f
 ctap tap 0 5f
