@@ -18,6 +18,7 @@
 .include ../build/rtap.spice
 .include ../build/rdet.spice
 .include ../build/bitcell.spice
+.include ../build/blpre.spice
 
 .subckt shortbench rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
