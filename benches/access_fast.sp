@@ -1,6 +1,7 @@
 * access_fast: read access of the whole BAUM macro in FAST mode (T = 10 ns), clock pin to data pin, on the farthest
 * word (15): written 0 and read, written all ones and read (every q rises), written 0 and read (every q falls).
-* Pins driven and loaded as the BAUM architecture's section 5 says; the measures are in access_meas.spice.
+* Pins driven and loaded as the BAUM architecture's section 5 says. The post script meas/delay.tcl measures the
+* reads from access.txt.
 .include ../netlist/baum.spice
 .include pins.spice
 .include stim/access_fast.spice
@@ -12,6 +13,5 @@ Vdrv vdrv 0 {vdd}
 * The step bounds ngspice's largest time step (10 ps). With 20 ps the run ended in "timestep too small" at its
 * last time point (tt, 1.62 V, doc/notes/tran-last-step.md).
 .tran 0.01n 100n
-.csparam per=10n
-.include access_meas.spice
+.include access_wrdata.spice
 .end

@@ -1,6 +1,7 @@
 * access_low: read access of the whole BAUM macro in LOW mode (T = 20 ns), clock pin to data pin, on the farthest
 * word (15): written 0 and read, written all ones and read (every q rises), written 0 and read (every q falls).
-* Pins driven and loaded as the BAUM architecture's section 5 says; the measures are in access_meas.spice.
+* Pins driven and loaded as the BAUM architecture's section 5 says. The post script meas/delay.tcl measures the
+* reads from access.txt.
 .include ../netlist/baum.spice
 .include pins.spice
 .include stim/access_low.spice
@@ -12,6 +13,5 @@ Vdrv vdrv 0 {vlow}
 * The step bounds ngspice's largest time step: 40 ps, against LOW's slower edges; it ran through at tt (0 and 70 C,
 * 1.25 V), while 20 ps stopped access_fast and energy (doc/notes/tran-last-step.md).
 .tran 0.04n 200n
-.csparam per=20n
-.include access_meas.spice
+.include access_wrdata.spice
 .end
