@@ -10,8 +10,10 @@ Vddc vddc 0 {vdd}
 Vdrv vdrv 0 {vdd}
 .save v(vdd) v(clk) v(xdut.rd) v(xdut.rdone) v(xdut.xcore.rwl15) v(xdut.xcore.sae)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* The step bounds ngspice's largest time step (10 ps). With 20 ps the run ended in "timestep too small" at its
-* last time point (tt, 1.62 V, doc/notes/tran-last-step.md).
-.tran 0.01n 100n
+* trtol = 1 (ngspice's default is 7) lets truncation-error control place the steps on the read's edges, in place of a
+* small step bound; the bound stays at 0.2 ns, with which no run of full steps ends a hair short of a clock edge or
+* the stop time (doc/notes/tran-last-step.md, doc/notes/ci-budget.md).
+.options trtol=1
+.tran 0.2n 100n
 .include access_wrdata.spice
 .end
