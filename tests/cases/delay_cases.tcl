@@ -1,4 +1,5 @@
-# Writes the delay_*.txt inputs of tests/delay.test: tclsh tests/cases/delay_cases.tcl (from the project's root).
+# Writes the delay_*.txt inputs of tests/delay.test but delay_empty.txt and delay_garbled.txt, which are hand-written:
+# tclsh tests/cases/delay_cases.tcl (from the project's root).
 #
 # Each file is a wrdata table of the access schedule at T = 10 ns and 1.8 V, built from piecewise-linear signals, so
 # linear interpolation between its rows is exact and every crossing has a known time. The clock rises through 0.9 V at
