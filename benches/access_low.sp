@@ -1,5 +1,6 @@
 * access_low: read access of the whole BAUM macro in LOW mode (T = 20 ns), clock pin to data pin, on the farthest
-* word (15): written 0 and read, written all ones and read (every q rises), written 0 and read (every q falls).
+* word (15): preset to 0 by .ic (stim file) and read, written all ones and read (every q rises), written 0 and read
+* (every q falls).
 * Pins driven and loaded as the BAUM architecture's section 5 says. The post script meas/delay.tcl measures the
 * reads from access.txt.
 .include ../netlist/baum.spice
@@ -14,6 +15,6 @@ Vdrv vdrv 0 {vlow}
 * small step bound; the bound stays at 0.2 ns, with which no run of full steps ends a hair short of a clock edge or
 * the stop time (doc/notes/tran-last-step.md, doc/notes/ci-budget.md).
 .options trtol=1
-.tran 0.2n 200n
+.tran 0.2n 180n
 .include access_wrdata.spice
 .end

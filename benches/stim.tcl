@@ -10,7 +10,8 @@
 # (FAST) or 0 (LOW).
 # Timing (BAUM architecture, section 5): cycle k spans [k T, (k+1) T); inputs change at k T with 150 ps edges; clk rises
 # at k T + T/2 and falls at (k+1) T (50 % duty). Cycle 0 holds rst_n low; cycle 1 is the idle clock that sets mode;
-# the schedule's accesses follow from cycle 2. A high level is {vdd} in FAST mode and {vlow} in LOW mode.
+# the schedule's accesses follow from cycle 2. A high level is {vdd} in FAST mode and {vlow} in LOW mode. The words
+# that the schedule presets get .ic lines on their cells' q and qb.
 
 set inputs {clk rst_n ce we mode a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15}
 set edge 0.15
@@ -83,6 +84,14 @@ proc stimulus {name period mode} {
     append out "* $n cycles; a deck runs to [expr {($n + 1) * $period}] ns, so that the last read is sampled before its next edge.\n"
     foreach pin $inputs {
         append out "V${pin}_s ${pin}_s 0 [pwl [points $tl $pin]]\n"
+    }
+    foreach {addr word} [patterns::preset $name] {
+        append out "* word $addr preset to [format 0x%04X $word]: bit b is the cell of row $addr in column b\n"
+        for {set b 0} {$b < 16} {incr b} {
+            set q [expr {($word >> $b) & 1 ? "{$::level}" : "0"}]
+            set qb [expr {($word >> $b) & 1 ? "0" : "{$::level}"}]
+            append out ".ic v(xdut.xcore.xc$b.q$addr)=$q v(xdut.xcore.xc$b.qb$addr)=$qb\n"
+        }
     }
     return $out
 }

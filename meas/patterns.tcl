@@ -40,8 +40,9 @@ proc patterns::schedule {name} {
             for {set a 0} {$a < 16} {incr a} { lappend ops [list R $a 0] }
         }
         access {
-            # The farthest word (15): written 0, read; all ones, read (every q rises); 0, read (every q falls).
-            foreach d {0x0000 0xFFFF 0x0000} { lappend ops [list W 15 $d] [list R 15 0] }
+            # The farthest word (15), preset to 0: read; all ones, read (every q rises); 0, read (every q falls).
+            lappend ops [list R 15 0]
+            foreach d {0xFFFF 0x0000} { lappend ops [list W 15 $d] [list R 15 0] }
             lappend ops [list I 0 0]
         }
         standby {
@@ -65,10 +66,20 @@ proc patterns::schedule {name} {
     return $ops
 }
 
-# The reads of a schedule, in order, as {cycle addr expected_word}: a memory model replays the writes.
+# The words that a schedule's deck presets with .ic before the first access, as {addr word ...}. The access benches
+# measure reads, not the write before the first one, so their word starts stored.
+proc patterns::preset {name} {
+    switch -- $name {
+        access { return {15 0x0000} }
+        default { return {} }
+    }
+}
+
+# The reads of a schedule, in order, as {cycle addr expected_word}: a memory model replays the presets and writes.
 proc patterns::reads {name} {
     variable first_cycle
     set memory [dict create]
+    foreach {addr word} [preset $name] { dict set memory $addr [expr {$word}] }
     set out {}
     set cycle $first_cycle
     foreach op [schedule $name] {

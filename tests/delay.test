@@ -1,4 +1,4 @@
-# Tests of the delay script (meas/delay.tcl). Inputs from tests/cases/delay_cases.tcl, T = 10 ns, clock at 55 and 75 ns.
+# Tests of the delay script (meas/delay.tcl). Inputs from tests/cases/delay_cases.tcl, T = 10 ns, clock at 45 and 65 ns.
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -14,40 +14,40 @@ test delay-1.0 {the clean run: every q 2.6 ns after its clock, and each stage wh
                sae_peak_rel sae_width_ns} { format %.4f [dict get $f $name] }
 } -result {2.6000 2.6000 2.6000 0.5000 0.5000 1.0000 0.2000 0.4000 1.0000 0.6000}
 
-test delay-1.1 {the access schedule gives 32 edges: 16 rising in cycle 5, 16 falling in cycle 7} -body {
+test delay-1.1 {the access schedule gives 32 edges: 16 rising in cycle 4, 16 falling in cycle 6} -body {
     set e [delay::edges access]
     list [llength $e] [lindex $e 0] [lindex $e 16] [llength [lsearch -all -index 2 $e rise]]
-} -result {32 {5 0 rise} {7 0 fall} 16}
+} -result {32 {4 0 rise} {6 0 fall} 16}
 
-test delay-2.0 {a ramp of 1.8 V/ns from 57 ns crosses half supply at 57.5 ns: 2.5 ns} -body {
+test delay-2.0 {a ramp of 1.8 V/ns from 47 ns crosses half supply at 47.5 ns: 2.5 ns} -body {
     figure delay_ramp.txt t_q0_rise_ns
 } -result 2.5000
 
-test delay-2.1 {half the slope moves the crossing to 58 ns: 3.0 ns, and it becomes the worst edge} -body {
+test delay-2.1 {half the slope moves the crossing to 48 ns: 3.0 ns, and it becomes the worst edge} -body {
     list [figure delay_ramp_half_slope.txt t_q0_rise_ns] [figure delay_ramp_half_slope.txt t_access_ns]
 } -result {3.0000 3.0000}
 
-test delay-2.2 {the threshold follows the supply: at 1.2 V, 1.2 V/ns from 57 ns still crosses at 57.5 ns} -body {
+test delay-2.2 {the threshold follows the supply: at 1.2 V, 1.2 V/ns from 47 ns still crosses at 47.5 ns} -body {
     figure delay_ramp_1v2.txt t_q0_rise_ns
 } -result 2.5000
 
 test delay-3.0 {a late rising edge is the worst, and sae to q includes it} -body {
     set f [figures delay_late_rise.txt]
     list [format %.4f [dict get $f t_access_ns]] [dict get $f worst_edge] [format %.4f [dict get $f t_sae_q_ns]]
-} -result {3.6000 {q3 rise in cycle 5} 1.4000}
+} -result {3.6000 {q3 rise in cycle 4} 1.4000}
 
 test delay-3.1 {a late falling edge gives the same worst as a late rising one} -body {
     set f [figures delay_late_fall.txt]
     list [format %.4f [dict get $f t_access_ns]] [dict get $f worst_edge] [figure delay_late_rise.txt t_access_ns]
-} -result {3.6000 {q12 fall in cycle 7} 3.6000}
+} -result {3.6000 {q12 fall in cycle 6} 3.6000}
 
 test delay-4.0 {a swapped edge (q5 falls where every q rises) is caught} -body {
     figures delay_swapped.txt
-} -returnCodes error -result {no rise edge of v(q5) through 0.9 V between 55.0000 and 63.0000 ns}
+} -returnCodes error -result {no rise edge of v(q5) through 0.9 V between 45.0000 and 53.0000 ns}
 
 test delay-4.1 {a missing edge fails} -body {
     figures delay_missing_edge.txt
-} -returnCodes error -result {no fall edge of v(q9) through 0.9 V between 75.0000 and 83.0000 ns}
+} -returnCodes error -result {no fall edge of v(q9) through 0.9 V between 65.0000 and 73.0000 ns}
 
 test delay-4.2 {an edge after its read's window counts as missing} -body {
     figures delay_edge_after_window.txt

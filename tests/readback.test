@@ -22,9 +22,9 @@ test patterns-reads-1.0 {the checker schedule reads 32 words, from cycle 18, wit
     list [llength $r] [lindex $r 0] [lindex $r 16] [format 0x%04X [lindex $r 31 2]]
 } -result {32 {18 0 43690} {50 0 21845} 0xAAAA}
 
-test patterns-reads-2.0 {the access schedule reads word 15 three times: 0, all ones, 0} -body {
+test patterns-reads-2.0 {the access schedule reads word 15 (preset to 0) three times: 0, all ones, 0} -body {
     patterns::reads access
-} -result {{3 15 0} {5 15 65535} {7 15 0}}
+} -result {{2 15 0} {4 15 65535} {6 15 0}}
 
 test patterns-reads-3.0 {a schedule that reads before writing is refused} -body {
     proc patterns::schedule_bad {} {}

@@ -3,7 +3,7 @@
 #
 # Each file is a wrdata table of the access schedule at T = 10 ns and 1.8 V, built from piecewise-linear signals, so
 # linear interpolation between its rows is exact and every crossing has a known time. The clock rises through 0.9 V at
-# 55 ns (cycle 5, every q rises) and 75 ns (cycle 7, every q falls); the read path follows at rd +0.5 ns, RWL +1.0 ns,
+# 45 ns (cycle 4, every q rises) and 65 ns (cycle 6, every q falls); the read path follows at rd +0.5 ns, RWL +1.0 ns,
 # rdone +2.0 ns, sae +2.2 ns (to +2.8 ns), q +2.6 ns, each edge 0.1 or 0.2 ns long.
 
 set here [file dirname [file normalize [info script]]]
@@ -41,19 +41,19 @@ proc pwl_at {points t} {
 proc base {} {
     set s [dict create]
     dict set s v(vdd) [list 0 $::vdd]
-    dict set s v(clk) [concat [pulse 55 60] [pulse 75 80]]
-    dict set s v(xdut.rd) [concat [pulse 55.5 58] [pulse 75.5 78]]
-    dict set s v(xdut.xcore.rwl15) [concat [pulse 56 58.5] [pulse 76 78.5]]
-    dict set s v(xdut.rdone) [concat [pulse 57 59] [pulse 77 79]]
-    dict set s v(xdut.xcore.sae) [concat [pulse 57.2 57.8] [pulse 77.2 77.8]]
-    for {set b 0} {$b < 16} {incr b} { dict set s v(q$b) [concat [step 57.6 0] [step 77.6 $::vdd]] }
+    dict set s v(clk) [concat [pulse 45 50] [pulse 65 70]]
+    dict set s v(xdut.rd) [concat [pulse 45.5 48] [pulse 65.5 68]]
+    dict set s v(xdut.xcore.rwl15) [concat [pulse 46 48.5] [pulse 66 68.5]]
+    dict set s v(xdut.rdone) [concat [pulse 47 49] [pulse 67 69]]
+    dict set s v(xdut.xcore.sae) [concat [pulse 47.2 47.8] [pulse 67.2 67.8]]
+    for {set b 0} {$b < 16} {incr b} { dict set s v(q$b) [concat [step 47.6 0] [step 67.6 $::vdd]] }
     return $s
 }
 
-# Write signals s as a table over the union of their breakpoints, from 0 to 90 ns.
+# Write signals s as a table over the union of their breakpoints, from 0 to 80 ns.
 proc write_case {file s {columns {}}} {
     if {$columns eq ""} { set columns $::names }
-    set times {0 90}
+    set times {0 80}
     dict for {name points} $s {
         foreach {t v} $points { lappend times $t }
     }
@@ -70,39 +70,39 @@ proc write_case {file s {columns {}}} {
 
 write_case delay_good.txt [base]
 
-# q0's rise as a slow ramp from 57 ns: 1.8 V/ns crosses half supply at 57.5 ns, 0.9 V/ns at 58 ns.
+# q0's rise as a slow ramp from 47 ns: 1.8 V/ns crosses half supply at 47.5 ns, 0.9 V/ns at 48 ns.
 set s [base]
-dict set s v(q0) [concat {57 0 58 1.8} [step 77.6 $vdd]]
+dict set s v(q0) [concat {47 0 48 1.8} [step 67.6 $vdd]]
 write_case delay_ramp.txt $s
-dict set s v(q0) [concat {57 0 59 1.8} [step 77.6 $vdd]]
+dict set s v(q0) [concat {47 0 49 1.8} [step 67.6 $vdd]]
 write_case delay_ramp_half_slope.txt $s
 
-# The same ramp at a 1.2 V supply: half supply is 0.6 V, crossed at 57.5 ns by 1.2 V/ns.
+# The same ramp at a 1.2 V supply: half supply is 0.6 V, crossed at 47.5 ns by 1.2 V/ns.
 set vdd 1.2
 set s [base]
-dict set s v(q0) [concat {57 0 58 1.2} [step 77.6 $vdd]]
+dict set s v(q0) [concat {47 0 48 1.2} [step 67.6 $vdd]]
 write_case delay_ramp_1v2.txt $s
 set vdd 1.8
 
 # q5 falls in the rising read and rises in the falling one.
 set s [base]
-dict set s v(q5) [concat [step 57.6 $vdd] [step 77.6 0]]
+dict set s v(q5) [concat [step 47.6 $vdd] [step 67.6 0]]
 write_case delay_swapped.txt $s
 
 # One late edge, 1 ns behind the others: q3 in the rising read, or q12 in the falling read.
 set s [base]
-dict set s v(q3) [concat [step 58.6 0] [step 77.6 $vdd]]
+dict set s v(q3) [concat [step 48.6 0] [step 67.6 $vdd]]
 write_case delay_late_rise.txt $s
 set s [base]
-dict set s v(q12) [concat [step 57.6 0] [step 78.6 $vdd]]
+dict set s v(q12) [concat [step 47.6 0] [step 68.6 $vdd]]
 write_case delay_late_fall.txt $s
 
-# q9 never falls; q9 falls only after the read's window (7.3 T to 8.3 T).
+# q9 never falls; q9 falls only after the read's window (6.3 T to 7.3 T).
 set s [base]
-dict set s v(q9) [step 57.6 0]
+dict set s v(q9) [step 47.6 0]
 write_case delay_missing_edge.txt $s
 set s [base]
-dict set s v(q9) [concat [step 57.6 0] [step 84 $vdd]]
+dict set s v(q9) [concat [step 47.6 0] [step 74 $vdd]]
 write_case delay_edge_after_window.txt $s
 
 # No sae column.
