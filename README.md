@@ -111,25 +111,42 @@ lengths; the pick is the least within the area, leakage and C_rbl budgets (`make
 
 ### Bench run times (DR10)
 
-From the CI run above, one ngspice thread a run, six runs at a time; each run's time is its run folder's deck to its
-log's last write:
+CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
+cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is the plan for the next CI run;
+that run fills in the measured times. DR10 stays open: the plan is over the budget, by the pattern and mode-change
+runs, for which no setting was found that keeps their figures (doc/notes/ci-budget.md).
 
-| bench | runs | longest run, min | all runs, core-min |
-|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 10.4 | 94.9 |
-| access_fast (5 corners, 0 and 70 C; ff at 1.98 V, 0 C for access_ff_races) | 11 | 8.6 | 87.4 |
-| access_low (5 corners, 0 and 70 C) | 10 | 4.7 | 46.1 |
-| pattern_fast (5 corners) | 5 | 8.0 | 37.0 |
-| mode_change (5 corners) | 5 | 10.2 | 34.8 |
-| energy | 1 | 13.6 | 13.6 |
-| standby | 1 | 7.5 | 7.5 |
-| address_fast | 1 | 4.0 | 4.0 |
-| hold (300 mismatch samples, DC) | 300 | under 0.1 | 3.1 |
-| read_stack (200 mismatch samples, DC) | 200 | under 0.1 | 0.7 |
-| corners (5 corners, DC) | 5 | under 0.1 | under 0.1 |
+A planned minute is a run measured on another machine (2026-12-25, schematic, `signoff sim` or a copy of its deck;
+doc/notes/ci-budget.md) divided by 1.15, the ratio of that machine's pattern_fast run at tt (8.50 minutes) to the mean
+pattern_fast run of the first cut's CI (7.4 minutes). Benches without a lever keep the first cut's CI figures. Peak memory is the largest resident
+size of one ngspice run.
 
-The whole CI run took 58.2 minutes (`.ci/run` prints "CI time"). A whole-macro transient holds about 3.3 GB in ngspice,
-so `make test` runs as many at a time as memory allows (six on this machine's 23 GB).
+| bench | runs | first cut (CI of c91fb09), core-min | planned, min a run | planned, core-min | peak memory, GB | planned from |
+|---|---|---|---|---|---|---|
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 94.9 | 9.5 | 95 | 3.1 | first cut |
+| pattern_fast (5 corners) | 5 | 37.0 | 7.4 | 37 | 3.1 | first cut |
+| mode_change (5 corners) | 5 | 34.8 | 7.0 | 35 | 3.1 | first cut |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 87.4 | 2.0 | 22 | 3.1 | ss, 70 C, 1.62 V: 2.34 min |
+| access_low (5 corners, 0 and 70 C) | 10 | 46.1 | 2.0 | 20 | 3.1 | ss, 0 C, 1.25 V: 2.27 min |
+| energy | 1 | 13.6 | 2.5 | 2.5 | 3.1 | tt, 1.3 V: 2.93 min |
+| standby | 1 | 7.5 | 7.5 | 7.5 | 3.1 | first cut |
+| address_fast | 1 | 4.0 | 4.0 | 4.0 | 3.1 | first cut |
+| hold (300 mismatch samples, DC) | 300 | 3.1 | 0.01 | 3.1 | 0.1 | first cut |
+| read_stack (200 mismatch samples, DC) | 200 | 0.7 | under 0.01 | 0.7 | 0.1 | first cut |
+| corners (5 corners, DC) | 5 | under 0.1 | under 0.1 | 0.1 | 0.1 | first cut |
+| builds and tcltest suites | | | | 0.1 | | 3 s on that machine |
+| today's CI | | about 330 | | 227 | | |
+| mismatch rows (to come) | | | | 15 | | the plan's estimate |
+| drawn column's configuration (to come) | 10 | | 1 | 10 | | assumed |
+| planted faults (to come), on short benches only | | | | 10 | | assumed |
+| model: block runs and its access runs, 5 corners, both modes (to come) | 10 + block runs | | 2.0 | 27 | 3.1 | the access runs above, 7 for block runs (assumed) |
+| sequencer flow (to come) | 1 | | 5 | 5 | | the plan's estimate |
+| all of CI | | | | 294 | | budget 200 |
+
+signoff starts the runs in the order of the rows, the locked rows first, so the pattern rows start first; mode_change
+leads the project's rows. A whole-macro transient peaks at 3.14 GB while ngspice reads the netlist, whatever the bench
+saves, so `make test` runs as many at a time as memory allows (six on a 23 GB machine). At six at a time the plan is
+about 40 minutes of simulation on 8 cores today, and about 50 with the parts to come.
 
 ## Sign-off
 

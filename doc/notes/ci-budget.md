@@ -1,0 +1,96 @@
+# CI over its budget: the levers tried
+
+**Seen:** the CI run of the first cut (commit c91fb09) took 58 minutes on 8 cores and about 330 core-minutes of
+ngspice. The budget is 200 core-minutes summed over everything CI runs, at the speed of the machine that ran that CI,
+with 30 minutes on 8 cores as the aim (design review RV1, RV7). The whole-macro transients must come down to about 120
+core-minutes, since the mismatch rows, the drawn column, the planted faults, the model's runs and the flow take the
+rest.
+
+## How the runs were timed
+
+Every run below is one ngspice process on one core, made on another machine than CI's on 2026-12-25 from commit
+c46ccff (hvt pull-ups in the bitcell) on, schematic, while other runs shared that machine. The time is the process's
+wall-clock time (`/usr/bin/time -v`, which also gives the peak memory). A run of `signoff sim` is named by its bench and
+corner. A "copy" is the deck that signoff wrote for such a run (run.sp, with its cells.spice and .spiceinit), changed
+in the one line named and run by plain ngspice as signoff runs it, so that only that line differs.
+
+That machine is slower than the one that ran the first cut's CI: `signoff sim signoff/baum.toml pattern_fast --corner
+tt` took 8.50 minutes there against the first cut's mean pattern_fast run of 7.4 minutes, so its minutes are divided
+by 1.15 to give the budget's minutes.
+
+## Kept
+
+**Access and energy benches: truncation-error control in place of a small step bound.** The step bound of access_fast
+and energy (10 ps) and of access_low (40 ps) stood in for the "timestep too small" of a 20 ps bound, whose cause is now
+found (doc/notes/tran-last-step.md). The benches now run with a 0.2 ns bound and a tighter truncation-error tolerance
+than ngspice's default trtol of 7, which lets the steps grow across the read's edges: trtol = 1 in access_fast and
+energy, 0.5 in access_low, whose slower edges need it.
+
+| run (copy of) | bound, options | minutes | t_access_ns | t_clk_rd_ns | t_rd_rwl_ns | t_sae_q_ns |
+|---|---|---|---|---|---|---|
+| access_fast, ss, 70 C, 1.62 V | 10 ps (first cut, `signoff sim`) | 8.73 | 3.8352 | 0.7229 | 0.8571 | 0.3688 |
+| | 0.2 ns | 1.61 | 4.0478 | 0.7780 | 0.9401 | 0.4312 |
+| | 50 ps | 2.81 | 3.8573 | 0.7274 | 0.8626 | 0.3700 |
+| | 0.2 ns, trtol = 1 (kept) | 2.25 | 3.8404 | 0.7271 | 0.8630 | 0.3710 |
+| | 0.2 ns, trtol = 0.5 | 2.34 | 3.8317 | | | |
+| access_low, ss, 0 C, 1.25 V | 40 ps (first cut, `signoff sim`) | 5.08 | 9.9483 | 2.4195 | 2.4507 | 0.9444 |
+| | 10 ps | 23.67 | 9.9465 | 2.4207 | 2.4491 | 0.9441 |
+| | 0.2 ns | 2.01 | 10.0746 | 2.4194 | 2.4954 | 0.9606 |
+| | 0.2 ns, trtol = 1 | 2.70 | 10.0026 | 2.4250 | 2.4719 | 0.9451 |
+| | 0.1 ns, trtol = 1 | 2.67 | 9.9739 | | 2.4592 | |
+| | 0.2 ns, trtol = 0.5 (kept) | 2.45 | 9.9624 | | 2.4568 | |
+
+The first cut's CI gave 3.8328 ns and 9.9505 ns at these corners, before the hvt pull-ups. In FAST the kept setting
+reads 5 ps (0.14 %) over the 10 ps bound at a quarter of its time; in LOW it reads 16 ps (0.16 %) over the 10 ps bound
+at half the time of the 40 ps bound. sae's peak and width moved by under 0.01 vdd and 0.03 ns.
+
+The energy bench at tt, 1.3 V, 180 ns (`signoff sim` as it stood, then a copy with the kept setting): e_read_pj 2.2264
+with the 10 ps bound in 18.84 minutes, 2.2322 (0.26 % more) with trtol = 1 in 2.93 minutes. The charge of each phase
+moved by under 5 fC (decode 0.1538 to 0.1550, bitlines 0.2118 to 0.2141, sense 0.3711 to 0.3708, restore 0.9769 to
+0.9815 pC).
+
+**Access benches: word 15 preset by .ic.** The access schedule wrote word 15 to 0 before its first read. That word
+now starts stored, by .ic on the 16 cells' q and qb (typed out by benches/stim.tcl from patterns::preset), and the
+bench runs the architecture's 2 writes and 3 reads in 9 cycles instead of 10. `signoff sim` of access_fast at ss,
+70 C, 1.62 V with trtol = 1: 3.84044 ns in 2.64 minutes with the write, 3.84095 ns in 2.34 minutes with the preset.
+`signoff sim` of access_low at ss, 0 C, 1.25 V with trtol = 0.5: 9.9624 ns (copy, with the write) and 9.9796 ns in
+2.27 minutes with the preset, 17 ps more; at ff, 0 C, 1.98 V (access_ff_races) access_fast gave 1.6018 ns in 2.19
+minutes with every one of its 32 edges found (the first cut's CI: 1.6069 ns).
+
+**The delay script.** meas/delay.tcl reads the access benches' waveform table in place of their meas lines. On the
+copies above it gave the meas lines' figures to 0.1 ps (t_access_ns 4.04782 and 10.0745 against 4.0478 and 10.0746);
+it costs nothing measurable.
+
+**Longest runs first.** signoff starts the runs in the order of the rows, the locked rows first (the pattern rows lead
+them), then the project's rows in the order of signoff/baum.toml. mode_change, five runs of about 7 minutes, was the
+last project row, so its runs ended CI alone; it is now the first.
+
+## Dropped
+
+**Energy: words 0 and 15 preset by .ic.** The same preset in the energy bench saves two of its nine cycles (about
+0.6 core-minutes), but moved e_read_pj from 2.2322 to 2.2450 pJ at tt (trtol = 1 both), a read whose energy is over
+its limit and being worked on; the bench keeps its writes.
+
+**reltol = 3e-3 and bypass = 1 on the pattern benches.** A copy of pattern_fast at tt with `.options reltol=3e-3` took
+8.04 minutes, and one with `.options bypass=1` 7.69 minutes, against 8.50. Both moved the figure: the `signoff sim` run
+as it stands reads word 4 wrong in the checkerboard's first pass (0x0000 for 0xAAAA, 504 bits of 512), while both copies
+read all 512 bits right. A copy to 240 ns with reltol = 1e-4 also reads word 4 right (0xAAAA), with sae rising 0.45 ns
+after column 1's sense output, so the wrong read looks like an error of the default tolerance rather than a race; until
+it is understood, no tolerance lever can be judged on the pattern benches, and these two would save 5 to 10 % only.
+The earlier trials gave a 1 ns bound 11 % and gear integration 44 % more time; neither was repeated here.
+
+**A 0.2 ns bound alone, or 50 ps, on the access benches.** See the table: 0.2 ns at the default trtol reads 0.21 ns
+(5.5 %) late in FAST and 0.13 ns late in LOW; 50 ps costs 25 % more time than trtol = 1 for a figure 17 ps further off.
+
+**Memory.** Every whole-macro run peaked at 3.13 to 3.14 GB, whatever it saved: the peak is reached while ngspice reads
+the netlist of the kit's device models and instances, before the transient starts, and the benches already save only
+the pins and the probes that their measures read. Eight runs need 25 GB, so on a 23 GB machine at most six run at
+once, as the Makefile's JOBS already works out.
+
+## What stays over
+
+The kept levers take the access runs from 133 to about 42 core-minutes and energy from 13.6 to 2.5. The pattern
+rows (15 runs, 132 core-minutes) and mode_change (5 runs, 35) keep their cost, so the whole-macro benches plan at
+about 223 core-minutes against the 120 asked for, and all of CI at about 294 against 200; the README's table gives the
+plan bench by bench. The pattern and mode-change runs alone are 167 core-minutes, so the budget is out of reach
+until their cost per simulated cycle comes down, which no simulator setting has done without moving a figure.
