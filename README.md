@@ -144,7 +144,7 @@ size of one ngspice run.
 | all of CI | | | | 294 | | budget 200 |
 
 signoff starts the runs in the order of the rows, the locked rows first, so the pattern rows start first; mode_change
-leads the project's rows. A whole-macro transient peaks at 3.14 GB while ngspice reads the netlist, whatever the bench
+leads the project's rows. A whole-macro transient peaks at 3.14 GB, set by the netlist and not by what the bench
 saves, so `make test` runs as many at a time as memory allows (six on a 23 GB machine). At six at a time the plan is
 about 40 minutes of simulation on 8 cores today, and about 50 with the parts to come.
 

@@ -82,9 +82,9 @@ The earlier trials gave a 1 ns bound 11 % and gear integration 44 % more time; n
 **A 0.2 ns bound alone, or 50 ps, on the access benches.** See the table: 0.2 ns at the default trtol reads 0.21 ns
 (5.5 %) late in FAST and 0.13 ns late in LOW; 50 ps costs 25 % more time than trtol = 1 for a figure 17 ps further off.
 
-**Memory.** Every whole-macro run peaked at 3.13 to 3.14 GB, whatever it saved: the peak is reached while ngspice reads
-the netlist of the kit's device models and instances, before the transient starts, and the benches already save only
-the pins and the probes that their measures read. Eight runs need 25 GB, so on a 23 GB machine at most six run at
+**Memory.** Every whole-macro run peaked at 3.13 to 3.14 GB: runs of 90 ns and of 670 ns, and a copy that saved 19
+more vectors, alike. The peak is set by the netlist (the kit's device models and some 4,800 transistors), not by what a
+bench saves, and the benches already save only the pins and the probes that their measures read. Eight runs need 25 GB, so on a 23 GB machine at most six run at
 once, as the Makefile's JOBS already works out.
 
 ## What stays over
