@@ -32,17 +32,18 @@ energy, 0.5 in access_low, whose slower edges need it.
 | | 0.2 ns | 1.61 | 4.0478 | 0.7780 | 0.9401 | 0.4312 |
 | | 50 ps | 2.81 | 3.8573 | 0.7274 | 0.8626 | 0.3700 |
 | | 0.2 ns, trtol = 1 (kept) | 2.25 | 3.8404 | 0.7271 | 0.8630 | 0.3710 |
-| | 0.2 ns, trtol = 0.5 | 2.34 | 3.8317 | | | |
+| | 0.2 ns, trtol = 0.5 | 2.34 | 3.8317 | 0.7226 | 0.8563 | 0.3716 |
 | access_low, ss, 0 C, 1.25 V | 40 ps (first cut, `signoff sim`) | 5.08 | 9.9483 | 2.4195 | 2.4507 | 0.9444 |
 | | 10 ps | 23.67 | 9.9465 | 2.4207 | 2.4491 | 0.9441 |
 | | 0.2 ns | 2.01 | 10.0746 | 2.4194 | 2.4954 | 0.9606 |
 | | 0.2 ns, trtol = 1 | 2.70 | 10.0026 | 2.4250 | 2.4719 | 0.9451 |
-| | 0.1 ns, trtol = 1 | 2.67 | 9.9739 | | 2.4592 | |
-| | 0.2 ns, trtol = 0.5 (kept) | 2.45 | 9.9624 | | 2.4568 | |
+| | 0.1 ns, trtol = 1 | 2.67 | 9.9739 | 2.4260 | 2.4592 | 0.9481 |
+| | 0.2 ns, trtol = 0.5 (kept) | 2.45 | 9.9624 | 2.4279 | 2.4568 | 0.9530 |
 
 The first cut's CI gave 3.8328 ns and 9.9505 ns at these corners, before the hvt pull-ups. In FAST the kept setting
 reads 5 ps (0.14 %) over the 10 ps bound at a quarter of its time; in LOW it reads 16 ps (0.16 %) over the 10 ps bound
-at half the time of the 40 ps bound. sae's peak and width moved by under 0.01 vdd and 0.03 ns.
+at half the time of the 40 ps bound. sae's peak and width moved by under 0.01 vdd and 0.03 ns. FAST at trtol = 0.5 is as close (3.5 ps under) and
+no faster on that machine, so access_fast keeps 1.
 
 The energy bench at tt, 1.3 V, 180 ns (`signoff sim` as it stood, then a copy with the kept setting): e_read_pj 2.2264
 with the 10 ps bound in 18.84 minutes, 2.2322 (0.26 % more) with trtol = 1 in 2.93 minutes. The charge of each phase
@@ -51,7 +52,7 @@ moved by under 5 fC (decode 0.1538 to 0.1550, bitlines 0.2118 to 0.2141, sense 0
 
 **Access benches: word 15 preset by .ic.** The access schedule wrote word 15 to 0 before its first read. That word
 now starts stored, by .ic on the 16 cells' q and qb (typed out by benches/stim.tcl from patterns::preset), and the
-bench runs the architecture's 2 writes and 3 reads in 9 cycles instead of 10. `signoff sim` of access_fast at ss,
+bench runs the architecture's 2 writes and 3 reads in 90 ns instead of 100 (FAST). `signoff sim` of access_fast at ss,
 70 C, 1.62 V with trtol = 1: 3.84044 ns in 2.64 minutes with the write, 3.84095 ns in 2.34 minutes with the preset.
 `signoff sim` of access_low at ss, 0 C, 1.25 V with trtol = 0.5: 9.9624 ns (copy, with the write) and 9.9796 ns in
 2.27 minutes with the preset, 17 ps more; at ff, 0 C, 1.98 V (access_ff_races) access_fast gave 1.6018 ns in 2.19

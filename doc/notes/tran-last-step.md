@@ -28,6 +28,6 @@ full ones): it finds the 20 ps case, and it holds each bench's own bound at leas
 later corner and stop time. 0.2 ns stays a quarter of a bound clear in every bench.
 
 **Fix:** no whole-macro bench bounds its step below 0.2 ns now. The access and energy benches get their accuracy from
-truncation-error control instead (`.options trtol=1`), which keeps the steps short on the edges where the bound used
+truncation-error control instead (`.options trtol`, 1 or 0.5), which keeps the steps short on the edges where the bound used
 to (doc/notes/ci-budget.md has the figures). A new bound must pass tests/tranbound.test. A run that still stops this
 way fails its row in CI, as any run that can't finish must.
