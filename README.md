@@ -126,8 +126,8 @@ size of one ngspice run.
 | pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 94.9 | 9.5 | 95 | 3.1 | first cut |
 | pattern_fast (5 corners) | 5 | 37.0 | 7.4 | 37 | 3.1 | first cut |
 | mode_change (5 corners) | 5 | 34.8 | 7.0 | 35 | 3.1 | first cut |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 87.4 | 2.0 | 22 | 3.1 | ss, 70 C, 1.62 V: 2.34 min |
-| access_low (5 corners, 0 and 70 C) | 10 | 46.1 | 2.0 | 20 | 3.1 | ss, 0 C, 1.25 V: 2.27 min |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 87.4 | 1.9 | 21 | 3.1 | the 11 runs: 23.8 min in all |
+| access_low (5 corners, 0 and 70 C) | 10 | 46.1 | 2.25 | 22.5 | 3.1 | the 10 runs of the row: 25.9 min in all |
 | energy | 1 | 13.6 | 2.5 | 2.5 | 3.1 | tt, 1.3 V: 2.93 min |
 | standby | 1 | 7.5 | 7.5 | 7.5 | 3.1 | first cut |
 | address_fast | 1 | 4.0 | 4.0 | 4.0 | 3.1 | first cut |
@@ -135,13 +135,13 @@ size of one ngspice run.
 | read_stack (200 mismatch samples, DC) | 200 | 0.7 | under 0.01 | 0.7 | 0.1 | first cut |
 | corners (5 corners, DC) | 5 | under 0.1 | under 0.1 | 0.1 | 0.1 | first cut |
 | builds and tcltest suites | | | | 0.1 | | 3 s on that machine |
-| today's CI | | about 330 | | 227 | | |
+| today's CI | | about 330 | | 229 | | |
 | mismatch rows (to come) | | | | 15 | | the plan's estimate |
 | drawn column's configuration (to come) | 10 | | 1 | 10 | | assumed |
 | planted faults (to come), on short benches only | | | | 10 | | assumed |
 | model: block runs and its access runs, 5 corners, both modes (to come) | 10 + block runs | | 2.0 | 27 | 3.1 | the access runs above, 7 for block runs (assumed) |
 | sequencer flow (to come) | 1 | | 5 | 5 | | the plan's estimate |
-| all of CI | | | | 294 | | budget 200 |
+| all of CI | | | | 296 | | budget 200 |
 
 signoff starts the runs in the order of the rows, the locked rows first, so the pattern rows start first; mode_change
 leads the project's rows. A whole-macro transient peaks at 3.14 GB, set by the netlist and not by what the bench

@@ -58,6 +58,10 @@ bench runs the architecture's 2 writes and 3 reads in 90 ns instead of 100 (FAST
 2.27 minutes with the preset, 17 ps more; at ff, 0 C, 1.98 V (access_ff_races) access_fast gave 1.6018 ns in 2.19
 minutes with every one of its 32 edges found (the first cut's CI: 1.6069 ns).
 
+Every run of the two rows (`signoff sim signoff/baum.toml access_fast` and `access_low`, each at its row's ten
+conditions, 2026-12-25) found all its edges: access_fast 2.34 to 3.84 ns in 21.3 minutes, access_low 4.48 to 9.98 ns
+in 25.9 minutes, against 2.34 to 3.83 and 4.49 to 9.95 ns in the first cut's CI.
+
 **The delay script.** meas/delay.tcl reads the access benches' waveform table in place of their meas lines. On the
 copies above it gave the meas lines' figures to 0.1 ps (t_access_ns 4.04782 and 10.0745 against 4.0478 and 10.0746);
 it costs nothing measurable.
@@ -90,8 +94,8 @@ once, as the Makefile's JOBS already works out.
 
 ## What stays over
 
-The kept levers take the access runs from 133 to about 42 core-minutes and energy from 13.6 to 2.5. The pattern
+The kept levers take the access runs from 133 to about 44 core-minutes and energy from 13.6 to 2.5. The pattern
 rows (15 runs, 132 core-minutes) and mode_change (5 runs, 35) keep their cost, so the whole-macro benches plan at
-about 223 core-minutes against the 120 asked for, and all of CI at about 294 against 200; the README's table gives the
+about 225 core-minutes against the 120 asked for, and all of CI at about 296 against 200; the README's table gives the
 plan bench by bench. The pattern and mode-change runs alone are 167 core-minutes, so the budget is out of reach
 until their cost per simulated cycle comes down, which no simulator setting has done without moving a figure.
