@@ -19,3 +19,10 @@ therefore stays inside the margin.
 for the lead: aim the fault at a figure of the replica rule itself (unit_replica's rep_margin_low_pct, which should
 fall by about 13 points without the tap, an estimate not run) in a row at cap = low, or take the rule's slack back
 into access time, after which read_4sigma_low would see the tap.
+
+**Fix (the fault's aim).** unit_replica now takes tap from the macro's own ctl (mode_q held by a kit buffer) in place
+of a buffer of its own, and signoff/caplow.toml holds the replica rule itself at cap = low (rows replica_rule_fast and
+replica_rule_low on unit_replica, the drawn column extracted). A second entry of the same patch,
+fault_tap_inverted_rule, aims there. At ss_caplow (`signoff sim signoff/caplow.toml unit_replica --corner ss_caplow`,
+2026-12-25) the clean design gives +5.5 % FAST and +4.9 % LOW over the rule; a patched copy gives +17.1 % FAST and
+-5.8 % LOW, so the row fails. The entry on read_4sigma_low stays as a listed miss.
