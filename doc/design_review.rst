@@ -1,0 +1,252 @@
+BAUM design review
+==================
+
+This table keeps every finding of the reviews of BAUM: the design review of the plan (DR1 to DR12), the second review
+of the plan (cases 1 to 6), the review of the first cut, the review of the plan for the second and third parts and the
+held-out comparison with a register file (RV1 to RV12), and what the project's own runs found. Each row gives the
+failing case in short, its severity, the fix or the reason for none, and the row or run that covers it. "CI" is the
+`signoff run` of every configuration made by `.ci/run`, whose figures the README's results table gives, with the
+commit and date of that run. Figures are from the schematic unless they say extracted (the drawn column) or model.
+
+Severity: **high**, a function or a specification row fails; **medium**, a margin, a budget or a check is short;
+**low**, a document or a cost.
+
+The design review of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 36 35
+
+   * - finding
+     - severity
+     - fix
+     - covered by
+   * - DR1 write ends with the bitlines released while WWL is high
+     - high
+     - R7 in ctl: wen_c = wr OR ww_far, the far end of the dummy row's loaded WWL copy (second review, case 1)
+     - project rows write_release (a cell 3 sigma weak for writing, written and read back at fnsp and ff in both modes)
+       and write_release_order (wwl15 below 0.1 of the supply before wen_c falls); pattern rows at every corner (CI)
+   * - DR2 read ends with precharge on while RWL is high
+     - high
+     - R3 in ctl: pre_c_n = rd OR wl_far; sae from rdone; edge-triggered latch (R4); rdone ends the read wordlines
+     - access_ff_races (every q edge found at ff, 1.98 V, 0 C); pattern rows at ff (CI); unit_rowdec's t_pre_lead_ns at
+       seven crossings (doc/notes/crossings.md)
+   * - DR3 transmission-gate tap
+     - high
+     - no switch on rrbl: a MIM whose plate an nfet grounds in LOW, precharged to vdd with rrbl in FAST
+     - read_4sigma_low at every corner and read_4sigma_low_caplow (CI); mode_change at every corner (CI)
+   * - DR4 a keeper on rbl unseen by the replica
+     - medium
+     - no keeper on rbl or rrbl
+     - pattern_low at fnsp and ff; read_4sigma_low at ss and snfp and at cap = low (CI)
+   * - DR5 the model misread the reference's beta
+     - medium
+     - beta as the sensitivity ratio; body effect on dVread only; each device fitted alone
+     - tests/stack_sigma.test (CI's tcltest run); model against Monte Carlo by hand (`tclsh model/stack_sigma.tcl
+       --mc`); the project row model_vs_mc is a later part (signoff/pending)
+   * - DR6 the kit's sf and fs sections swapped
+     - high
+     - corners snfp (process fs) and fnsp (process sf) in the locked limits
+     - project rows corners_tt, corners_ss, corners_ff, corners_snfp, corners_fnsp (CI)
+   * - DR7 trip point and detector offset
+     - high
+     - pfet_01v8_lvt pull-ups and L = 1 nfets in sense and rdet; the offset term in the replica rule
+     - read_4sigma_fast and read_4sigma_low with sense and rdet at their 3-sigma trip against the weak cell, every
+       corner; read_4sigma_mc (CI)
+   * - DR8 the vddc split took drivers out of the energy rows
+     - medium
+     - every driver of a core net in ctl or rowdec on vdd; vddc feeds the sequencer alone
+     - the netlist (netlist/baum.spice); standby and energy measure i(vdd) (CI)
+   * - DR9 the sequencer's share of the access
+     - medium
+     - sae and every core driver in ctl
+     - access_fast and access_low print each stage's time through meas/delay.tcl (CI)
+   * - DR10 the CI time budget
+     - medium
+     - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
+       preset by .ic, mode_change first among the project rows (doc/notes/ci-budget.md)
+     - open: the README's bench table from the CI run; the pattern and mode-change runs keep their cost, so CI stays
+       over 200 core-minutes (signoff/pending, ci_budget)
+   * - DR11 the enable line's decode stage
+     - medium
+     - R1: wl_en gates the predecoders two gate delays after rd or wr
+     - unit_rowdec's v_rwl0_glitch at seven crossings (doc/notes/crossings.md); address_fast_tt (CI)
+   * - DR12 the read-energy split
+     - medium
+     - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
+     - read_energy and c_rbl unmet, with their attempts (signoff/pending, doc/notes/read-energy.md)
+
+The second review of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 36 35
+
+   * - case
+     - severity
+     - fix
+     - covered by
+   * - 1 the write interlock watches a line that a write never fires
+     - high
+     - the dummy row has a loaded WWL copy fired by wl_en and wr; ctl releases wen_c on its far end (ww_far)
+     - write_release_order at fnsp and ff (CI); unit_rowdec's t_r7_ns at seven crossings
+   * - 2 the checkerboard passes with address bits ignored
+     - high
+     - project row address_fast_tt: each word its address and complement
+     - address_fast_tt (CI)
+   * - 3 the replica can't meet its rule in FAST
+     - high
+     - a fixed MIM on rrbl in both modes; the LOW tap adds to it
+     - replica_rule_fast and replica_rule_low at cap = low (CI, signoff/caplow.toml)
+   * - 4 replica margin never tested with slow transistors and low MIM
+     - high
+     - MIMs sized at the kit's low limit; ss, snfp and fnsp with res and cap low in a configuration of their own
+     - read_4sigma_low_caplow and the replica_rule rows (CI, signoff/caplow.toml)
+   * - 5 the floating MIM plate goes below ground
+     - high
+     - rtap precharges the plate to vdd with rrbl in FAST
+     - read_4sigma judged on the second of two back-to-back reads (CI); unit_replica's plate_min and drift
+   * - 6 the model applies the body effect to threshold mismatch
+     - medium
+     - A and B in the review's form, with a self-check of its example
+     - tests/stack_sigma.test (CI's tcltest run)
+
+The review of the first cut, the plan of the later parts and the register file
+------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 36 35
+
+   * - finding
+     - severity
+     - fix
+     - covered by
+   * - RV1 CI's cost leaves no room for what comes next
+     - medium
+     - as DR10
+     - open (ci_budget in signoff/pending): the README's bench table from the CI run
+   * - RV2 a 10 ps step bound made the access and energy runs 7 times dearer
+     - low
+     - cause found (full steps summing to just short of a breakpoint, doc/notes/tran-last-step.md); 0.2 ns bound with
+       trtol; the access word preset by .ic
+     - tests/tranbound.test (CI's tcltest run); access figures within 16 ps of the 10 ps runs
+       (doc/notes/ci-budget.md); the README's bench table
+   * - RV3 the access delays were measured by meas lines, not a Tcl script
+     - medium
+     - meas/delay.tcl, the access benches' post script
+     - tests/delay.test (CI's tcltest run); access rows (CI)
+   * - RV4 the read energy is over its limit
+     - high
+     - attempts recorded in doc/notes/read-energy.md
+     - read_energy unmet (signoff/pending)
+   * - RV5 no row holds writability under mismatch
+     - high
+     - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V
+     - write_margin unmet at snfp, 1.25 V (signoff/pending, doc/notes/write-margin-snfp.md); write_release met
+   * - RV6 the review table called the CI budget covered
+     - low
+     - DR10 and RV1 stay open until a CI run shows the budget met
+     - this table
+   * - RV7 the CI budget of 150 core-minutes cannot add up
+     - medium
+     - 200 core-minutes over all of CI; faults on short benches (read_4sigma, unit_replica, the column's LVS)
+     - open, as DR10
+   * - RV8 the column's own configuration would never judge the extracted column
+     - high
+     - the column is the only listed cell of signoff/column.toml; column_rw's deck includes its drivers itself
+     - column_rw on the extracted column at every corner, with DRC and LVS (CI)
+   * - RV9 cap = low cannot be an `at` condition
+     - medium
+     - signoff/caplow.toml with three corners of its own
+     - read_4sigma_low_caplow, replica_rule_fast, replica_rule_low (CI)
+   * - RV10 the weak cell cannot be reached inside the extracted column
+     - high
+     - netlist/column_sch.spice, a schematic column under another name whose rbl carries the extraction's 10.1 fF of
+       wire
+     - read_4sigma, read_4sigma_mc, write_release (CI)
+   * - RV11 two pending items had no part to close them
+     - low
+     - C_rbl measured on the extracted column; model_vs_mc goes to the model's part
+     - c_rbl and model_vs_mc in signoff/pending with their state
+   * - RV12 the macro leaks three times as much as a register file
+     - medium
+     - pfet_01v8_hvt pull-ups in the bitcell, and hvt pfets in the WWL and wen_c drivers (doc/notes/standby-hvt.md)
+     - leakage row (CI); 0.139 uA at ff, 70 C, 1.35 V by `signoff sim`, against the register file's 0.145 uA
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 36 35
+
+   * - finding
+     - severity
+     - fix
+     - covered by
+   * - sae = rd AND rdone was a runt at ss, 1.62 V, 0 C
+     - high
+     - sae from rdone alone (doc/notes/sae-runt-ss.md)
+     - access rows print sae's peak and width at every corner (CI)
+   * - standby leakage of 4.68 uA (lvt sense pull-ups, L = 0.15 driver pfets)
+     - high
+     - header pfets on the skewed inverters, L = 0.18 line drivers (doc/notes/standby-leakage.md)
+     - leakage row (CI)
+   * - bench stimulus lost its edges past 100 ns
+     - high
+     - stim-time-digits (doc/notes/stim-time-digits.md)
+     - tests/stim.test (CI's tcltest run)
+   * - benches that set their own vlow ignored the corner's
+     - medium
+     - doc/notes/bench-vlow-override.md
+     - the LOW rows at every corner (CI)
+   * - the tcltest runner passed when a test file failed to load
+     - medium
+     - doc/notes/tcltest-file-errors.md
+     - tests/all.tcl (CI)
+   * - the replica's floating MIM plate went below ground
+     - high
+     - as the second review's case 5 (doc/notes/replica-floating-plate.md)
+     - as case 5
+   * - `>` in an ngspice `let` line is an output redirect
+     - medium
+     - doc/notes/ngspice-let-redirect.md
+     - mode_change (CI)
+   * - the drawn column's first periphery broke poly, metal2 and latch-up rules
+     - medium
+     - doc/notes/column-layout-drc.md
+     - DRC of signoff/column.toml (CI)
+   * - the drawn column's C_rbl is 23.8 fF, over its 20 fF budget
+     - medium
+     - periphery drawn within the pitch (from 25.6 to 27.8 fF); the replica's wire and cfix follow the extraction
+       (doc/notes/column-c-rbl-extracted.md)
+     - c_rbl in signoff/pending; replica_rule rows at cap = low (CI)
+   * - the drawn periphery's wiring slows the sense (sae to q 0.59 ns against 0.35 at tt, FAST)
+     - medium
+     - not made: the sae buffer and latch inverters need sizing for the drawn loads
+       (doc/notes/column-periphery-wiring.md)
+     - access rows on the extracted column (CI)
+   * - the inverted tap drive still reads the 4-sigma cell in LOW
+     - medium
+     - the fault aimed at the replica rule at cap = low as well (doc/notes/replica-tap-fault-margin.md)
+     - fault_tap_inverted_rule (CI); the entry on read_4sigma_low is a listed miss
+   * - a DC sweep of many cells lost their stored branches
+     - low
+     - a slow ramp in place of the sweep (doc/notes/write-margin-dc-sweep.md)
+     - write_margin (CI)
+   * - read_sigma does not catch a read pull-down gated by qb (sigma/mean of the leakage 0.64 %)
+     - medium
+     - fault_read_stack aims at read_4sigma_fast, which it fails
+     - fault_read_stack (CI)
+   * - unit_rowdec shows the dummy RWL 40 ps ahead of rwl15 at tt (180 ps at ss, 1.25 V); that bench leaves the
+       replica's two rcells off rrwl and loads rwl15 with a capacitor
+     - medium
+     - none yet; read_4sigma runs the real rowdec and replica with the weak cell in row 15 and holds its margin
+     - read_4sigma (CI); R2 on the macro's own rows is not measured (listed in the README)
+   * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
+     - low
+     - none yet; the model's part will rework the script
+     - model_vs_mc in signoff/pending
