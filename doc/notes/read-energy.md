@@ -39,3 +39,16 @@ margin, the dummy row's full load, the edge-triggered latch, the bench's q loads
 them. Candidates, each to be measured before it is kept: a replica factor taken from the measured sigma/I (1.93 %
 against the 7 % assumed), so that rdone comes earlier and the wordlines cut the bitlines' swing; C_rbl back within its
 20 fF (c_rbl); a sense latch whose master doesn't follow the restore. The row stays on signoff/pending.
+
+**On the drawn column.** With the column extracted (and the replica's cfix grown to 5.3 x 5.3 um for the extracted
+C_rbl), the energy bench gives 3.29 pJ (`signoff sim signoff/baum.toml energy --corner tt --at vlow=1.3`, 2026-12-25):
+q_read 2.54 pC, of which decode 0.23, bitlines 0.26, sense 0.71 and restore 1.33 pC. The sense and restore phases grew
+by 0.34 and 0.35 pC. The extraction puts about 27 fF of wiring on the sense's inner nets in each column (saeb 5.5,
+saed 5.1, s 2.9, m 2.6, mf 2.5, mb 2.4, sb 2.1, sn 1.7, pre_c 1.7 fF, every capacitor on the net summed), nets that
+switch on every read in all 16 columns, and 10.1 fF on rbl (doc/notes/column-c-rbl-extracted.md). The schematic had no
+wire on the sense's nets at all, so its 2.23 pJ was low by about this much.
+
+**Analysis.** Even the schematic's 2.23 pJ left only 0.23 pJ to find among parts that the plan fixes: the bench's q
+loads (about 0.33 pJ), full-swing read bitlines under the replica's margin (the nominal cell empties rbl long before
+the replica trips), the dummy row's full wordline load (rule R2) and the edge-triggered latch. On the drawn column the
+gap is 1.3 pJ, most of it wiring that a denser sense can halve at best.
