@@ -16,4 +16,4 @@ with trtol = 1 took no step over 69 ps between 227.0 and 227.6 ns and read word 
 `signoff sim signoff/baum.toml pattern_fast --corner tt` on the drawn column then reads 512 of 512 in 19.5 minutes,
 against 11.0 minutes at the default (both on this machine, 2026-12-25). pattern_low keeps the default for now: its LOW
 edges are twice as slow against the same 0.2 ns, and its ten runs at trtol = 1 would take CI past two hours on two
-cores; that is a risk that is written down here and in signoff/pending, not a finding of a run.
+cores; that is a risk written down here, not a finding of a run.
