@@ -15,7 +15,7 @@ XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) 
 all: netlists synth layout
 
 tools:
-	@for t in xschem ngspice yosys tclsh iverilog vvp signoff; do \
+	@for t in xschem ngspice yosys tclsh iverilog vvp magic signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "missing kit file: $(XSCHEMRC) (is PDK_ROOT set?)" >&2; exit 1; }
 	@test -f $(HD_SPICE) || { echo "missing kit file: $(HD_SPICE)" >&2; exit 1; }
