@@ -2,6 +2,7 @@
 # Clock-to-data delays of a BAUM read from a bench's waveform table (ngspice wrdata).
 
 source [file join [file dirname [file normalize [info script]]] patterns.tcl]
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval delay {
     # probes of the read path, as the benches' wrdata names them
@@ -21,35 +22,13 @@ namespace eval delay {
 # Parse a wrdata table: a header "time NAME ..." and one row of numbers a time point, after any lines starting with #
 # (the test inputs' own note). Returns a dict of the column names to lists of values ("time" included).
 proc delay::parse {path} {
-    if {![file readable $path]} { error "no waveform file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set lines [split [string trim $text] \n]
-    while {[string match #* [lindex $lines 0]]} { set lines [lrange $lines 1 end] }
-    if {[llength $lines] == 0 || [string trim [lindex $lines 0]] eq ""} { error "the file $path is empty" }
-    set head [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $head 0] ne "time"} { error "the file $path has no header starting with time (it starts: [lindex $head 0])" }
-    if {[llength [lsort -unique $head]] != [llength $head]} { error "the file $path names a column twice" }
-    set columns [lrepeat [llength $head] {}]
-    set last -Inf
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $head]} { error "garbled row '$line'" }
-        foreach w $words {
-            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} { error "not a number '$w' in row '$line'" }
-        }
-        if {[lindex $words 0] < $last} { error "time runs backwards at '$line'" }
-        set last [lindex $words 0]
-        set i 0
-        foreach w $words {
-            lset columns $i end+1 $w
-            incr i
-        }
-    }
-    if {[llength [lindex $columns 0]] < 2} { error "the file $path holds fewer than two time points" }
+    lassign [wrdata::table $path] head rows
     set table [dict create]
-    foreach name $head values $columns { dict set table $name $values }
+    set i 0
+    foreach name $head {
+        dict set table $name [lmap row $rows { lindex $row $i }]
+        incr i
+    }
     return $table
 }
 

@@ -11,31 +11,14 @@
 # drive_low_v and wtp_margin_rel ((wtp_v - drive_low_v) over the supply). A missing or garbled file or column, a
 # bitline that does not fall, or a node that does not start high or never flips is an error (exit 1).
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval flip {}
 
 # {head rows}: the column names and the rows of numbers, in time order.
 proc flip::parse {path} {
-    if {![file readable $path]} { error "no waveform file $path" }
-    set f [open $path]; set text [read $f]; close $f
-    set lines [split [string trim $text] \n]
-    set head [regexp -all -inline {\S+} [lindex $lines 0]]
-    foreach name {time v(bl) v(vdd) v(dwbl)} {
-        if {[lsearch -exact $head $name] < 0} { error "the file has no column $name (it has: $head)" }
-    }
+    lassign [wrdata::table $path {time v(bl) v(vdd) v(dwbl)}] head rows
     if {[llength $head] < 5} { error "the file has no stored-node column" }
-    set rows {}
-    set last -1
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $head]} { error "garbled row '$line'" }
-        foreach w $words {
-            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} { error "not a number '$w' in row '$line'" }
-        }
-        if {[lindex $words 0] < $last} { error "time runs backwards at '$line'" }
-        set last [lindex $words 0]
-        lappend rows $words
-    }
-    if {[llength $rows] < 2} { error "the file $path holds fewer than two time points" }
     return [list $head $rows]
 }
 

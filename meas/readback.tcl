@@ -12,6 +12,7 @@
 # column, or a sample time outside the run is an error (exit 1).
 
 source [file join [file dirname [file normalize [info script]]] patterns.tcl]
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval readback {
     variable before_edge 0.2e-9
@@ -19,29 +20,9 @@ namespace eval readback {
 
 # {columns rows}: the column names and the rows of numbers, in time order.
 proc readback::parse {path {nbits 16}} {
-    if {![file readable $path]} { error "no waveform file $path" }
-    set f [open $path]; set text [read $f]; close $f
-    set lines [split [string trim $text] \n]
-    set head [regexp -all -inline {\S+} [lindex $lines 0]]
     set want [list time v(vdd)]
     for {set b 0} {$b < $nbits} {incr b} { lappend want v(q$b) }
-    foreach name $want {
-        if {[lsearch -exact $head $name] < 0} { error "the file has no column $name (it has: $head)" }
-    }
-    set rows {}
-    set last -1
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $head]} { error "garbled row '$line'" }
-        foreach w $words {
-            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} { error "not a number '$w' in row '$line'" }
-        }
-        if {[lindex $words 0] < $last} { error "time runs backwards at '$line'" }
-        set last [lindex $words 0]
-        lappend rows $words
-    }
-    if {[llength $rows] < 2} { error "the file $path holds fewer than two time points" }
-    return [list $head $rows]
+    return [wrdata::table $path $want]
 }
 
 # The value of column col at time t, by linear interpolation (binary search on time).
