@@ -7,8 +7,10 @@ RPD) is sized by the effective-stack-variability model for minimum sigma(Iread)/
 Current Variability and its Dependence on Transistor Statistics", IEEE Custom Integrated Circuits Conference 2013,
 Table 1 and Sections II to IV): a pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down.
 
-This is the first cut: every block is transistors (xschem leaf cells, hand-written SPICE above them, estimated wire
-loads), simulated as schematics; nothing is drawn yet.
+Every block is transistors: xschem leaf cells with hand-written SPICE above them. The critical column (16 bitcells,
+precharge, write driver, sense) is drawn in Magic, and every bench that holds it simulates its extraction (capacitance
+only); the other blocks are schematics with estimated wire loads. The benches that shift one device of a weak cell use
+a schematic copy of the column (column_sch) whose read bitline carries the extraction's wire.
 
 ## Block diagram
 
@@ -40,9 +42,12 @@ loads), simulated as schematics; nothing is drawn yet.
 | blpre, wdrv, sense | xschem/*.sch | PMOS precharge; plain write driver; skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
 | predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
-| column, rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
+| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 357.6 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
+| rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
+| column_sch, shortbench | netlist/*.spice | the mismatch benches' schematic column and the short bench around one column (the macro's own ctl, rowdec and replica) |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
 | read-stack model | model/stack_sigma.tcl | the model, DC fits per device, the sizing sweep, model against Monte Carlo |
+| measurement scripts | meas/*.tcl | read-back of q (readback), hold SNM (snm), write trip (flip), clock-to-data delays and stages (delay); tcltest cases in tests/ |
 
 ## Results
 
@@ -150,24 +155,30 @@ about 40 minutes of simulation on 8 cores today, and about 50 with the parts to 
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool installed on the build machine that this project needs: `signoff run
-signoff/baum.toml` runs every bench at every corner of the locked specification and judges each row. Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off. While rows are open the verdict is SIGNOFF OPEN: everything not met
-or not built yet stands in `signoff/pending`, which CI prints.
+The project's sign-off is `signoff`, a tool installed on the build machine that this project needs. CI runs `signoff
+run` on each configuration of `signoff/`: `baum.toml` (kind models: every locked row of the specification and the
+project's rows on the whole macro and the short benches, with the drawn column extracted), `column.toml` (kind analog:
+the drawn column alone, its DRC, LVS and extraction, and the locked row column_rw) and `caplow.toml` (kind models: the
+LOW read of a 4-sigma cell and the replica rule at ss, snfp and fnsp with the kit's MIM at its low limit). The last line
+of each run is its verdict, and only **SIGNOFF PASS** is signed off. While rows are open the verdict is SIGNOFF OPEN:
+everything not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Setting up and running
 
-The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Yosys, Icarus Verilog, tclsh and
+The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Yosys, Icarus Verilog, tclsh and
 `signoff`; `.ci/run` installs the Debian packages it uses and stops with a message naming anything missing.
 
-    bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, signoff run
+    bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, every signoff run
     make sim              # the main job while working: pattern and access in both modes at typical
 
-Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make tcltest`, `make
-rtlcheck`, `make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus).
-One bench at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in
+Magic, build/layout/column.mag and .gds), `make layout-png` (doc/column_layout.png), `make tcltest`, `make rtlcheck`,
+`make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus), `make
+crossings` (each block's shortest bench at the crossings of the ranges, outside CI; doc/notes/crossings.md). One bench
+at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
 
 ## Documents
 
-`doc/design_review.rst` is the review table (design review DR1 to DR12 and the second review's cases 1 to 6, each with what
-covers it); `doc/notes/` holds a short note on each design failure met, with its cause and fix.
+`doc/design_review.rst` is the review table: every finding of the design review of the plan (DR1 to DR12), the second
+review (cases 1 to 6), the later reviews (RV1 to RV12) and the project's own runs, with its severity, fix and the run
+that covers it. `doc/notes/` holds a short note on each design failure met, with its cause and fix.

@@ -52,3 +52,15 @@ wire on the sense's nets at all, so its 2.23 pJ was low by about this much.
 loads (about 0.33 pJ), full-swing read bitlines under the replica's margin (the nominal cell empties rbl long before
 the replica trips), the dummy row's full wordline load (rule R2) and the edge-triggered latch. On the drawn column the
 gap is 1.3 pJ, most of it wiring that a denser sense can halve at best.
+
+**Attempt 2 (the sense redrawn, not in this release).** The sense of layout/column.tcl was redrawn as two facing
+strips with local metal1 (branch `sense`, commit 22e7f55), which brings the wiring on its inner nets from 26.7 to
+20.7 fF a column, with DRC, LVS and column_rw at every corner passing (`signoff run signoff/column.toml`, SIGNOFF PASS,
+2026-12-25). The energy bench on that column gives 3.08 pJ (decode 0.22, bitlines 0.27, sense 0.66, restore 1.22 pC;
+`signoff sim signoff/baum.toml energy --corner tt --at vlow=1.3`, extracted, 2026-12-25), against 3.29 pJ. sae to q
+stayed at 0.58 ns (unit_column, tt, FAST). The change arrived after this release's CI run had started, so it is not
+merged here: the release keeps the CI-checked drawing, and the next part takes the branch up.
+
+**Attempt 3: not made.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2
+bitline; coupling to wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row
+pitch, is the next step for both C_rbl and the restore charge.
