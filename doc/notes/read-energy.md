@@ -53,13 +53,15 @@ loads (about 0.33 pJ), full-swing read bitlines under the replica's margin (the 
 the replica trips), the dummy row's full wordline load (rule R2) and the edge-triggered latch. On the drawn column the
 gap is 1.3 pJ, most of it wiring that a denser sense can halve at best.
 
-**Attempt 2 (the sense redrawn, not in this release).** The sense of layout/column.tcl was redrawn as two facing
-strips with local metal1 (branch `sense`, commit 22e7f55), which brings the wiring on its inner nets from 26.7 to
-20.7 fF a column, with DRC, LVS and column_rw at every corner passing (`signoff run signoff/column.toml`, SIGNOFF PASS,
+**Attempt 2 (the sense redrawn, not in this release).** A copy of layout/column.tcl drew the sense's latch as one facing
+nfet strip and one pfet strip, each contact joined to its own net by one metal1 line, mf and sf on local metal1 with no
+metal2 track, the pre_c and sae inverters under the skewed inverter, and the crossed pfets of the transmission gates
+reaching saeb over a second track (so that s does not couple to saeb). That brings the wiring on the sense's inner nets
+from 26.7 to 20.7 fF a column (saed 5.11 to 3.85, mf 2.54 to 0.64, m 2.63 to 1.66 fF; saeb 5.48 to 5.95 fF), with DRC, LVS and column_rw at every corner passing (`signoff run signoff/column.toml`, SIGNOFF PASS,
 2026-12-25). The energy bench on that column gives 3.08 pJ (decode 0.22, bitlines 0.27, sense 0.66, restore 1.22 pC;
 `signoff sim signoff/baum.toml energy --corner tt --at vlow=1.3`, extracted, 2026-12-25), against 3.29 pJ. sae to q
 stayed at 0.58 ns (unit_column, tt, FAST). The change arrived after this release's CI run had started, so it is not
-merged here: the release keeps the CI-checked drawing, and the next part takes the branch up.
+in this release, which keeps the drawing that its CI run checked; the next part redraws the sense this way.
 
 **Attempt 3: not made.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2
 bitline; coupling to wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row
