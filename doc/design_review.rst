@@ -66,8 +66,8 @@ The design review of the plan
      - medium
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows (doc/notes/ci-budget.md)
-     - open: the README's bench table from the CI run; the pattern and mode-change runs keep their cost, so CI stays
-       over 200 core-minutes (signoff/pending, ci_budget)
+     - open: the CI run of e1563a5 took 86 minutes and 411 core-minutes (about 357 at the budget's speed) against
+       200; the README's bench table; ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
      - medium
      - R1: wl_en gates the predecoders two gate delays after rd or wr
@@ -127,7 +127,7 @@ The review of the first cut, the plan of the later parts and the register file
    * - RV1 CI's cost leaves no room for what comes next
      - medium
      - as DR10
-     - open (ci_budget in signoff/pending): the README's bench table from the CI run
+     - open, as DR10 (ci_budget in signoff/pending)
    * - RV2 a 10 ps step bound made the access and energy runs 7 times dearer
      - low
      - cause found (full steps summing to just short of a breakpoint, doc/notes/tran-last-step.md); 0.2 ns bound with

@@ -51,107 +51,131 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit c91fb09, with an empty HOME, on
-2026-12-25, which ran `signoff run -j 6 signoff/baum.toml` (CI time 3492 s, 58.2 minutes; about 330 core-minutes of
-ngspice). Every block was simulated as its schematic (xschem leaf cells, hand-written SPICE above them with estimated
-wire loads, the sequencer as kit-cell transistors); nothing is extracted, since nothing is drawn yet. The table is the
-one that run wrote (build/signoff/baum/spec/table.md), unchanged; "Where" names the corner of the worst figure (for a
-row whose figures are all equal, the first corner run).
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit e1563a5, with an empty HOME and
+JOBS=5, on 2026-12-25, which ran `signoff run -j 5` on `signoff/baum.toml`, `signoff/caplow.toml` and
+`signoff/column.toml` (CI time 5158 s, 86.0 minutes; exit 0). Verdicts: baum SIGNOFF OPEN (every failure on
+`signoff/pending`), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the layout fault).
+The commits after e1563a5 change only documents, notes and the measurement scripts' shared table reader
+(meas/wrdata.tcl): readback, delay and flip print the same figures with it as before on that run's 15 pattern, 21
+access and 40 of its 200 write_margin waveform files.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| FAST mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) |
-| FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.8328 | ns | ss temp=70 vdd=1.62 | 2.3375 | 3.8328 | met on the schematic |
-| LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 9.9505 | ns | ss temp=0 vlow=1.25 | 4.4856 | 9.9505 | met on the schematic |
-| LOW read access, clock to data, stretch | at most 8 | 9.9505 | ns | ss temp=0 vlow=1.25 | 4.4856 | 9.9505 | missed on the schematic (stretch) |
-| read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.019296 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.019296 | 0.019296 | met on the schematic |
-| hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 347.2 | mV | fnsp temp=0 vdd=1.25 sample 18 | 347.2 | 556.7 | met on the schematic |
-| standby leakage, clock stopped, sequencer excluded | at most 2 | 0.43479 | uA | ff vlow=1.35 | 0.43479 | 0.43479 | met on the schematic |
-| read energy of a 16-bit word, sequencer excluded | at most 2 | 2.2263 | pJ | tt vlow=1.3 | 2.2263 | 2.2263 | missed on the schematic |
-| FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
-| LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
-| self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| worst setup or hold slack at the slow corners | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.6069 | ns | ff temp=0 vdd=1.98 | 1.6069 | 1.6069 | met on the schematic |
-| nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met |
-| snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met |
-| fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met |
-| ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met |
-| ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met |
-| FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic |
+The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
+column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
+the macro or the short bench, with every other block as its schematic; signoff's Status column says "on the schematic"
+for kind models whatever the netlist, so the last column is the one to read. "Where" names the corner of the worst
+figure.
 
-Verdict of that run: SIGNOFF OPEN (0 failures outside `signoff/pending`), exit 0. The project rows added with the
-design review's and second review's cases are in the table's last eight lines: address_fast_tt (second review, case 2),
-access_ff_races (DR2), corners_tt, corners_ss, corners_ff, corners_snfp, corners_fnsp (DR6) and mode_change (DR3, run at
-tt, ss, ff, snfp and fnsp: 80 of 80 bits at each). Open and unmet, all in `signoff/pending`: read_energy (2.23 pJ
-against 2 pJ), the model and logic rows (not built yet), and the stretch row access_low_8ns (9.95 ns at ss, 0 C, 1.25 V
-against 8 ns). The stretch row pattern_low_1v2 was missed at ff (448 bits at 1.2 V) in an
-earlier CI run, made before sae was taken from rdone alone (doc/notes/sae-runt-ss.md); in this run it was met at all
-five corners (512 bits each). No run was made to show which change mended it.
+`signoff/baum.toml`:
 
-Block figures from single-bench runs while designing (`signoff sim signoff/baum.toml BENCH --corner C`, schematic,
-2026-12-25), not from the CI run:
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| pattern_fast_tt | FAST mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
+| pattern_low_tt | LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
+| pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
+| pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
+| pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3771 | ns | ss temp=70 vdd=1.62 | 2.6854 | 4.3771 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.171 | ns | ss temp=0 vlow=1.25 | 5.0784 | 11.171 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.171 | ns | ss temp=0 vlow=1.25 | 5.0784 | 11.171 | missed on the schematic (stretch) | column extracted |
+| read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
+| hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13287 | uA | ff vlow=1.35 | 0.13287 | 0.13287 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.2947 | pJ | tt vlow=1.3 | 3.2947 | 3.2947 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
+| logic_bench | self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
+| logic_reset | reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not built |
+| logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured | not built |
+| logic_slack_slow | worst setup or hold slack at the slow corners | at least 0 |  | ns |  |  |  | not measured | not built |
+| logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
+| address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8551 | ns | ff temp=0 vdd=1.98 | 1.8551 | 1.8551 | met on the schematic | column extracted |
+| corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
+| corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
+| corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
+| corners_ss | ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met | kit devices |
+| corners_ff | ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met | kit devices |
+| read_4sigma_fast | FAST mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=1 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| read_4sigma_low | LOW mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | -0.019219 |  | snfp vdd=1.25 sample 5 | -0.019219 | 0.30463 | missed on the schematic | schematic |
+| write_release | a cell 3 sigma weak for writing (both write pass gates weak, both pull-ups strong) in row 15 of the schematic column column_sch, written 0 and read, written 1 and read, both modes; reads right, of 2 | at least 2 | 2 | bits | fnsp fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20006 | ns | ff fast=1 | 0.20006 | 0.71161 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+
+`signoff/column.toml`:
+
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| column_rw | the drawn column, extracted (16 bitcells, precharge, write driver, sense), driven by the macro's own control, wordline-driver and replica cells with the other columns' wordline load: a checkerboard written into its 16 rows and read back, then the inverse, at 1.25 V in LOW mode and at 1.98 V in FAST mode; bits read right, of 32 | at least 32 | 32 | bits | tt vdd=1.25 | 32 | 32 | met | column extracted |
+
+`signoff/caplow.toml`:
+
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| read_4sigma_low_caplow | LOW mode at ss, snfp and fnsp with res and cap low: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | ss_caplow fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 3.0609 | % | snfp_caplow | 3.0609 | 10.671 | met on the schematic | column extracted |
+| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 2.7791 | % | snfp_caplow | 2.7791 | 11.415 | met on the schematic | column extracted |
+
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.29 pJ on the drawn column against 2 pJ),
+write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), the model and logic rows (not built yet), and
+the planted fault fault_tap_inverted's entry on read_4sigma_low (a listed miss; the same patch fails replica_rule_low
+in caplow). The stretch row access_low_8ns is missed (11.17 ns); pattern_low_1v2 is met at all five corners.
+
+Block figures from single-bench runs (`signoff sim`, 2026-12-25), not from the CI run:
 
 | figure | value | run |
 |---|---|---|
-| read stack sigma(Iread)/Iread, model against Monte Carlo (200 samples, tt, 1.3 V) | 1.95 % model, 1.92 % Monte Carlo, 20.0 uA | `tclsh model/stack_sigma.tcl --mc` (model and schematic Monte Carlo); the first cut's stack (RPG 0.6/0.15, RPD 0.42/0.5) gave 5.39 % |
-| C_rbl, read bitline load by charge | 21.7 fF (budget 20 fF, listed) | unit_replica, tt |
-| replica rule, C_rep / (Nr C_rbl) against the rule | 1.67 against 1.57 FAST, 1.88 against 1.73 LOW (typical MIM, before the last MIM resize) | unit_replica, tt |
-| rd to far-end RWL; R7 release after a real WWL at 0.1 vdd | 0.58 ns; 0.30 ns | unit_rowdec, tt |
-| old row's peak when the address moves with rd (DR11) | 0.17 mV | unit_rowdec, fnsp (before the rdone cut of wl_en) |
-| rd to far-end RWL at ss 0 C, ff 0 C | 0.90 ns, 0.43 ns | unit_rowdec (before the rdone cut of wl_en and the L = 0.18 driver pfets) |
+| read stack sigma(Iread)/Iread, model against Monte Carlo (200 samples, tt, 1.3 V) | 1.95 % model, 1.92 % Monte Carlo, 20.0 uA | `tclsh model/stack_sigma.tcl --mc` (model and schematic Monte Carlo) |
+| C_rbl, read bitline load by charge | 23.8 fF FAST, 23.5 fF LOW (budget 20 fF, listed) | unit_replica, tt, column extracted |
+| bitcell and column area | 14.34 um2 (architecture: 15 um2), 357.6 um2 | layout/column.tcl, signoff's column.area_um2 |
+| standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
+| crossings of the ranges | every block bench met at seven crossings but one listed miss | `make crossings` (doc/notes/crossings.md) |
 
 ![sigma/I against the size ratio](doc/stack_sigma.png)
 
 The sizing sweep (model, tt, 1.3 V, constant 20 uA): sigma(Iread)/Iread against (W/L)_PD/(W/L)_PG for each pair of
 lengths; the pick is the least within the area, leakage and C_rbl budgets (`make sizing`).
 
+![the drawn column](doc/column_layout.png)
+
 ### Bench run times (DR10)
 
 CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
-cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is the plan for the next CI run;
-that run fills in the measured times. DR10 stays open: the plan is over the budget, by the pattern and mode-change
-runs, for which no setting was found that keeps their figures (doc/notes/ci-budget.md).
+cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
+run's time is its run folder's deck to its log's last write, five runs at a time on 8 cores (a helper's layout runs
+shared the machine for its first 25 minutes), and the peak memory is the largest resident size of one ngspice run,
+sampled every 5 s. DR10 stays open: the run took 411 core-minutes here. This machine ran the first cut's
+pattern_fast in 8.50 minutes against 7.4 on the first cut's (doc/notes/ci-budget.md), so that is about
+357 core-minutes at the budget's speed, against 200; the pattern and mode-change runs alone take
+288. Levers kept and dropped are in doc/notes/ci-budget.md; the pattern_fast, address_fast and mode_change runs
+now take trtol = 1 for a numerical fault (doc/notes/pattern-latch-step.md), and every macro run carries the extracted
+column, so their cost rose.
 
-A planned minute is a run measured on another machine (2026-12-25, schematic, `signoff sim` or a copy of its deck;
-doc/notes/ci-budget.md) divided by 1.15, the ratio of that machine's pattern_fast run at tt (8.50 minutes) to the mean
-pattern_fast run of the first cut's CI (7.4 minutes). Benches without a lever keep the first cut's CI figures. Peak memory is the largest resident
-size of one ngspice run.
-
-| bench | runs | first cut (CI of c91fb09), core-min | planned, min a run | planned, core-min | peak memory, GB | planned from |
-|---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 94.9 | 9.5 | 95 | 3.1 | first cut |
-| pattern_fast (5 corners) | 5 | 37.0 | 7.4 | 37 | 3.1 | first cut |
-| mode_change (5 corners) | 5 | 34.8 | 7.0 | 35 | 3.1 | first cut |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 87.4 | 1.9 | 21 | 3.1 | the 11 runs: 23.8 min in all |
-| access_low (5 corners, 0 and 70 C) | 10 | 46.1 | 2.25 | 22.5 | 3.1 | the 10 runs of the row: 25.9 min in all |
-| energy | 1 | 13.6 | 2.5 | 2.5 | 3.1 | tt, 1.3 V: 2.93 min |
-| standby | 1 | 7.5 | 7.5 | 7.5 | 3.1 | first cut |
-| address_fast | 1 | 4.0 | 4.0 | 4.0 | 3.1 | first cut |
-| hold (300 mismatch samples, DC) | 300 | 3.1 | 0.01 | 3.1 | 0.1 | first cut |
-| read_stack (200 mismatch samples, DC) | 200 | 0.7 | under 0.01 | 0.7 | 0.1 | first cut |
-| corners (5 corners, DC) | 5 | under 0.1 | under 0.1 | 0.1 | 0.1 | first cut |
-| builds and tcltest suites | | | | 0.1 | | 3 s on that machine |
-| today's CI | | about 330 | | 229 | | |
-| mismatch rows (to come) | | | | 15 | | the plan's estimate |
-| drawn column's configuration (to come) | 10 | | 1 | 10 | | assumed |
-| planted faults (to come), on short benches only | | | | 10 | | assumed |
-| model: block runs and its access runs, 5 corners, both modes (to come) | 10 + block runs | | 2.0 | 27 | 3.1 | the access runs above, 7 for block runs (assumed) |
-| sequencer flow (to come) | 1 | | 5 | 5 | | the plan's estimate |
-| all of CI | | | | 296 | | budget 200 |
-
-signoff starts the runs in the order of the rows, the locked rows first, so the pattern rows start first; mode_change
-leads the project's rows. A whole-macro transient peaks at 3.14 GB, set by the netlist and not by what the bench
-saves, so `make test` runs as many at a time as memory allows (six on a 23 GB machine). At six at a time the plan is
-about 40 minutes of simulation on 8 cores today, and about 50 with the parts to come.
+| bench | runs | longest run, min | all runs, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+|---|---|---|---|---|---|
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 14.1 | 124.9 | 94.9 | 3.2 |
+| pattern_fast (5 corners; trtol = 1) | 5 | 22.2 | 105.4 | 37.0 | 3.2 |
+| mode_change (5 corners; trtol = 1) | 5 | 14.1 | 57.8 | 34.8 | 3.2 |
+| access_low (5 corners, 0 and 70 C) | 10 | 3.1 | 27.7 | 46.1 | 3.2 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.1 | 25.4 | 87.4 | 3.2 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 1.9 | 16.3 |  | 0.7 |
+| address_fast (tt; trtol = 1) | 1 | 11.6 | 11.6 | 4.0 | 3.2 |
+| standby | 1 | 11.5 | 11.5 | 7.5 | 3.2 |
+| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 8.5 |  | 0.7 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.7 | 3.1 | 0.0 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.1 |  | 0.1 |
+| caplow: unit_replica (3 corners) | 3 | 1.0 | 2.8 |  | 0.5 |
+| energy | 1 | 2.5 | 2.5 | 13.6 | 3.2 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 0.8 | 2.5 |  | 0.5 |
+| write_release (fnsp, ff, both modes) | 4 | 0.6 | 1.7 |  | 0.7 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.4 | 1.6 |  | 0.7 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.4 | 1.6 |  | 0.7 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.2 |  | 0.7 |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.9 | 0.7 | 0.0 |
+| corners (5 corners, DC) | 5 | 0.0 | 0.0 |  | 0.0 |
+| builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | |
+| all of CI | | | 411 | about 330 | |
 
 ## Sign-off
 
