@@ -16,3 +16,9 @@ within the pitch and the bitlines on 0.14 um metal2 brought it to the figures ab
 **Fix.** Not made. The array's share is set by the row pitch and the 16 RPG junctions, and what is left in the
 periphery is under 3 fF; the budget needs the read stack's pick made again (doc/notes/c-rbl-budget.md) with the
 drawn bitline's 7.4 fF in it. Until then c_rbl stays on signoff/pending with the extracted figure.
+
+**Consequence for the replica.** The replica's MIMs were sized for 21.7 fF at cap = low with about 5 % of slack, so
+23.8 fF would have put the replica rule below its factor there. rrbl now carries the extraction's 10.1 fF of wire (8.3
+before) and cfix grows from 4.9 to 5.3 um a side (netlist/replica.spice gives the sums). The rows replica_rule_fast and
+replica_rule_low of signoff/caplow.toml hold it: +3.1 % and +2.8 % at snfp with res and cap low, the least of the three
+corners (CI run of e1563a5, column extracted).
