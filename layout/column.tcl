@@ -163,9 +163,13 @@ save rstack
 set xn 1.2
 set xp 2.6
 set tracks {
-    rbl 0.28  mf 0.28  sf 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  m 1.48  sb 1.48  wen_c 1.88  sn 1.88  s 1.88
-    pre_c_n 2.28  wbl 2.795  mb 2.795  pre_c 3.195  vdd 3.625  saed 4.025  wblb 4.565  q 4.565  sae 4.565
+    rbl 0.28  saedl 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  mb 1.48  sb 1.48  wen_c 1.88  sn 1.88  m 1.88
+    s 1.88  pre_c_n 2.28  wbl 2.795  saed 2.795  pre_c 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
+    mf 1.9  sf 1.9
 }
+
+# nets whose nfet and pfet contacts face each other on one line: a straight m1 across, no track
+set local {mf sf}
 proc liney {k} { expr {-1.1 - 0.4 * $k} }
 
 # where: n or p, then l or r
@@ -193,14 +197,15 @@ proc chainlines {k items} {
 
 # m1 line at y from a device at x to the track of net, with its via
 proc line {net x y} {
-    global tracks drawn
+    global tracks drawn local
     set t [dict get $tracks $net]
     set x1 [expr {min($x - 0.145, $t - 0.16)}]
     set x2 [expr {max($x + 0.145, $t + 0.16)}]
     rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    lappend drawn [list $y $x1 $x2 $net]
+    if {$net in $local} return
     sq via1 $t $y 0.26
     rect m2 [expr {$t - 0.13}] [expr {$y - 0.16}] [expr {$t + 0.13}] [expr {$y + 0.16}]
-    lappend drawn [list $y $x1 $x2 $net]
 }
 
 proc chain {where k0 items {wire 1}} {
@@ -211,13 +216,19 @@ proc chain {where k0 items {wire 1}} {
         set it [lindex $items $i]
         set y [liney [lindex $lines $i]]
         if {[llength $it] > 1} {
-            lassign $it g L w flavour
+            lassign $it g L w flavour side
             set ya [liney [lindex $lines [expr {$i - 1}]]]
             set yb [liney [lindex $lines [expr {$i + 1}]]]
             set far [expr {$edge + $sgn * $w}]
             rect $diff [expr {min($edge, $far)}] $yb [expr {max($edge, $far)}] $ya
-            set pcx [expr {$edge - $sgn * $pcgap}]
-            set xe [expr {$far + $sgn * 0.13}]
+            # gate contact in the gap, or with side "out" beyond the strip's outer edge
+            if {$side eq "out"} {
+                set pcx [expr {$far + $sgn * $pcgap}]
+                set xe [expr {$edge - $sgn * 0.13}]
+            } else {
+                set pcx [expr {$edge - $sgn * $pcgap}]
+                set xe [expr {$far + $sgn * 0.13}]
+            }
             rect poly [expr {min($xe, $pcx)}] [expr {$y - $L / 2}] [expr {max($xe, $pcx)}] [expr {$y + $L / 2}]
             rect poly [expr {$pcx - 0.135}] [expr {$y - 0.165}] [expr {$pcx + 0.135}] [expr {$y + 0.165}]
             if {$flavour ne ""} {
@@ -299,24 +310,27 @@ foreach {where k items} $skinv_chains { chain $where $k $items 0 }
 rect nwell [expr {$xp - 0.18}] [expr {[liney 22] - 0.325}] [expr {$xp + 1.44}] [expr {[liney 18] + 0.325}]
 save skinv
 
+# The latch is one strip each side, nfets and pfets in the same order, so every contact faces its own net across
+# the gap. The transmission gates cross their clocks (an nfet on saeb faces a pfet on saed), so the nfets reach saed
+# from their outer side over a second saed track (saedl), and the two tracks meet at the saed inverter.
 set sense_chains {
-    nl 20 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf}
-    pr 24 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf}
-    nl 30 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    pr 30 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
-    nl 36 {saed {saeb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb}
-    pr 36 {saed {saeb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb}
-    nl 42 {mf {mb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    pr 42 {mf {mb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    nl 48 {mb {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf}
-    pr 50 {mb {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf}
-    nl 56 {sf {sb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    pr 56 {sf {sb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    nl 24 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
+    pr 24 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
+    nl 30 {sn {saeb 0.15 0.42 ""} m {saedl 0.15 0.42 "" out} mf {mb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb
+           {saedl 0.15 0.42 "" out} s {saeb 0.15 0.42 ""} sf {sb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    pr 30 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf {mb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb
+           {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf {sb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    nl 48 {saedl {saeb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    pr 48 {saed {saeb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
 }
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
 foreach {where k items} $sense_chains { chain $where $k $items }
+
+# saed's two tracks joined across the saed inverter's drains
+set y [liney 48]
+rect m1 [expr {$xn - 0.2}] [expr {$y - 0.13}] [expr {$xp + 0.2}] [expr {$y + 0.13}]
 save sense
 
 # ---- Column: rows 0 to 15 upward from the periphery, odd rows mirrored onto their even neighbour
@@ -337,10 +351,10 @@ place sense 0 0
 
 # periphery well and taps: one nwell over every pfet, substrate taps left of the nfets and well taps right of the
 # vdd track, at the top, halfway down and at the bottom
-set kend 62
+set kend 54
 set ybot [liney $kend]
 rect nwell [expr {$xp - 1.06}] [expr {$ybot - 0.305}] 4.8 [expr {[liney 0] + 0.305}]
-foreach k [list 26 $kend] { tap p [expr {$xn - 0.3}] $k vss }
+foreach k [list 22 $kend] { tap p [expr {$xn - 0.3}] $k vss }
 foreach k [list 0 48 $kend] { tap n 4.25 $k vdd }
 
 # supplies: vss from row 0's rail, vdd straight on from the array's strap
@@ -355,10 +369,11 @@ foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_
         if {[string index $net 0] ne "."} { dict lappend spans $net $line }
     }
 }
-dict lappend spans vss 26 $kend
+dict lappend spans vss 22 $kend
 dict lappend spans vdd 0 48 $kend
 set ends {vss 0.16 vdd 0 rbl 0 wbl 0 wblb 0}
 foreach {net t} $tracks {
+    if {$net in $local} continue
     set ks [lsort -integer [dict get $spans $net]]
     set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
     set bot [expr {[liney [lindex $ks end]] - 0.16}]
