@@ -163,8 +163,8 @@ save rstack
 set xn 1.2
 set xp 2.6
 set tracks {
-    rbl 0.28  saedl 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  mb 1.48  sb 1.48  wen_c 1.88  sn 1.88  m 1.88
-    s 1.88  pre_c_n 2.28  wbl 2.795  saed 2.795  pre_c 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
+    rbl 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  mb 1.48  sb 1.48  wen_c 1.88  sn 1.88  m 1.88  s 1.88
+    pre_c_n 2.28  saed 2.7  wbl 2.795  pre_c 3.195  saebr 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
     mf 1.9  sf 1.9
 }
 
@@ -311,25 +311,26 @@ rect nwell [expr {$xp - 0.18}] [expr {[liney 22] - 0.325}] [expr {$xp + 1.44}] [
 save skinv
 
 # The latch is one strip each side, nfets and pfets in the same order, so every contact faces its own net across
-# the gap. The transmission gates cross their clocks (an nfet on saeb faces a pfet on saed), so the nfets reach saed
-# from their outer side over a second saed track (saedl), and the two tracks meet at the saed inverter.
+# the gap. The transmission gates cross their clocks (an nfet on saed faces a pfet on saeb), so those pfets reach
+# saeb from their outer side over a second saeb track (saebr), and the two tracks meet at the saeb inverter. This
+# keeps saeb's lines out of the gap, so s couples more to saed than to saeb, and saeb's fall no longer slows s.
 set sense_chains {
     nl 24 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    pr 24 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saeb}
-    nl 30 {sn {saeb 0.15 0.42 ""} m {saedl 0.15 0.42 "" out} mf {mb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb
-           {saedl 0.15 0.42 "" out} s {saeb 0.15 0.42 ""} sf {sb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    pr 30 {sn {saed 0.18 0.42 ""} m {saeb 0.18 0.42 ""} mf {mb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb
-           {saeb 0.18 0.42 ""} s {saed 0.18 0.42 ""} sf {sb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    nl 48 {saedl {saeb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    pr 48 {saed {saeb 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    pr 24 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saebr}
+    nl 30 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf {mb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb
+           {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf {sb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
+    pr 30 {sn {saed 0.18 0.42 ""} m {saebr 0.18 0.42 "" out} mf {mb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb
+           {saebr 0.18 0.42 "" out} s {saed 0.18 0.42 ""} sf {sb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
+    nl 48 {saed {saeb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
+    pr 48 {saed {saebr 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
 }
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
 foreach {where k items} $sense_chains { chain $where $k $items }
 
-# saed's two tracks joined across the saed inverter's drains
-set y [liney 48]
+# saeb's two tracks joined across the saeb inverter's drains
+set y [liney 28]
 rect m1 [expr {$xn - 0.2}] [expr {$y - 0.13}] [expr {$xp + 0.2}] [expr {$y + 0.13}]
 save sense
 
