@@ -34,7 +34,15 @@ through-current while rbl falls slowly through its trip. The budget of the BAUM 
 to the decoder and wordlines and 0.15 pJ to ctl; rowdec and ctl draw 377 fC, 0.49 pJ, here: two wordlines (the
 selected one and the dummy row's, each about 67 fF with 16 RPG gates of 0.78/0.35) and the gated predecoders' lines.
 
-**Next (attempt 2, not made):** the largest parts are fixed by the plan (full-swing read bitlines under the replica's
+**Attempt 2 (drawn column):** on the drawn column the energy bench gives 3.29 pJ (`signoff sim signoff/baum.toml
+energy --corner tt --at vlow=1.3`, extracted, 2026-12-25), against 2.23 pJ on the schematic. Part of the difference is
+the sense's inner nets, which carried about 27 fF of wire a column and switch on every read in all 16 columns. The
+sense was redrawn as two facing strips with local m1, which brings that wiring to 20.7 fF (the note on the column
+periphery's wiring lists the nets). The same run on the redrawn column (2026-12-25) gives 3.08 pJ (decode 0.22,
+bitlines 0.27, sense 0.66, restore 1.22 pC). Kept. A version with one saeb track less gave 3.03 pJ but a slower sae to
+q, and was not kept. The rest of the gap to the schematic is not traced on the drawn column yet.
+
+**Next (not made):** the largest parts are fixed by the plan (full-swing read bitlines under the replica's
 margin, the dummy row's full load, the edge-triggered latch, the bench's q loads); 0.23 pJ must come from several of
 them. Candidates, each to be measured before it is kept: a replica factor taken from the measured sigma/I (1.93 %
 against the 7 % assumed), so that rdone comes earlier and the wordlines cut the bitlines' swing; C_rbl back within its
