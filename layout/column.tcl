@@ -236,6 +236,7 @@ proc chain {where k0 items {wire 1}} {
             }
             sq pc $pcx $y
             rect li [expr {$pcx - 0.165}] [expr {$y - 0.085}] [expr {$pcx + 0.165}] [expr {$y + 0.085}]
+            if {$side eq "li"} continue
             sq mcon $pcx $y
             if {$wire} { line $g $pcx $y }
         } else {
@@ -264,6 +265,7 @@ proc wires {where k0 items} {
     lassign [geom $where] diff cont sgn edge pcgap
     foreach it $items k [chainlines $k0 $items] {
         if {[llength $it] > 1} {
+            if {[lindex $it 4] eq "li"} continue
             line [lindex $it 0] [expr {$edge - $sgn * $pcgap}] [liney $k]
         } elseif {[string index $it 0] ne "."} {
             line $it [expr {$edge + $sgn * 0.145}] [liney $k]
@@ -303,7 +305,7 @@ save wdrv
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
 set skinv_chains {
     nl 14 {vss {rbl 1.0 0.42 ""} sn}
-    pr 18 {sn {rbl 0.35 0.42 pmoslvt} .hv {pre_c 0.18 1.26 ""} vdd}
+    pr 18 {sn {rbl 0.35 0.42 pmoslvt li} .hv {pre_c 0.18 1.26 ""} vdd}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }
@@ -327,6 +329,12 @@ set sense_chains {
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
+
+# The pfet's rbl gate is joined to MPR's drain by li in the gap, so that rbl needs no m1 line below line 16 and
+# its track stops there.
+set pcx [expr {$xp - 0.32}]
+rect li [expr {$pcx - 0.085}] [expr {[liney 19] - 0.085}] [expr {$pcx + 0.085}] [expr {[liney 16] + 0.085}]
+rect li [expr {$pcx - 0.085}] [expr {[liney 16] - 0.085}] [expr {$xp + 0.145}] [expr {[liney 16] + 0.085}]
 foreach {where k items} $sense_chains { chain $where $k $items }
 
 # saeb's two tracks joined across the saeb inverter's drains
@@ -367,7 +375,7 @@ set spans [dict create]
 foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
     foreach it $items line [chainlines $k $items] {
         set net [lindex $it 0]
-        if {[string index $net 0] ne "."} { dict lappend spans $net $line }
+        if {[string index $net 0] ne "." && [lindex $it 4] ne "li"} { dict lappend spans $net $line }
     }
 }
 dict lappend spans vss 22 $kend

@@ -22,3 +22,14 @@ drawn bitline's 7.4 fF in it. Until then c_rbl stays on signoff/pending with the
 before) and cfix grows from 4.9 to 5.3 um a side (netlist/replica.spice gives the sums). The rows replica_rule_fast and
 replica_rule_low of signoff/caplow.toml hold it: +3.1 % and +2.8 % at snfp with res and cap low, the least of the three
 corners (CI run of e1563a5, column extracted).
+
+**Attempt 2, kept.** Re-measured first on the sense's second drawing (`signoff sim signoff/baum.toml unit_replica
+--corner tt`, column extracted, 2026-12-26), C_rbl was 23.6 fF in FAST and 23.4 fF in LOW, with 10.0 fF of wiring
+on rbl. Cutting pieces out of a throwaway copy of the layout and extracting it put 7.4 fF of that on the array's
+bitline and 2.6 fF on the periphery, of which 0.6 fF was the m1 line from the track to the sense inverter's pfet
+gate on line 19. That gate is now joined to MPR's drain by li in the gap between the nfets and the pfets, so the
+line is gone and rbl's metal2 track stops at line 16 instead of line 19. The extracted wiring on rbl fell from
+10.04 to 9.64 fF, and unit_replica gives 23.4 fF in FAST and 23.1 fF in LOW (rep_margin_fast_pct +22.5 %,
+rep_margin_low_pct +23.4 %, against +21.3 % and +22.1 % before). `signoff run signoff/column.toml -j 2` passed
+(DRC in KLayout and Magic, LVS, column_rw 32 of 32 bits at all five corners and both supplies). The column's
+bounding box is unchanged at 4.845 by 70.535 um.
