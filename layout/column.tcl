@@ -145,7 +145,9 @@ save bitcell
 # ---- Read stack: RPG 0.78/0.35 and RPD 0.56/1.0, symmetric about its centre line, so every row's stack is the
 # same shape in the same orientation whichever way its bitcell is mirrored.
 newcell rstack
-rect ndiff 0.135 [expr {$yc - 0.39}] 1.02 [expr {$yc + 0.39}]
+
+# RPG's drain on rbl keeps only 0.04 um of diffusion beyond its contact (0.06 is needed on one pair of sides only)
+rect ndiff 0.155 [expr {$yc - 0.39}] 1.02 [expr {$yc + 0.39}]
 rect ndiff 1.02 [expr {$yc - 0.28}] 2.38 [expr {$yc + 0.28}]
 rect poly 0.42 [expr {$yc - 0.52}] 0.77 [expr {$yc + 0.52}]
 rect poly 1.095 [expr {$yc - 0.41}] 2.095 [expr {$yc + 0.41}]
@@ -157,7 +159,8 @@ save rstack
 
 # ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch,
 # line 0 at y = -1.1), within the column's pitch. A chain is a list of contact nets and gates {net L W flavour}; a
-# contact net that starts with a dot is the shared node of two series devices and gets no contact. nfet chains end at
+# contact net that starts with a dot is the shared node of two series devices and gets no contact, and one that ends
+# with ! is a drain cut to what the rules need, its contact beside the gate. nfet chains end at
 # xn, pfet chains start at xp, with their gate contacts in the gap between; every contact and gate has an m1 line to
 # its net's metal2 track, and the tracks run over the devices.
 set xn 1.2
@@ -219,6 +222,8 @@ proc chain {where k0 items {wire 1}} {
             lassign $it g L w flavour side
             set ya [liney [lindex $lines [expr {$i - 1}]]]
             set yb [liney [lindex $lines [expr {$i + 1}]]]
+            if {[string index [lindex $items [expr {$i - 1}]] end] eq "!"} { set ya [expr {$y + $L / 2 + 0.265}] }
+            if {[string index [lindex $items [expr {$i + 1}]] end] eq "!"} { set yb [expr {$y - $L / 2 - 0.265}] }
             set far [expr {$edge + $sgn * $w}]
             rect $diff [expr {min($edge, $far)}] $yb [expr {max($edge, $far)}] $ya
             # gate contact in the gap, or with side "out" beyond the strip's outer edge
@@ -246,14 +251,32 @@ proc chain {where k0 items {wire 1}} {
                 if {$j >= 0 && $j < $n} { set w [expr {max($w, [lindex [lindex $items $j] 2])}] }
             }
             set far [expr {$edge + $sgn * $w}]
-            rect $diff [expr {min($edge, $far)}] [expr {$y - 0.145}] [expr {max($edge, $far)}] [expr {$y + 0.145}]
+            set yk $y
+            if {[string index $it end] eq "!"} {
+                # drain cut to the rules: contact next to the gate, li down to its line
+                set j [expr {[llength [lindex $items [expr {$i - 1}]]] > 1 ? $i - 1 : $i + 1}]
+                set yg [liney [lindex $lines $j]]
+                set toward [expr {$yg > $y ? 1 : -1}]
+                set yk [expr {$yg - $toward * ([lindex [lindex $items $j] 1] / 2 + 0.14)}]
+                set it [string trimright $it !]
+            } else {
+                rect $diff [expr {min($edge, $far)}] [expr {$y - 0.145}] [expr {max($edge, $far)}] [expr {$y + 0.145}]
+            }
             if {[string index $it 0] eq "."} continue
             # contacts every 0.34 um across the width, li over them
             set count [expr {max(1, int(($w - 0.12 + 0.17) / 0.34))}]
             set x0 [expr {$edge + $sgn * 0.145}]
-            for {set c 0} {$c < $count} {incr c} { sq $cont [expr {$x0 + $sgn * 0.34 * $c}] $y }
+            for {set c 0} {$c < $count} {incr c} { sq $cont [expr {$x0 + $sgn * 0.34 * $c}] $yk }
             set x1 [expr {$x0 + $sgn * 0.34 * ($count - 1)}]
-            rect li [expr {min($x0, $x1) - 0.165}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.165}] [expr {$y + 0.085}]
+            if {$yk != $y} {
+                # li kept flush with the contact on the gap side, clear of the gate contact's li
+                set xa [expr {$x0 - $sgn * 0.085}]
+                set xb [expr {$x1 + $sgn * 0.165}]
+                set toward [expr {$yk > $y ? 1 : -1}]
+                rect li [expr {min($xa, $xb)}] [expr {min($y - 0.085, $yk + $toward * 0.165)}] [expr {max($xa, $xb)}] [expr {max($y + 0.085, $yk + $toward * 0.165)}]
+            } else {
+                rect li [expr {min($x0, $x1) - 0.165}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.165}] [expr {$y + 0.085}]
+            }
             sq mcon $x0 $y
             if {$wire} { line $it $x0 $y }
         }
@@ -268,7 +291,7 @@ proc wires {where k0 items} {
             if {[lindex $it 4] eq "li"} continue
             line [lindex $it 0] [expr {$edge - $sgn * $pcgap}] [liney $k]
         } elseif {[string index $it 0] ne "."} {
-            line $it [expr {$edge + $sgn * 0.145}] [liney $k]
+            line [string trimright $it !] [expr {$edge + $sgn * 0.145}] [liney $k]
         }
     }
 }
@@ -286,7 +309,7 @@ proc tap {type x k net} {
 # ---- blpre: MPW and MPWB share vdd; MPR sits beside the sense inverter
 set blpre_chains {
     pr 2 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
-    pr 14 {vdd {pre_c_n 0.15 0.42 ""} rbl}
+    pr 14 {vdd {pre_c_n 0.15 0.42 ""} rbl!}
 }
 newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
@@ -374,7 +397,7 @@ sq m2 [dict get $tracks vss] 0 0.32
 set spans [dict create]
 foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_chains] {
     foreach it $items line [chainlines $k $items] {
-        set net [lindex $it 0]
+        set net [string trimright [lindex $it 0] !]
         if {[string index $net 0] ne "." && [lindex $it 4] ne "li"} { dict lappend spans $net $line }
     }
 }

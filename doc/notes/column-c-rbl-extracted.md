@@ -33,3 +33,26 @@ line is gone and rbl's metal2 track stops at line 16 instead of line 19. The ext
 rep_margin_low_pct +23.4 %, against +21.3 % and +22.1 % before). `signoff run signoff/column.toml -j 2` passed
 (DRC in KLayout and Magic, LVS, column_rw 32 of 32 bits at all five corners and both supplies). The column's
 bounding box is unchanged at 4.845 by 70.535 um.
+
+**Attempt 3, kept.** The drains on rbl were cut to what the rules need. RPG's drain keeps 0.04 um of diffusion
+beyond its contact instead of 0.06 (the 0.06 enclosure is needed on one pair of sides only, and the contact has 0.3
+um of diffusion above and below it), which takes each of the 16 junctions from 0.222 to 0.207 um2 (perimeter 2.13 to
+2.09 um). MPR's contact now sits beside its gate, with li down to its m1 line on the grid, so its drain shrinks from
+0.197 to 0.111 um2 (perimeter 1.78 to 1.37 um). The wiring moved from 9.64 to 9.67 fF (the extra li), and
+unit_replica gives 23.1 fF in FAST and 22.9 fF in LOW (rep_margin_fast_pct +24.0 %, rep_margin_low_pct +25.0 %).
+`signoff run signoff/column.toml -j 2` passed again, column_rw at 32 of 32 bits at every corner and supply, and the
+bounding box is unchanged.
+
+**Not attempted.** A trial extraction of a throwaway copy with the array's rbl on metal3 (0.3 um wide, a via2 on each
+row's pad, not checked for DRC) gave 10.40 fF of wiring against 10.04 fF. Metal3's fringe to substrate per edge is
+no smaller than metal2's, its minimum width is twice as large, and the crossings of the m1 wordlines and rails gain
+little from the extra height. Sharing RPG's drain between the two cells of a mirrored pair was not tried because
+the pair's drains sit 2.18 um apart, on either side of the shared vss rail with both pairs of wordline tracks between
+them, so one drain for both would need the read port redrawn with its gate across a vertical strip.
+
+**Where it stands.** Over attempts 2 and 3 C_rbl went from 23.6 to 23.1 fF in FAST and from 23.4 to 22.9 fF in LOW,
+still above the 20 fF budget. What is left of the wiring is almost all the array's bitline, whose 7.4 fF comes from
+the crossings of the m1 tracks and the coupling to the vss strap and wbl beside it. rrbl's 10.1 fF wire load and
+cfix in the replica were left as they were, which only makes the replica more conservative. The replica rule rows
+give +6.0 % in FAST and +5.8 % in LOW at snfp with res and cap low after attempt 3 (`signoff sim signoff/caplow.toml
+unit_replica --corner snfp_caplow`, 2026-12-26), where C_rbl is 25.0 and 24.5 fF.
