@@ -3,7 +3,7 @@
 * out (the loop is not kept; the lines follow the rule below). Ports: a0-a3 wl_en rd wr rwl0-15 wwl0-15 rrwl ww_far vdd vss (BAUM architecture, section 3).
 * Row r = 4 j + i is selected by pa_i (a1a0 = i) and pb_j (a3a2 = j), both active low.
 *
-* The dummy row (rules R2, R3, R7; second review, case 1): a third predecoder with its address tied to select line 0
+* The dummy row (rules R2, R3, R7; second review, case 1): the predecoder's line-0 NAND3 gated by wl_en
 * and a wldrv copy selected through it, so its wordlines rise and fall through the same four gates as a real row's,
 * fired by wl_en and rd (rrwl) or by wl_en and wr (ww_far). Each carries at least a real row's load: 16 bitcells' read
 * and write gates (their bitlines tied so that no current flows: rbl to vss, wbl and wblb to vdd) and the same wire.
@@ -76,8 +76,16 @@ cwwl14 wwl14 vss 18.6f
 Xw15 pa3 pb3 rd wr rwl15 wwl15 vdd vss wldrv
 crwl15 rwl15 vss 18.6f
 cwwl15 wwl15 vss 18.6f
-* dummy row: predecoder with a1a0 = 00 (dp0 follows wl_en), its wldrv selected by dp0 alone (pb tied low)
-Xpd vss vss wl_en dp0 dp1 dp2 dp3 vdd vss predec
+* dummy row: its wldrv selected by dp0 alone (pb tied low)
+* dp0 is the predecoder's p0 gate on its own, a NAND3 with its address inputs at vdd, as a1b and a0b stand when a1a0 = 00,
+* so it rises and falls as a real p line does. A whole predecoder here put three more NAND3 inputs on wl_en, which
+* charged about 10 fF on every read and drove nothing (read energy, attempt 3).
+XMPDE dp0 wl_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMPDA dp0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMPDB dp0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNDE dp0 wl_en dn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNDA dn1 vdd dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNDB dn2 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 cdp0 dp0 vss 7f
 Xwd dp0 vss rd wr rrwl ww_far vdd vss wldrv
 crrwl rrwl vss 18.6f

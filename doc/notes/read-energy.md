@@ -71,6 +71,59 @@ from 26.7 to 20.7 fF a column (saed 5.11 to 3.85, mf 2.54 to 0.64, m 2.63 to 1.6
 stayed at 0.58 ns (unit_column, tt, FAST). The change arrived after this release's CI run had started, so it is not
 in this release, which keeps the drawing that its CI run checked; the next part redraws the sense this way.
 
-**Attempt 3: not made.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2
-bitline; coupling to wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row
-pitch, is the next step for both C_rbl and the restore charge.
+**Trace on the drawn column.** On this branch the energy bench gives 3.08 pJ (`signoff sim signoff/baum.toml energy
+--corner tt --at vlow=1.3`, extracted, 2026-12-26): decode 0.22, bitlines 0.27, sense 0.66, restore 1.22 pC. A scratch
+copy of that run's deck (not committed) put each block on a supply of its own. Inside the extracted column the devices
+were split by the nets they drive, the sense's by stage, and each wiring capacitor to vdd went with the block that
+drives its other net. The read's charge by block, in fC, sums to the bench's 2.37 pC:
+
+| block | decode | bitlines | sense | restore | read |
+|---|---|---|---|---|---|
+| 16 blpre (read bitline restore) | -6 | 26 | 3 | 497 | 520 |
+| 16 sense clock inverters (saeb, saed) | 0 | -15 | 186 | 212 | 384 |
+| 16 sense q drivers, into the bench's q loads | 0 | 0 | 178 | 146 | 325 |
+| rowdec | 86 | 88 | 97 | 1 | 272 |
+| 16 sense latches (master and slave) | 0 | -3 | 84 | 161 | 243 |
+| 16 sense skewed inverters and headers | 28 | 166 | 36 | -11 | 219 |
+| ctl | 115 | -4 | 70 | 20 | 200 |
+| replica | 0 | 10 | 7 | 118 | 134 |
+| 16 sense pre_c inverters | 10 | 0 | 0 | 65 | 75 |
+| the rest (bitcells, wdrv, wiring between vdd and ctl's or rowdec's lines) | -12 | -3 | 2 | 13 | 0 |
+
+The sense cells draw 1246 fC here against 737 fC on the schematic, and their clock inverters alone 384 fC (about
+18 fF a column on saeb and saed, most of it wire). The waveforms of the same run show both bitlines swinging nearly
+fully: rbl is below 0.1 V before rdone rises, and rrbl bottoms out at 0.17 V, because rrwl falls 1.0 ns after rdone
+(through wl_en, a predecoder and the dummy row's wldrv). After sae falls, the master's m node falls over 0.7 ns through
+the skewed inverter's weak nfet with the header off, which is part of the latches' 161 fC in the restore phase. By our
+estimates of their loads, nearly all the charge of ctl, rowdec and replica goes into lines that the plan fixes
+(pre_c_n, wl_en, sae, two wordlines, the predecoder lines, rrbl).
+
+**Attempt 3 (the dummy row's predecoder cut to one gate).** The dummy row took its select line dp0 from a whole
+predecoder with its address tied to 00, so wl_en also drove three NAND3 gates whose lines went nowhere. rowdec now holds
+that predecoder's line-0 NAND3 alone, with its address inputs at vdd as the complements stand for 00, so dp0 still
+rises and falls through the same gate as a real p line. wl_en loses three NAND3 inputs (a 0.84 um pfet and a 1.26 um
+nfet each, about 10 fF), and its edges get faster. The energy bench gives 3.05 pJ (decode 0.22, bitlines 0.26, sense 0.66, restore 1.20 pC; same command, 2026-12-26), 0.028 pJ below the 3.08 pJ
+before it. The same split of the new run's deck puts most of that difference where the change cannot act: ctl draws
+8.6 fC less (wl_en's lighter load) and the replica 1.0 fC less, while the q drivers and latches, whose loads did not
+change, draw 7.6 and 10.0 fC less. The bench's 0.2 ns step bound with trtol = 1 integrates each block's charge to
+within about 10 fC, so the change's own saving is the 9 fC in ctl and the replica, about 0.012 pJ.
+
+The read still works after the change (every run on this branch, 2026-12-26):
+
+| run | result |
+|---|---|
+| `signoff sim signoff/baum.toml unit_column --corner tt` | bits_ok 2 in FAST and in LOW; t_cq_ns 0.58 FAST, 1.46 LOW |
+| `signoff sim signoff/baum.toml unit_column --corner ss` | bits_ok 2 in FAST and in LOW; t_cq_ns 0.97 FAST, 2.72 LOW |
+| `signoff sim signoff/baum.toml read_4sigma --corner ss` | read_4sigma_fast 2, read_4sigma_low 2, read_4sigma_mc 1 of 1 in all 8 samples |
+| `signoff sim signoff/baum.toml read_4sigma --corner ff` | read_4sigma_fast 2, read_4sigma_low 2, read_4sigma_mc 1 of 1 in all 8 samples |
+| `signoff sim signoff/baum.toml access_low --corner ss -j 1` | 11.08 ns at 0 C and 9.13 ns at 70 C, 1.25 V (access_low met, at most 12; the 8 ns stretch row still missed) |
+| `signoff sim signoff/baum.toml unit_rowdec --corner ss` | t_wl_ns 0.850 (0.895 before), t_pre_lead_ns 0.370 (0.415), t_rrwl_lag_ns -0.058 (-0.058), v_rwl0_glitch 0.1 mV |
+
+unit_column holds no rowdec, so it shows only that the column on this branch reads. The precharge still leads the
+wordline by 0.37 ns at ss (R3). unit_rowdec puts no replica cells on rrwl, and its rrwl leads rwl15 by 0.058 ns at ss
+both before and after the change, so that figure does not come from attempt 3. Kept, since it lowers the energy and
+every check above passes. The row stays 1.05 pJ over its limit.
+
+**Next.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2 bitline, and coupling to
+wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row pitch, would cut both
+C_rbl and the restore charge. The sense's clock inverters are the next largest part that the drawing sets.
