@@ -99,14 +99,17 @@ estimates of their loads, nearly all the charge of ctl, rowdec and replica goes 
 (pre_c_n, wl_en, sae, two wordlines, the predecoder lines, rrbl).
 
 **Attempt 3 (the dummy row's predecoder cut to one gate).** The dummy row took its select line dp0 from a whole
-predecoder with its address tied to 00, so wl_en also drove three NAND3 gates whose lines went nowhere. rowdec now holds
-that predecoder's line-0 NAND3 alone, with its address inputs at vdd as the complements stand for 00, so dp0 still
-rises and falls through the same gate as a real p line. wl_en loses three NAND3 inputs (a 0.84 um pfet and a 1.26 um
-nfet each, about 10 fF), and its edges get faster. The energy bench gives 3.05 pJ (decode 0.22, bitlines 0.26, sense 0.66, restore 1.20 pC; same command, 2026-12-26), 0.028 pJ below the 3.08 pJ
-before it. The same split of the new run's deck puts most of that difference where the change cannot act: ctl draws
-8.6 fC less (wl_en's lighter load) and the replica 1.0 fC less, while the q drivers and latches, whose loads did not
-change, draw 7.6 and 10.0 fC less. The bench's 0.2 ns step bound with trtol = 1 integrates each block's charge to
-within about 10 fC, so the change's own saving is the 9 fC in ctl and the replica, about 0.012 pJ.
+predecoder with its address tied to 00, so wl_en also drove three NAND3 gates whose lines went nowhere. rowdec now
+holds that predecoder's line-0 NAND3 alone, with its address inputs at vdd as the complements stand for 00, so dp0
+still rises and falls through the same gate as a real p line. wl_en loses three NAND3 inputs (a 0.84 um pfet and a 1.26
+um nfet each, about 10 fF), and its edges get faster. The energy bench gives 3.05 pJ (decode 0.22, bitlines 0.26, sense
+0.66, restore 1.20 pC; same command, 2026-12-26), 0.028 pJ below the 3.08 pJ before it. The same split of the new run's
+deck puts most of that difference where the change cannot act: ctl draws 8.6 fC less (wl_en's lighter load) and the
+replica 1.0 fC less, while the q drivers and latches, whose loads did not change, draw 7.6 and 10.0 fC less. So the
+bench's 0.2 ns step bound with trtol = 1 resolves a block's charge to about 10 fC only. Copies of the two runs' decks
+with a 50 ps bound (not committed, 2026-12-26, 6 minutes each) give 3.073 pJ before and 3.068 pJ after, and the same
+2.359 pC summed over the four phases. The change's own saving is therefore about the 9 fC of ctl and the replica, near
+0.01 pJ, which is at the bench's resolution.
 
 The read still works after the change (every run on this branch, 2026-12-26):
 
@@ -121,8 +124,9 @@ The read still works after the change (every run on this branch, 2026-12-26):
 
 unit_column holds no rowdec, so it shows only that the column on this branch reads. The precharge still leads the
 wordline by 0.37 ns at ss (R3). unit_rowdec puts no replica cells on rrwl, and its rrwl leads rwl15 by 0.058 ns at ss
-both before and after the change, so that figure does not come from attempt 3. Kept, since it lowers the energy and
-every check above passes. The row stays 1.05 pJ over its limit.
+both before and after the change, so that figure does not come from attempt 3. Kept, since the energy bench reads lower
+at both step bounds and every check above passes, and since it takes switched gate load off wl_en and three idle gates'
+leakage out of rowdec at no cost to the read. The gain is small, and the row stays about 1.05 pJ over its limit.
 
 **Next.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2 bitline, and coupling to
 wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row pitch, would cut both
