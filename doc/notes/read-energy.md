@@ -101,8 +101,8 @@ estimates of their loads, nearly all the charge of ctl, rowdec and replica goes 
 **Attempt 3 (the dummy row's predecoder cut to one gate).** The dummy row took its select line dp0 from a whole
 predecoder with its address tied to 00, so wl_en also drove three NAND3 gates whose lines went nowhere. rowdec now
 holds that predecoder's line-0 NAND3 alone, with its address inputs at vdd as the complements stand for 00, so dp0
-still rises and falls through the same gate as a real p line. wl_en loses three NAND3 inputs (a 0.84 um pfet and a 1.26
-um nfet each, about 10 fF), and its edges get faster. The energy bench gives 3.05 pJ (decode 0.22, bitlines 0.26, sense
+still rises and falls through the same gate as a real p line. wl_en loses three NAND3 inputs (a 0.84 um pfet and a
+1.26 um nfet each, about 10 fF), and its edges get faster. The energy bench gives 3.05 pJ (decode 0.22, bitlines 0.26, sense
 0.66, restore 1.20 pC; same command, 2026-12-26), 0.028 pJ below the 3.08 pJ before it. The same split of the new run's
 deck puts most of that difference where the change cannot act: ctl draws 8.6 fC less (wl_en's lighter load) and the
 replica 1.0 fC less, while the q drivers and latches, whose loads did not change, draw 7.6 and 10.0 fC less. So the
