@@ -245,7 +245,8 @@ Findings of the project's own runs
        replica's two rcells off rrwl and loads rwl15 with a capacitor
      - medium
      - none yet; read_4sigma runs the real rowdec and replica with the weak cell in row 15 and holds its margin
-     - read_4sigma (CI); R2 on the macro's own rows is not measured (listed in the README)
+     - read_4sigma (CI); on the short bench with the real rowdec and replica, rrwl leads rwl15 by 4.8 ps (FAST) and
+       4.0 ps (LOW) at ss (copies of read_4sigma's decks, 2026-12-26): open, finding_rowdec_r2 in signoff/pending
    * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
      - low
      - none yet; the model's part will rework the script

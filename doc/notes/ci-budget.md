@@ -70,6 +70,24 @@ it costs nothing measurable.
 them), then the project's rows in the order of signoff/baum.toml. mode_change, five runs of about 7 minutes, was the
 last project row, so its runs ended CI alone; it is now the first.
 
+**Pattern bench: trtol = 3 in place of 1.** pattern_fast took trtol = 1 for the latch fault of
+doc/notes/pattern-latch-step.md, which made its five runs 105 core-minutes in the CI run of e1563a5. Four copies of its
+tt run, started together on 2026-12-26 (`signoff sim signoff/baum.toml pattern_fast --corner tt` on copies of commit
+3c36590 differing in the one line, column extracted, the machine shared with about four other runs), compared the
+settings. The edge column gives the largest difference of a q edge (half the supply) against the trtol = 1 run, over
+its 488 edges.
+
+| setting | minutes | bits | q edges against trtol = 1 |
+|---|---|---|---|
+| 0.2 ns, trtol = 1 (as it was) | 24.7 | 512 | |
+| 0.2 ns, trtol = 2 | 19.5 | 512 | 33 ps |
+| 0.2 ns, trtol = 3 (kept) | 17.2 | 512 | 42 ps |
+| 0.1 ns, default trtol | 16.3 | 512 | 119 ps |
+
+trtol = 3 then read 512 of 512 at ss, ff, snfp and fnsp too (14.8 to 17.5 minutes each, same copies, same day). The
+0.1 ns bound at the default is a little faster but moves the edges three times as far and leaves the latch's capture
+to the bound alone, so it was not kept.
+
 ## Dropped
 
 **Energy: words 0 and 15 preset by .ic.** The same preset in the energy bench saves two of its nine cycles (about

@@ -17,3 +17,8 @@ with trtol = 1 took no step over 69 ps between 227.0 and 227.6 ns and read word 
 against 11.0 minutes at the default (both on this machine, 2026-12-25). pattern_low keeps the default for now: its LOW
 edges are twice as slow against the same 0.2 ns, and its ten runs at trtol = 1 would take CI past two hours on two
 cores; that is a risk written down here, not a finding of a run.
+
+**Later (2026-12-26):** trtol = 1 made these runs the dearest of CI, so trtol = 3 was tried on pattern_fast
+(doc/notes/ci-budget.md gives the times). `signoff sim signoff/baum.toml pattern_fast` on copies with trtol = 3 read
+512 of 512 at all five corners, and at tt its q edges lay within 42 ps of the trtol = 1 run's, every one of its 488
+edges found (trtol = 2: 33 ps; the default with a 0.1 ns bound: 119 ps). pattern_fast now runs with trtol = 3.

@@ -34,15 +34,7 @@ through-current while rbl falls slowly through its trip. The budget of the BAUM 
 to the decoder and wordlines and 0.15 pJ to ctl; rowdec and ctl draw 377 fC, 0.49 pJ, here: two wordlines (the
 selected one and the dummy row's, each about 67 fF with 16 RPG gates of 0.78/0.35) and the gated predecoders' lines.
 
-**Attempt 2 (drawn column):** on the drawn column the energy bench gives 3.29 pJ (`signoff sim signoff/baum.toml
-energy --corner tt --at vlow=1.3`, extracted, 2026-12-25), against 2.23 pJ on the schematic. Part of the difference is
-the sense's inner nets, which carried about 27 fF of wire a column and switch on every read in all 16 columns. The
-sense was redrawn as two facing strips with local m1, which brings that wiring to 20.7 fF (the note on the column
-periphery's wiring lists the nets). The same run on the redrawn column (2026-12-25) gives 3.08 pJ (decode 0.22,
-bitlines 0.27, sense 0.66, restore 1.22 pC). Kept. A version with one saeb track less gave 3.03 pJ but a slower sae to
-q, and was not kept. The rest of the gap to the schematic is not traced on the drawn column yet.
-
-**Next (not made):** the largest parts are fixed by the plan (full-swing read bitlines under the replica's
+**Candidates after attempt 1:** the largest parts are fixed by the plan (full-swing read bitlines under the replica's
 margin, the dummy row's full load, the edge-triggered latch, the bench's q loads); 0.23 pJ must come from several of
 them. Candidates, each to be measured before it is kept: a replica factor taken from the measured sigma/I (1.93 %
 against the 7 % assumed), so that rdone comes earlier and the wordlines cut the bitlines' swing; C_rbl back within its
@@ -61,17 +53,17 @@ loads (about 0.33 pJ), full-swing read bitlines under the replica's margin (the 
 the replica trips), the dummy row's full wordline load (rule R2) and the edge-triggered latch. On the drawn column the
 gap is 1.3 pJ, most of it wiring that a denser sense can halve at best.
 
-**Attempt 2 (the sense redrawn, not in this release).** A copy of layout/column.tcl drew the sense's latch as one facing
+**Attempt 2 (the sense redrawn).** layout/column.tcl now draws the sense's latch as one facing
 nfet strip and one pfet strip, each contact joined to its own net by one metal1 line, mf and sf on local metal1 with no
 metal2 track, the pre_c and sae inverters under the skewed inverter, and the crossed pfets of the transmission gates
 reaching saeb over a second track (so that s does not couple to saeb). That brings the wiring on the sense's inner nets
 from 26.7 to 20.7 fF a column (saed 5.11 to 3.85, mf 2.54 to 0.64, m 2.63 to 1.66 fF; saeb 5.48 to 5.95 fF), with DRC, LVS and column_rw at every corner passing (`signoff run signoff/column.toml`, SIGNOFF PASS,
 2026-12-25). The energy bench on that column gives 3.08 pJ (decode 0.22, bitlines 0.27, sense 0.66, restore 1.22 pC;
 `signoff sim signoff/baum.toml energy --corner tt --at vlow=1.3`, extracted, 2026-12-25), against 3.29 pJ. sae to q
-stayed at 0.58 ns (unit_column, tt, FAST). The change arrived after this release's CI run had started, so it is not
-in this release, which keeps the drawing that its CI run checked; the next part redraws the sense this way.
+stayed at 0.58 ns (unit_column, tt, FAST). Kept. A version with one saeb track less gave 3.03 pJ but a slower sae to q,
+and was not kept.
 
-**Trace on the drawn column.** On this branch the energy bench gives 3.08 pJ (`signoff sim signoff/baum.toml energy
+**Trace on the drawn column.** After attempt 2 the energy bench gives 3.08 pJ (`signoff sim signoff/baum.toml energy
 --corner tt --at vlow=1.3`, extracted, 2026-12-26): decode 0.22, bitlines 0.27, sense 0.66, restore 1.22 pC. A scratch
 copy of that run's deck (not committed) put each block on a supply of its own. Inside the extracted column the devices
 were split by the nets they drive, the sense's by stage, and each wiring capacitor to vdd went with the block that
@@ -111,7 +103,7 @@ with a 50 ps bound (not committed, 2026-12-26, 6 minutes each) give 3.073 pJ bef
 2.359 pC summed over the four phases. The change's own saving is therefore about the 9 fC of ctl and the replica, near
 0.01 pJ, which is at the bench's resolution.
 
-The read still works after the change (every run on this branch, 2026-12-26):
+The read still works after the change (every run on the change before it was merged, 2026-12-26):
 
 | run | result |
 |---|---|
@@ -128,6 +120,11 @@ both before and after the change, so that figure does not come from attempt 3. K
 at both step bounds and every check above passes, and since it takes switched gate load off wl_en and three idle gates'
 leakage out of rowdec at no cost to the read. The gain is small, and the row stays about 1.05 pJ over its limit.
 
-**Next.** Of rbl's 10.1 fF of wire, 6.3 fF is to the substrate under the minimum-width metal2 bitline, and coupling to
-wbl and wblb is negligible (the same extraction). A bitline on a higher metal, or a shorter row pitch, would cut both
-C_rbl and the restore charge. The sense's clock inverters are the next largest part that the drawing sets.
+**After three attempts.** The best figure is 3.05 pJ (attempt 3, extracted column). The gap of about 1.05 pJ sits
+in parts that the plan or the drawing fixes: the full-swing read bitlines (520 fC of restore, set by C_rbl and the
+replica's margin), the sense's clock inverters and their wire (384 fC), the bench's q loads (325 fC) and the two
+wordlines of rule R2. C_rbl's own three attempts (doc/notes/column-c-rbl-extracted.md) took rbl from 23.6 to 23.1 fF,
+and rbl on metal3 came out no lower in a trial extraction, so the restore charge will not fall by much more in this
+drawing. A read bitline with limited swing (a sense that trips on a small drop, with rdone ending the read wordlines
+early) or a sense clocked only in the selected columns' share of the load would be a change of architecture, not
+made here. The row stays on signoff/pending with the best figure.
