@@ -88,6 +88,10 @@ trtol = 3 then read 512 of 512 at ss, ff, snfp and fnsp too (14.8 to 17.5 minute
 0.1 ns bound at the default is a little faster but moves the edges three times as far and leaves the latch's capture
 to the bound alone, so it was not kept.
 
+The same change on address_fast, which runs at tt only: its tt run took 13.0 minutes at trtol = 1 and 9.3 at
+trtol = 3, side by side on 2026-12-26 (`signoff sim signoff/baum.toml address_fast --corner tt` on the two copies,
+column extracted, with four other runs on the machine), 256 of 256 bits both. Kept.
+
 ## Dropped
 
 **Energy: words 0 and 15 preset by .ic.** The same preset in the energy bench saves two of its nine cycles (about
@@ -104,6 +108,17 @@ The earlier trials gave a 1 ns bound 11 % and gear integration 44 % more time; n
 
 **A 0.2 ns bound alone, or 50 ps, on the access benches.** See the table: 0.2 ns at the default trtol reads 0.21 ns
 (5.5 %) late in FAST and 0.13 ns late in LOW; 50 ps costs 25 % more time than trtol = 1 for a figure 17 ps further off.
+
+**trtol = 3 on mode_change.** Its tt run took 11.5 minutes at trtol = 1 and 11.2 at trtol = 3, side by side on
+2026-12-26 (`signoff sim signoff/baum.toml mode_change --corner tt` on the two copies, column extracted), 80 of 80 bits
+both; trtol = 3 also read 80 of 80 at ss, ff, snfp and fnsp. A saving of 3 % does not pay for a looser setting, so
+mode_change keeps trtol = 1. Its time goes into the supply's 100 ns ramp and the LOW half, not into the read edges.
+
+**A 0.4 ns bound on pattern_low.** pattern_low runs at the default trtol with a 0.2 ns bound. Its tt run (vlow 1.3 V)
+took 15.2 minutes with 0.2 ns and 12.4 with 0.4 ns, side by side on 2026-12-26 (copies, `signoff sim
+signoff/baum.toml pattern_low --corner tt`, column extracted), 512 of 512 bits both, but the q edges moved by up to 95
+ps, and a longer step at the default trtol is the setting under which pattern_fast's latch missed a bit. An 18 % saving
+on one bench is not worth that risk before the other corners are run, so it was not kept.
 
 **Memory.** Every whole-macro run peaked at 3.13 to 3.14 GB: runs of 90 ns and of 670 ns, and a copy that saved 19
 more vectors, alike. The peak is set by the netlist (the kit's device models and some 4,800 transistors), not by what a

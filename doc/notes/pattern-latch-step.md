@@ -21,4 +21,5 @@ cores; that is a risk written down here, not a finding of a run.
 **Later (2026-12-26):** trtol = 1 made these runs the dearest of CI, so trtol = 3 was tried on pattern_fast
 (doc/notes/ci-budget.md gives the times). `signoff sim signoff/baum.toml pattern_fast` on copies with trtol = 3 read
 512 of 512 at all five corners, and at tt its q edges lay within 42 ps of the trtol = 1 run's, every one of its 488
-edges found (trtol = 2: 33 ps; the default with a 0.1 ns bound: 119 ps). pattern_fast now runs with trtol = 3.
+edges found (trtol = 2: 33 ps; the default with a 0.1 ns bound: 119 ps). pattern_fast and address_fast (256 of 256 at
+tt, its one corner) now run with trtol = 3; mode_change keeps 1, since 3 saved it only 3 %.
