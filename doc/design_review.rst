@@ -65,9 +65,10 @@ The design review of the plan
    * - DR10 the CI time budget
      - medium
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
-       preset by .ic, mode_change first among the project rows (doc/notes/ci-budget.md)
-     - open: the CI run of e1563a5 took 86 minutes and 411 core-minutes (about 357 at the budget's speed) against
-       200; the README's bench table; ci_budget in signoff/pending
+       preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
+       address_fast (doc/notes/ci-budget.md)
+     - open: the CI run of 98114fb took 82 minutes and 467 core-minutes at six runs at a time (about 407 at the
+       budget's speed) against 200; the README's bench table; ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
      - medium
      - R1: wl_en gates the predecoders two gate delays after rd or wr
@@ -75,7 +76,8 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy and c_rbl unmet, with their attempts (signoff/pending, doc/notes/read-energy.md)
+     - read_energy and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
+       doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
 The second review of the plan
 -----------------------------
@@ -140,7 +142,8 @@ The review of the first cut, the plan of the later parts and the register file
      - tests/delay.test (CI's tcltest run); access rows (CI)
    * - RV4 the read energy is over its limit
      - high
-     - attempts recorded in doc/notes/read-energy.md
+     - three attempts recorded in doc/notes/read-energy.md (rdone ends the read wordlines, the sense redrawn, the dummy
+       row's select line from one gate); best 3.05 pJ
      - read_energy unmet (signoff/pending)
    * - RV5 no row holds writability under mismatch
      - high
@@ -221,7 +224,8 @@ Findings of the project's own runs
      - DRC of signoff/column.toml (CI)
    * - the drawn column's C_rbl is 23.8 fF, over its 20 fF budget
      - medium
-     - periphery drawn within the pitch (from 25.6 to 27.8 fF); the replica's wire and cfix follow the extraction
+     - three attempts: periphery drawn within the pitch (from 25.6 to 27.8 fF), the sense pfet's gate on li, the drains on
+       rbl cut to the rules; best 23.1 fF; the replica's wire and cfix follow the extraction
        (doc/notes/column-c-rbl-extracted.md)
      - c_rbl in signoff/pending; replica_rule rows at cap = low (CI)
    * - the drawn periphery's wiring slows the sense (sae to q 0.59 ns against 0.35 at tt, FAST)

@@ -42,7 +42,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | blpre, wdrv, sense | xschem/*.sch | PMOS precharge; plain write driver; skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
 | predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
-| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 357.6 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
+| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 342.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
 | column_sch, shortbench | netlist/*.spice | the mismatch benches' schematic column and the short bench around one column (the macro's own ctl, rowdec and replica) |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
@@ -51,13 +51,11 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit e1563a5, with an empty HOME and
-JOBS=5, on 2026-12-25, which ran `signoff run -j 5` on `signoff/baum.toml`, `signoff/caplow.toml` and
-`signoff/column.toml` (CI time 5158 s, 86.0 minutes; exit 0). Verdicts: baum SIGNOFF OPEN (every failure on
-`signoff/pending`), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the layout fault).
-The commits after e1563a5 change only documents, notes and the measurement scripts' shared table reader
-(meas/wrdata.tcl): readback, delay and flip print the same figures with it as before on that run's 15 pattern, 21
-access and 40 of its 200 write_margin waveform files.
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 98114fb, with an empty HOME, on
+2026-12-26, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`,
+`signoff/caplow.toml` and `signoff/column.toml` (CI time 4907 s, 81.8 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
+(every failure on `signoff/pending`), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the
+layout fault). The commits after 98114fb change only documents and `signoff/pending`.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
@@ -74,13 +72,13 @@ figure.
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3771 | ns | ss temp=70 vdd=1.62 | 2.6854 | 4.3771 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.171 | ns | ss temp=0 vlow=1.25 | 5.0784 | 11.171 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.171 | ns | ss temp=0 vlow=1.25 | 5.0784 | 11.171 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3287 | ns | ss temp=70 vdd=1.62 | 2.6481 | 4.3287 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.09 | ns | ss temp=0 vlow=1.25 | 5.0032 | 11.09 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.09 | ns | ss temp=0 vlow=1.25 | 5.0032 | 11.09 | missed on the schematic (stretch) | column extracted |
 | read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
 | hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
-| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13287 | uA | ff vlow=1.35 | 0.13287 | 0.13287 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.2947 | pJ | tt vlow=1.3 | 3.2947 | 3.2947 | missed on the schematic | column extracted |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13551 | uA | ff vlow=1.35 | 0.13551 | 0.13551 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.01 | pJ | tt vlow=1.3 | 3.01 | 3.01 | missed on the schematic | column extracted |
 | model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
 | model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
 | logic_bench | self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
@@ -90,7 +88,7 @@ figure.
 | logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8551 | ns | ff temp=0 vdd=1.98 | 1.8551 | 1.8551 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.832 | ns | ff temp=0 vdd=1.98 | 1.832 | 1.832 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
@@ -101,7 +99,7 @@ figure.
 | read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | -0.019219 |  | snfp vdd=1.25 sample 5 | -0.019219 | 0.30463 | missed on the schematic | schematic |
 | write_release | a cell 3 sigma weak for writing (both write pass gates weak, both pull-ups strong) in row 15 of the schematic column column_sch, written 0 and read, written 1 and read, both modes; reads right, of 2 | at least 2 | 2 | bits | fnsp fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20006 | ns | ff fast=1 | 0.20006 | 0.71161 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20006 | ns | ff fast=1 | 0.20006 | 0.7116 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 
 `signoff/column.toml`:
 
@@ -114,21 +112,23 @@ figure.
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | read_4sigma_low_caplow | LOW mode at ss, snfp and fnsp with res and cap low: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | ss_caplow fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 3.0609 | % | snfp_caplow | 3.0609 | 10.671 | met on the schematic | column extracted |
-| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 2.7791 | % | snfp_caplow | 2.7791 | 11.415 | met on the schematic | column extracted |
+| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.9788 | % | snfp_caplow | 5.9788 | 13.827 | met on the schematic | column extracted |
+| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8057 | % | snfp_caplow | 5.8057 | 14.732 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.29 pJ on the drawn column against 2 pJ),
-write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), the model and logic rows (not built yet), and
-the planted fault fault_tap_inverted's entry on read_4sigma_low (a listed miss; the same patch fails replica_rule_low
-in caplow). The stretch row access_low_8ns is missed (11.17 ns); pattern_low_1v2 is met at all five corners.
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.01 pJ on the drawn column against 2 pJ,
+after three attempts), write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), the model and logic rows
+(not built yet), and the planted fault fault_tap_inverted's entry on read_4sigma_low (a listed miss; the same patch
+fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.09 ns); pattern_low_1v2 is met at all
+five corners. C_rbl (23.1 fF against 20 fF, after three attempts) and rule R2 on the short bench (the dummy row's
+wordline 4 to 5 ps ahead of rwl15 at ss) are listed there too.
 
-Block figures from single-bench runs (`signoff sim`, 2026-12-25), not from the CI run:
+Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26), not from the CI run:
 
 | figure | value | run |
 |---|---|---|
 | read stack sigma(Iread)/Iread, model against Monte Carlo (200 samples, tt, 1.3 V) | 1.95 % model, 1.92 % Monte Carlo, 20.0 uA | `tclsh model/stack_sigma.tcl --mc` (model and schematic Monte Carlo) |
-| C_rbl, read bitline load by charge | 23.8 fF FAST, 23.5 fF LOW (budget 20 fF, listed) | unit_replica, tt, column extracted |
-| bitcell and column area | 14.34 um2 (architecture: 15 um2), 357.6 um2 | layout/column.tcl, signoff's column.area_um2 |
+| C_rbl, read bitline load by charge | 23.1 fF FAST, 22.9 fF LOW (budget 20 fF, listed after three attempts) | unit_replica, tt, column extracted (2026-12-26) |
+| bitcell and column area | 14.34 um2 (architecture: 15 um2), 342.1 um2 (4.845 by 70.535 um) | layout/column.tcl, signoff's column.area_um2 |
 | standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
 | crossings of the ranges | every block bench met at seven crossings but one listed miss | `make crossings` (doc/notes/crossings.md) |
 
@@ -143,39 +143,42 @@ lengths; the pick is the least within the area, leakage and C_rbl budgets (`make
 
 CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
 cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
-run's time is its run folder's deck to its log's last write, five runs at a time on 8 cores (a helper's layout runs
-shared the machine for its first 25 minutes), and the peak memory is the largest resident size of one ngspice run,
-sampled every 5 s. DR10 stays open: the run took 411 core-minutes here. This machine ran the first cut's
-pattern_fast in 8.50 minutes against 7.4 on the first cut's (doc/notes/ci-budget.md), so that is about
-357 core-minutes at the budget's speed, against 200; the pattern and mode-change runs alone take
-288. Levers kept and dropped are in doc/notes/ci-budget.md; the pattern_fast, address_fast and mode_change runs
-now take trtol = 1 for a numerical fault (doc/notes/pattern-latch-step.md), and every macro run carries the extracted
-column, so their cost rose.
+run's time is its run folder's deck to its log's last write, six runs at a time on 8 cores with nothing else running,
+and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than that are not
+seen). DR10 stays open: the run took 467 core-minutes here, against 411 in the CI run of e1563a5 at five runs at a
+time. Each whole-macro run is slower when six share the machine (pattern_low's runs took 17 to 18 minutes here against
+12 to 14 there), so the sum grew although pattern_fast and address_fast now run at trtol = 3 in place of 1 (a third
+and 29 % less time side by side; doc/notes/pattern-latch-step.md). This machine ran the first cut's pattern_fast in
+8.50 minutes against 7.4 on the first cut's (doc/notes/ci-budget.md), so that is about 407 core-minutes at the
+budget's speed, against 200. Scaling by this run's own mean pattern_fast run (17.3 minutes) would give 200, but that
+bench now simulates the extracted column at a tighter tolerance than the first cut's, so it no longer measures the
+machine alone and the figure is not taken as the budget met. On 2 cores the run would take about four hours. The
+pattern and mode-change runs take 313 of the 467 core-minutes. Levers kept and dropped are in doc/notes/ci-budget.md.
 
-| bench | runs | longest run, min | all runs, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
-|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 14.1 | 124.9 | 94.9 | 3.2 |
-| pattern_fast (5 corners; trtol = 1) | 5 | 22.2 | 105.4 | 37.0 | 3.2 |
-| mode_change (5 corners; trtol = 1) | 5 | 14.1 | 57.8 | 34.8 | 3.2 |
-| access_low (5 corners, 0 and 70 C) | 10 | 3.1 | 27.7 | 46.1 | 3.2 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.1 | 25.4 | 87.4 | 3.2 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 1.9 | 16.3 |  | 0.7 |
-| address_fast (tt; trtol = 1) | 1 | 11.6 | 11.6 | 4.0 | 3.2 |
-| standby | 1 | 11.5 | 11.5 | 7.5 | 3.2 |
-| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 8.5 |  | 0.7 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.7 | 3.1 | 0.0 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.1 |  | 0.1 |
-| caplow: unit_replica (3 corners) | 3 | 1.0 | 2.8 |  | 0.5 |
-| energy | 1 | 2.5 | 2.5 | 13.6 | 3.2 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 0.8 | 2.5 |  | 0.5 |
-| write_release (fnsp, ff, both modes) | 4 | 0.6 | 1.7 |  | 0.7 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.4 | 1.6 |  | 0.7 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.4 | 1.6 |  | 0.7 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.2 |  | 0.7 |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.9 | 0.7 | 0.0 |
-| corners (5 corners, DC) | 5 | 0.0 | 0.0 |  | 0.0 |
-| builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | |
-| all of CI | | | 411 | about 330 | |
+| bench | runs | longest run, min | all runs, core-min | CI of e1563a5, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+|---|---|---|---|---|---|---|
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 18.1 | 170.7 | 124.9 | 94.9 | 3.1 |
+| pattern_fast (5 corners; trtol = 3) | 5 | 18.2 | 86.5 | 105.4 | 37.0 | 3.1 |
+| mode_change (5 corners; trtol = 1) | 5 | 14.2 | 55.6 | 57.8 | 34.8 | 3.1 |
+| access_low (5 corners, 0 and 70 C) | 10 | 4.2 | 37.7 | 27.7 | 46.1 | 3.1 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.4 | 33.0 | 25.4 | 87.4 | 3.1 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 2.6 | 22.2 | 16.3 |  | 0.7 |
+| standby | 1 | 12.5 | 12.5 | 11.5 | 7.5 | 3.1 |
+| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.6 | 10.7 | 8.5 |  | 0.7 |
+| address_fast (tt; trtol = 3) | 1 | 8.8 | 8.8 | 11.6 | 4.0 | 3.1 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 4.6 | 3.7 | 3.1 | 0.03 |
+| caplow: unit_replica (3 corners) | 3 | 1.4 | 4.2 | 2.8 |  | 0.45 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.4 | 3.9 | 2.5 |  | 0.45 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.6 | 3.1 |  | 0.13 |
+| energy | 1 | 2.8 | 2.8 | 2.5 | 13.6 | 3.1 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.6 | 2.7 | 1.6 |  | 0.7 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.6 | 2.7 | 1.6 |  | 0.7 |
+| write_release (fnsp, ff, both modes) | 4 | 0.8 | 2.4 | 1.7 |  | 0.7 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.6 | 1.7 | 1.2 |  | 0.7 |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.9 | 0.9 | 0.7 | 0.03 |
+| corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
+| builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
+| all of CI | | | 467 | 411 | about 330 | |
 
 ## Sign-off
 

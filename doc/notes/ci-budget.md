@@ -132,3 +132,12 @@ rows (15 runs, 132 core-minutes) and mode_change (5 runs, 35) keep their cost, s
 about 225 core-minutes against the 120 asked for, and all of CI at about 296 against 200; the README's table gives the
 plan bench by bench. The pattern and mode-change runs alone are 167 core-minutes, so the budget is out of reach
 until their cost per simulated cycle comes down, which no simulator setting has done without moving a figure.
+
+The CI run of 98114fb (2026-12-26, six runs at a time on 8 cores) took 467 core-minutes, about 407 at the budget's
+speed, and 82 minutes: pattern_low 171, pattern_fast 87, mode_change 56 (the README's bench table). Six whole-macro runs
+side by side are each about a third slower than five were in the run of e1563a5, so the sum rose although trtol = 3
+took pattern_fast from 105 to 87 and address_fast from 11.6 to 8.8 core-minutes. What remains is the cost of a
+whole-macro step with the kit's device models, times the pattern benches' 670 and 1340 ns at a 0.2 ns bound. The
+pattern rows' figures depend on every word and edge that they run, so their length stays, and no simulator setting
+measured so far cuts the cost further without moving an edge; running fewer whole-macro runs at once would lower the
+sum but lengthen CI.

@@ -120,7 +120,8 @@ both before and after the change, so that figure does not come from attempt 3. K
 at both step bounds and every check above passes, and since it takes switched gate load off wl_en and three idle gates'
 leakage out of rowdec at no cost to the read. The gain is small, and the row stays about 1.05 pJ over its limit.
 
-**After three attempts.** The best figure is 3.05 pJ (attempt 3, extracted column). The gap of about 1.05 pJ sits
+**After three attempts.** The best figure is 3.01 pJ, from the CI run of 98114fb (extracted column), which holds attempt 3
+and C_rbl's attempts 2 and 3; the single run of attempt 3 alone gave 3.05 pJ. The gap of about 1.05 pJ sits
 in parts that the plan or the drawing fixes: the full-swing read bitlines (520 fC of restore, set by C_rbl and the
 replica's margin), the sense's clock inverters and their wire (384 fC), the bench's q loads (325 fC) and the two
 wordlines of rule R2. C_rbl's own three attempts (doc/notes/column-c-rbl-extracted.md) took rbl from 23.6 to 23.1 fF,
