@@ -7,7 +7,8 @@
 * and a wldrv copy selected through it, so its wordlines rise and fall through the same four gates as a real row's,
 * fired by wl_en and rd (rrwl) or by wl_en and wr (ww_far). Each carries at least a real row's load: 16 bitcells' read
 * and write gates (their bitlines tied so that no current flows: rbl to vss, wbl and wblb to vdd) and the same wire.
-* rrwl also carries the replica's Nr rcells, so it lags a real RWL's far end (R2, never leads it); ctl holds the
+* rrwl also carries the replica's Nr rcells, meant to make it lag a real RWL's far end (R2); at ss it still leads rwl15
+* by about 5 ps on the short bench (doc/notes/rowdec-r2-lead.md). ctl holds the
 * precharge off until rrwl is low (R3) and the write drivers on until ww_far is low (R7). The wire capacitance is lumped
 * at the far end, so a driver output here is the far end of its line.
 *
@@ -80,6 +81,7 @@ cwwl15 wwl15 vss 18.6f
 * dp0 is the predecoder's p0 gate on its own, a NAND3 with its address inputs at vdd, as a1b and a0b stand when a1a0 = 00,
 * so it rises and falls as a real p line does. A whole predecoder here put three more NAND3 inputs on wl_en, which
 * charged about 10 fF on every read and drove nothing (read energy, attempt 3).
+* sizes as the predecoder's NAND3 (pfets 0.84/0.15, series nfets 1.26/0.15), so that dp0's edges match a p line's
 XMPDE dp0 wl_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMPDA dp0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMPDB dp0 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1

@@ -18,8 +18,6 @@ against 11.0 minutes at the default (both on this machine, 2026-12-25). pattern_
 edges are twice as slow against the same 0.2 ns, and its ten runs at trtol = 1 would take CI past two hours on two
 cores; that is a risk written down here, not a finding of a run.
 
-**Later (2026-12-26):** trtol = 1 made these runs the dearest of CI, so trtol = 3 was tried on pattern_fast
-(doc/notes/ci-budget.md gives the times). `signoff sim signoff/baum.toml pattern_fast` on copies with trtol = 3 read
-512 of 512 at all five corners, and at tt its q edges lay within 42 ps of the trtol = 1 run's, every one of its 488
-edges found (trtol = 2: 33 ps; the default with a 0.1 ns bound: 119 ps). pattern_fast and address_fast (256 of 256 at
-tt, its one corner) now run with trtol = 3; mode_change keeps 1, since 3 saved it only 3 %.
+**Later (2026-12-26):** trtol = 1 made these runs the dearest of CI. pattern_fast and address_fast now run with
+trtol = 3, which read every bit of pattern_fast at all five corners and of address_fast at tt in about a third less
+time; mode_change keeps 1. doc/notes/ci-budget.md gives the runs and the edge comparison.

@@ -114,7 +114,7 @@ The read still works after the change (every run on the change before it was mer
 | `signoff sim signoff/baum.toml access_low --corner ss -j 1` | 11.08 ns at 0 C and 9.13 ns at 70 C, 1.25 V (access_low met, at most 12; the 8 ns stretch row still missed) |
 | `signoff sim signoff/baum.toml unit_rowdec --corner ss` | t_wl_ns 0.850 (0.895 before), t_pre_lead_ns 0.370 (0.415), t_rrwl_lag_ns -0.058 (-0.058), v_rwl0_glitch 0.1 mV |
 
-unit_column holds no rowdec, so it shows only that the column on this branch reads. The precharge still leads the
+unit_column holds no rowdec, so it shows only that the column still reads with the change. The precharge still leads the
 wordline by 0.37 ns at ss (R3). unit_rowdec puts no replica cells on rrwl, and its rrwl leads rwl15 by 0.058 ns at ss
 both before and after the change, so that figure does not come from attempt 3. Kept, since the energy bench reads lower
 at both step bounds and every check above passes, and since it takes switched gate load off wl_en and three idle gates'

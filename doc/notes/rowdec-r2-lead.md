@@ -1,0 +1,17 @@
+# The dummy row's wordline leads a real one at ss
+
+**Seen:** rule R2 asks that the replica RWL (rrwl) never lead a real RWL's far end. On the short bench (the macro's
+own ctl, rowdec and replica cells, the other columns as wordline loads) rrwl crosses half the supply 4.8 ps (FAST) and
+4.0 ps (LOW) before rwl15 on the second read at ss. These figures come from copies of the read_4sigma decks of
+`signoff sim signoff/baum.toml read_4sigma --corner ss` with one meas added (schematic, 2026-12-26). unit_rowdec,
+which leaves the replica's rcells off rrwl, gives 58 ps.
+
+**Cause:** not found yet. The dummy row carries a real row's 16 read gates, the same lumped wire and the replica's
+two rcells, so it should be the slower of the two. The lead is the same before and after read energy attempt 3, which
+changed only the gate in front of dp0.
+
+**Effect:** rdone comes a few ps early. read_4sigma's margins (0.6 ns and more at every corner) are measured on the
+same bench with this lead in them, so the read holds. The rule itself is missed, however.
+
+**Fix:** not made. The dummy row's load or driver has to be adjusted so that rrwl lags at every corner, and R2 then needs a row
+of its own on the short bench. Until then it stays on signoff/pending (finding_rowdec_r2).
