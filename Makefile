@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 # xschem wants a ~/.xschem; CI runs with an empty HOME, so it gets one of its own under build/.
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing crossings clean
+.PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing curves-sigma crossings clean
 all: netlists synth layout
 
 tools:
@@ -80,9 +80,18 @@ tcltest:
 sim: netlists synth
 	signoff sim signoff/baum.toml pattern_fast pattern_low access_fast access_low --corner tt
 
-# The read-stack sizing sweep (model), with its plot.
+# The read-stack sizing sweep (model), with its plot, at the read current the bitcell was sized for.
+IREAD_UA := 20
 sizing: netlists
-	tclsh model/stack_sigma.tcl --sweep --png doc/stack_sigma.png
+	tclsh model/stack_sizing.tcl --sweep --iread $(IREAD_UA) --png doc/stack_sigma.png
+
+# The datasheet's sigma curve (not run by CI): the model's line and the model_vs_mc row's Monte Carlo points.
+MC_RUN := build/curves-sigma
+curves-sigma: netlists
+	rm -rf $(MC_RUN)
+	signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt --out $(MC_RUN) | tee build/curves-sigma.log
+	tclsh model/stack_sizing.tcl --sweep --iread $(IREAD_UA) --mc $(MC_RUN)/spec/model_vs_mc/tt_vlow_1.3_sample_1/model_vs_mc.dat \
+	  --mc-png doc/stack_sigma_mc.png
 
 # signoff's parallel runs: one a core, but no more than memory holds. A whole-macro transient holds about 3.3 GB in
 # ngspice (seen in pattern, access and standby runs here), so the count is the available memory over 3.6 GB, at least 1.

@@ -43,8 +43,8 @@ The design review of the plan
    * - DR5 the model misread the reference's beta
      - medium
      - beta as the sensitivity ratio; body effect on dVread only; each device fitted alone
-     - tests/stack_sigma.test (CI's tcltest run); model against Monte Carlo by hand (`tclsh model/stack_sigma.tcl
-       --mc`); the project row model_vs_mc is a later part (signoff/pending)
+     - tests/stack_sigma.test (CI's tcltest run); row model_vs_mc (CI): the model within 10 % of 200-sample Monte
+       Carlo for the pick and its neighbours either side in the size ratio
    * - DR6 the kit's sf and fs sections swapped
      - high
      - corners snfp (process fs) and fnsp (process sf) in the locked limits
@@ -173,7 +173,7 @@ The review of the first cut, the plan of the later parts and the register file
    * - RV11 two pending items had no part to close them
      - low
      - C_rbl measured on the extracted column; model_vs_mc goes to the model's part
-     - c_rbl and model_vs_mc in signoff/pending with their state
+     - c_rbl in signoff/pending with its state; row model_vs_mc (CI)
    * - RV12 the macro leaks three times as much as a register file
      - medium
      - pfet_01v8_hvt pull-ups in the bitcell, and hvt pfets in the WWL and wen_c drivers (doc/notes/standby-hvt.md)
@@ -253,5 +253,5 @@ Findings of the project's own runs
        4.0 ps (LOW) at ss (copies of read_4sigma's decks, 2026-12-26): open, finding_rowdec_r2 in signoff/pending
    * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
      - low
-     - none yet; the model's part will rework the script
-     - model_vs_mc in signoff/pending
+     - none yet; the device fits (model/stack_devices.tcl) sweep the drain to 0.65 V, and Vread is 0.71 V there
+     - open; row model_vs_mc runs at tt only

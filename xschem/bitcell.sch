@@ -12,8 +12,8 @@ T {PG: minimum nfet; about 3x a minimum pfet's current, enough to flip the PU wi
 T {RPG, RPD: read stack, sized by the effective-stack-variability model (model/stack_sigma.tcl);
 pull-down to pass-gate ratio below 1 with a long pull-down, at minimum sigma(Iread)/Iread within the C_rbl, leakage and area budgets.
 RPG 0.78/0.35, RPD 0.56/1.0: (W/L)_PD/(W/L)_PG = 0.25, the sweep's pick at 20 uA (tt, 1.3 V); a wider ratio (0.20) is lower in
-sigma but puts C_rbl over its 20 fF budget. Model 1.95 %, Monte Carlo 1.92 % (200 samples, tt 1.3 V, schematic), against 5.39 % for
-the first cut's 0.6/0.15 and 0.42/0.5 (tclsh model/stack_sigma.tcl --mc)} -400 -250 0 0 0.2 0.2 {}
+sigma but puts C_rbl over its 20 fF budget. Model 1.95 %, Monte Carlo 1.83 % and 1.94 % (row model_vs_mc, two sets of 200 samples,
+tt 1.3 V), against 5.39 % Monte Carlo for the first cut's 0.6/0.15 and 0.42/0.5} -400 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -100 0 0 {name=MPUL L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l1 lab=qb}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l2 lab=vdd}

@@ -46,7 +46,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
 | column_sch, shortbench | netlist/*.spice | the mismatch benches' schematic column and the short bench around one column (the macro's own ctl, rowdec and replica) |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
-| read-stack model | model/stack_sigma.tcl | the model, DC fits per device, the sizing sweep, model against Monte Carlo |
+| read-stack model | model/stack_sigma.tcl, stack_devices.tcl, stack_sizing.tcl, stack_mc.tcl | the model's equations (the reference's Table 1 and eq. 1); DC runs and power-law fits of each device alone; the sizing sweep and its plots; the model against Monte Carlo (row model_vs_mc, deck benches/read_stack_nb.sp) |
 | measurement scripts | meas/*.tcl | read-back of q (readback), hold SNM (snm), write trip (flip), clock-to-data delays and stages (delay); tcltest cases in tests/ |
 
 ## Results
@@ -126,7 +126,7 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26),
 
 | figure | value | run |
 |---|---|---|
-| read stack sigma(Iread)/Iread, model against Monte Carlo (200 samples, tt, 1.3 V) | 1.95 % model, 1.92 % Monte Carlo, 20.0 uA | `tclsh model/stack_sigma.tcl --mc` (model and schematic Monte Carlo) |
+| read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
 | C_rbl, read bitline load by charge | 23.1 fF FAST, 22.9 fF LOW (budget 20 fF, listed after three attempts) | unit_replica, tt, column extracted (2026-12-26) |
 | bitcell and column area | 14.34 um2 (architecture: 15 um2), 342.1 um2 (4.845 by 70.535 um) | layout/column.tcl, signoff's column.area_um2 |
 | standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
@@ -136,6 +136,24 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26),
 
 The sizing sweep (model, tt, 1.3 V, constant 20 uA): sigma(Iread)/Iread against (W/L)_PD/(W/L)_PG for each pair of
 lengths; the pick is the least within the area, leakage and C_rbl budgets (`make sizing`).
+
+The row model_vs_mc holds the model to Monte Carlo at the pick and at the sweep's sizes either side of it in the ratio.
+Each run of its command bench (`model/stack_mc.tcl`) fits the model through signoff's header with mismatch off, then
+solves one DC deck that holds 200 copies of each stack, every device drawing its own mismatch from signoff's seed. The
+row takes two such runs (seeds 1 and 2). The run below took 67 s on one core (`signoff sim -j 1 signoff/baum.toml
+model_vs_mc --corner tt`, 2026-12-26, schematic, the stacks as kit devices with the bitcell's instance parameters):
+
+| stack | RPG, RPD (um) | (W/L)_PD/(W/L)_PG | Iread (uA) | model | Monte Carlo, seed 1 | seed 2 | worst error |
+|---|---|---|---|---|---|---|---|
+| pick (the bitcell's) | 0.78/0.35, 0.56/1.0 | 0.251 | 20.03 | 1.947 % | 1.833 % | 1.935 % | 6.2 % |
+| nb1 | 0.95/0.35, 0.54/1.0 | 0.199 | 19.95 | 1.741 % | 1.728 % | 1.693 % | 2.8 % |
+| nb2 | 0.67/0.35, 0.57/1.0 | 0.298 | 19.91 | 2.188 % | 2.145 % | 2.104 % | 4.0 % |
+
+Note that the sigma of 200 samples has a standard error of about 5 % of itself, so the 10 % limit is about two
+standard errors, and the pick's 6.2 % at seed 1 against 0.6 % at seed 2 is mostly sampling. The model's line at the
+pick's lengths with the seed-1 points is `make curves-sigma` (outside CI):
+
+![model and Monte Carlo against the size ratio](doc/stack_sigma_mc.png)
 
 ![the drawn column](doc/column_layout.png)
 
@@ -200,7 +218,8 @@ The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, M
 
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in
 Magic, build/layout/column.mag and .gds), `make layout-png` (doc/column_layout.png), `make tcltest`, `make rtlcheck`,
-`make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus), `make
+`make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make curves-sigma` (the row model_vs_mc
+and doc/stack_sigma_mc.png), `make stim` (bench stimulus), `make
 crossings` (each block's shortest bench at the crossings of the ranges, outside CI; doc/notes/crossings.md). One bench
 at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
 

@@ -12,9 +12,9 @@ eliminating dVread gives A = -(a/(1 + eta)) b/(a + b), B = -c a/(a + b), with b 
 unscaled (Venugopalan et al., "SRAM Read Current Variability and its Dependence on Transistor Statistics",
 CICC 2013, Table 1, with the pass gate's body effect added).
 
-**Fix.** `model/stack_sigma.tcl` computes A and B in that form (procs `coeff_A`, `coeff_B`, the derivation in
+**Fix.** `model/stack_sigma.tcl` computes A and B in that form (procs `A` and `B`, the derivation in
 their comments) and checks them on every run against the review's example (a_sat/Vov 3, eta 0.2, b 4.17,
-c 1.67 give A -1.61, B -0.77; `--selftest`, and tests/stack_sigma.test). The committed script already reduced
+c 1.67 give A -1.61, B -0.77; `tclsh model/stack_sizing.tcl --selftest`, and tests/stack_sigma.test). The committed script already reduced
 to this form through s = a_sat/Vov and beta = b/a; the text of the BAUM architecture, section 4, still
 shows the old formula; it is a shared document, not the project's.
 
@@ -22,7 +22,7 @@ shows the old formula; it is a shared document, not the project's.
 RPD 0.42/0.50): section-4 form 7.71 %, corrected 5.67 %, Monte Carlo 5.39 %. Sweep at a constant 20 uA: the
 section-4 form picks RPG 0.78/0.50, RPD 0.44/0.70 (ratio 0.40, model 2.35 %); the corrected form picks RPG 0.78/0.35,
 RPD 0.56/1.00 (ratio 0.25, model 1.95 %, Monte Carlo 1.92 %). The old form favoured a long pass gate because it
-overweighted the pass gate's VTH; Monte Carlo of its pick (bench read_stack_nb5) gives 2.07 %, against 1.92 % for
+overweighted the pass gate's VTH; Monte Carlo of its pick (then bench read_stack_nb5) gives 2.07 %, against 1.92 % for
 the corrected pick at the same current and C_rbl estimate (19.8 fF), and the corrected model gives it 2.01 %.
 
 **Found with it.** The sweep held L_PG at 0.15 um: with both widths at least 0.42 um only ratios up to about
