@@ -62,8 +62,8 @@ stim:
 	tclsh benches/stim.tcl short checker > benches/stim/column_rw.spice
 	for s in $(STIMS); do IFS=: read n sch per mode <<< "$$s"; tclsh benches/stim.tcl $$sch $$per $$mode > benches/stim/$$n.spice; done
 
-# The sequencer's own quick self-checking bench, on the RTL and on the synthesised kit-cell netlist (the locked logic
-# rows, with their reset test and flow, are not built yet: signoff/pending).
+# The sequencer's own quick self-checking bench, on the RTL and on the synthesised kit-cell netlist (its
+# reset test and the stock flow are the command benches seq_reset and seq_flow of signoff/baum.toml).
 HD_VLOG := $(KIT)/libs.ref/sky130_fd_sc_hd/verilog
 rtlcheck: synth
 	iverilog -g2012 -o build/tb_rtl rtl/tb_baum_seq.sv rtl/baum_seq.sv

@@ -139,6 +139,38 @@ lengths; the pick is the least within the area, leakage and C_rbl budgets (`make
 
 ![the drawn column](doc/column_layout.png)
 
+### The sequencer's reset test and flow
+
+These figures come from runs of the two command benches on their own (2026-12-26), not from the CI run above.
+
+The reset test (bench seq_reset, row logic_reset) runs the synthesised sequencer (build/baum_seq.synth.v) in Icarus on
+the kit's functional cell models, with its own testbench rtl/tb_seq_reset.sv. Every input and every cell starts at x, as
+at power-up. rst_n is then held low for three 10 ns clocks with the inputs driven (mode = 1, ce = 0, mixed address and
+data), released in the clock's low phase, and 1 ns later the 23 outputs (rd, wr, mode_q, aq0-3, dq0-15) are read. The
+bench prints unknown_outputs, the number of them at x or z. It gives 0, every output at its reset value. A copy of the
+netlist with the flops' resets tied off (not committed) gives 20 (aq and dq at x), so the cell models do start at x.
+The planted fault fault_seq_no_reset (the write-data register without its reset) gives 16 on a patched copy, run by
+hand. The run takes 0.8 to 1.2 s (`signoff sim signoff/baum.toml seq_reset`).
+
+The flow (bench seq_flow, rows logic_route, logic_slack_slow and logic_slack_fast) is benches/seq_flow.sh. The stock
+OpenROAD flow in `$FLOW_HOME` takes rtl/baum_seq.sv (read by read_slang) to a routed design on sky130hd in the run's own
+folder, with the configuration and the SDC of flow/: slow corner ss_100C_1v60, fast corner ff_n40C_1v95, 5 % derate,
+0.1 ns hold margin. The routed design is then timed with OpenRCX parasitics in three OpenROAD sessions, one corner each.
+The bench prints route_violations (the detailed router's final count), slack_slow_ns (the worst setup or hold slack of
+the two slow runs) and slack_fast_ns. How the write pulse, rdone and reset are constrained, and the misses met on the
+way, are in doc/notes/seq-flow-closing.md.
+
+| timing run | Liberty | clock | setup slack, ns | hold slack, ns |
+|---|---|---|---|---|
+| FAST, slow | ss_100C_1v60 | 10 ns | 4.15 | 0.47 |
+| LOW, slow | ss_n40C_1v28 | 20 ns | 6.33 | 1.36 |
+| FAST, fast | ff_n40C_1v95 | 10 ns | 4.67 | 0.12 |
+
+The route has no violations (52 instances at the floorplan, die 62.7 um square). The run takes 58 to 71 s on two
+threads, 56 to 68 s of it synthesis to routing, in four runs here with the other work of the machine beside it (`signoff
+sim signoff/baum.toml seq_flow` twice, and the script by hand twice, once with HOME unset). Every run gave the same
+figures.
+
 ### Bench run times (DR10)
 
 CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
@@ -192,8 +224,9 @@ everything not met or not built yet stands in `signoff/pending`, which CI prints
 
 ## Setting up and running
 
-The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Yosys, Icarus Verilog, tclsh and
-`signoff`; `.ci/run` installs the Debian packages it uses and stops with a message naming anything missing.
+The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Yosys, Icarus Verilog, tclsh,
+OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`; `.ci/run` installs the Debian packages it uses
+and stops with a message naming anything missing.
 
     bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, every signoff run
     make sim              # the main job while working: pattern and access in both modes at typical
