@@ -93,15 +93,15 @@ proc delay::peak {table name from to} {
     return $best
 }
 
-# The q edges of a schedule: each read after the first, every bit that differs from the word read before, as
-# {cycle bit dir}.
-proc delay::edges {schedule} {
+# The q edges of a schedule: each read after the first, every bit (of bits) that differs from the word read before,
+# as {cycle bit dir}.
+proc delay::edges {schedule {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     set out {}
     set previous {}
     foreach read [patterns::reads $schedule] {
         lassign $read cycle addr word
         if {$previous ne ""} {
-            for {set b 0} {$b < 16} {incr b} {
+            foreach b $bits {
                 set old [expr {($previous >> $b) & 1}]
                 set new [expr {($word >> $b) & 1}]
                 if {$old != $new} { lappend out [list $cycle $b [expr {$new ? "rise" : "fall"}]] }
@@ -115,12 +115,13 @@ proc delay::edges {schedule} {
 
 # Every figure of the reads of schedule at period T (seconds), as an ordered dict of name to value: each q edge's
 # clock-to-data delay (ns), the worst edge (t_access_ns), the stages of the first read with a rising q, and sae's
-# pulse (its lowest peak over supply, its narrowest width at half supply) over every measured read.
-proc delay::measure {table schedule period} {
+# pulse (its lowest peak over supply, its narrowest width at half supply) over every measured read. A bench with
+# fewer q pins (the model bench's one column) names its bits.
+proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     variable probes
     variable window_start
     set supply [dict get $probes supply]
-    set edges [edges $schedule]
+    set edges [edges $schedule $bits]
     set cycles [lsort -integer -unique [lmap e $edges { lindex $e 0 }]]
 
     # clock edge and threshold of each read

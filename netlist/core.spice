@@ -4,7 +4,6 @@
 * and ww_far (its write wordline copy, which ctl watches before releasing the write drivers, rule R7 and the second
 * review's case 1). Wire loads sit in the blocks that own the wires (rowdec: wordlines; column: bitlines).
 .include rowdec.spice
-.include column.spice
 .include replica.spice
 .subckt core aq0 aq1 aq2 aq3 rd wr mode_q
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15

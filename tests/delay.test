@@ -19,6 +19,12 @@ test delay-1.1 {the access schedule gives 32 edges: 16 rising in cycle 4, 16 fal
     list [llength $e] [lindex $e 0] [lindex $e 16] [llength [lsearch -all -index 2 $e rise]]
 } -result {32 {4 0 rise} {6 0 fall} 16}
 
+test delay-1.2 {one column's bit alone: q0's two edges, and q3's late rise elsewhere is not seen} -body {
+    set e [delay::edges access {0}]
+    set f [delay::measure [delay::parse [case delay_late_rise.txt]] access 10e-9 {0}]
+    list $e [dict exists $f t_q3_rise_ns] [format %.4f [dict get $f t_access_ns]]
+} -result {{{4 0 rise} {6 0 fall}} 0 2.6000}
+
 test delay-2.0 {a ramp of 1.8 V/ns from 47 ns crosses half supply at 47.5 ns: 2.5 ns} -body {
     figure delay_ramp.txt t_q0_rise_ns
 } -result 2.5000

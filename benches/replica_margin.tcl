@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# The model's replica margin: in each mode, rdone against the time at which a cell 4 sigma weak in Iread brings its
+# read bitline to the sense's trip, from the replica's and the column's own block run (unit_replica) at signoff's
+# corner. No whole-macro run, so that a planted fault aimed here reruns only the block run.
+
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
+namespace eval margin {
+    # sigma(Iread)/Iread that the replica rule takes in each mode (the Monte Carlo's 1.9 % at tt, 1.3 V, with room
+    # for the slow corners), as unit_replica's rule figures do
+    variable s {fast 0.03 low 0.035}
+}
+
+proc margin::figures {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+            dict set out $name $value
+        }
+    }
+    return $out
+}
+
+proc margin::main {} {
+    global root
+    variable s
+    set dir [model::env SIGNOFF_DIR]
+    set deck [file join $dir unit_replica.sp]
+    set f [open $deck w]
+    puts -nonewline $f [model::rewrite [file join $root benches unit_replica.sp]]
+    close $f
+    model::spice $deck
+    set got [figures [file rootname $deck].log]
+
+    foreach mode {fast low} {
+        foreach name [list t_rdone_${mode}_ns t_col_trip_${mode}_ns] {
+            if {![dict exists $got $name]} { error "unit_replica printed no $name" }
+        }
+        # the weak cell's current is 4 s below the nominal cell's, so its bitline takes 1 / (1 - 4 s) as long
+        set weak [expr {[dict get $got t_col_trip_${mode}_ns] / (1 - 4 * [dict get $s $mode])}]
+        set rdone [dict get $got t_rdone_${mode}_ns]
+        puts [format "t_rdone_%s_ns = %.6g" $mode $rdone]
+        puts [format "t_weak_trip_%s_ns = %.6g" $mode $weak]
+        puts [format "margin_%s_ns = %.6g" $mode [expr {$rdone - $weak}]]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "replica_margin.tcl"} {
+    if {[catch margin::main message]} {
+        puts stderr "replica_margin: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,190 @@
+// Self-checking bench of the sequencer inside the timed model. A scoreboard keeps its own copy of the array and, for
+// every read, the word and the time at which q must change (the clock edge plus the model's stages in the present
+// mode); any other change of q, a wrong word or a late or early edge is a failure. The bench prints "failures = N".
+`timescale 1ns / 1ps
+
+module seq_bench;
+  localparam real PERIOD_FAST = 10.0, PERIOD_LOW = 20.0;
+  localparam real TOLERANCE = 0.002;
+
+  logic clk = 0, rst_n = 0, ce = 0, we = 0, mode = 0;
+  logic [3:0] a = 0;
+  logic [15:0] d = 0;
+  wire [15:0] q;
+
+  baum_model dut (
+      .clk, .rst_n, .ce, .we, .mode, .a0(a[0]), .a1(a[1]), .a2(a[2]), .a3(a[3]),
+      .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]), .d4(d[4]), .d5(d[5]), .d6(d[6]), .d7(d[7]),
+      .d8(d[8]), .d9(d[9]), .d10(d[10]), .d11(d[11]), .d12(d[12]), .d13(d[13]), .d14(d[14]), .d15(d[15]),
+      .q0(q[0]), .q1(q[1]), .q2(q[2]), .q3(q[3]), .q4(q[4]), .q5(q[5]), .q6(q[6]), .q7(q[7]),
+      .q8(q[8]), .q9(q[9]), .q10(q[10]), .q11(q[11]), .q12(q[12]), .q13(q[13]), .q14(q[14]), .q15(q[15]));
+
+  // scoreboard
+  int failures = 0, checked = 0, issued = 0;
+  logic [15:0] array[16];
+  real expect_time[$];
+  logic [15:0] expect_word[$];
+  logic [15:0] q_next = 'x;  // what q holds once every read due has landed
+
+  task automatic fail(input string what);
+    failures++;
+    $display("seq_bench: FAIL at %.3f ns: %s", $realtime, what);
+  endtask
+
+  function automatic real access_ns(input bit fast);
+    if (fast)
+      return dut.T_CLK_RD_FAST + dut.T_RD_RWL_FAST + dut.T_RWL_RDONE_FAST + dut.T_RDONE_SAE_FAST + dut.T_SAE_Q_FAST;
+    return dut.T_CLK_RD_LOW + dut.T_RD_RWL_LOW + dut.T_RWL_RDONE_LOW + dut.T_RDONE_SAE_LOW + dut.T_SAE_Q_LOW;
+  endfunction
+
+  always @(q) begin
+    if (expect_time.size() == 0) fail($sformatf("q changed to %h with no read due", q));
+    else begin
+      if ($realtime < expect_time[0] - TOLERANCE || $realtime > expect_time[0] + TOLERANCE)
+        fail($sformatf("q changed at %.3f ns, due at %.3f ns", $realtime, expect_time[0]));
+      if (q !== expect_word[0]) fail($sformatf("q is %h, expected %h", q, expect_word[0]));
+      void'(expect_time.pop_front());
+      void'(expect_word.pop_front());
+    end
+  end
+
+  // A read's word at its time: a change of q is due only where the word differs from the one before, and q is
+  // checked at that time either way.
+  task automatic due(input logic [15:0] word, input real t);
+    issued++;
+    if (word !== q_next) begin
+      expect_time.push_back(t);
+      expect_word.push_back(word);
+    end
+    q_next = word;
+    fork
+      begin
+        #(t - $realtime + TOLERANCE);
+        if (q !== word) fail($sformatf("q is %h at %.3f ns, expected %h", q, t, word));
+        checked++;
+      end
+    join_none
+  endtask
+
+  // One access: inputs set at the cycle's start, clk high for high_ns from half a period later.
+  real period = PERIOD_LOW;
+  task automatic cycle(input bit ce_in, we_in, input [3:0] addr, input [15:0] data, input real high_ns = -1);
+    real high;
+    high = high_ns > 0 ? high_ns : period / 2;
+    ce = ce_in;
+    we = we_in;
+    a = addr;
+    if (we_in) d = data;
+    #(period / 2);
+    clk = 1;
+    if (ce_in && !we_in) due(array[addr], $realtime + access_ns(dut.mode_q));
+    if (ce_in && we_in) array[addr] = data;
+    #(high) clk = 0;
+    #(period / 2 - high);
+  endtask
+
+  task automatic write(input [3:0] addr, input [15:0] data);
+    cycle(1, 1, addr, data);
+  endtask
+  task automatic read(input [3:0] addr, input real high_ns = -1);
+    cycle(1, 0, addr, 0, high_ns);
+  endtask
+  task automatic idle();
+    cycle(0, 0, a, 0);
+  endtask
+
+  // mode is taken only on an idle clock
+  task automatic set_mode(input bit fast);
+    mode = fast;
+    period = fast ? PERIOD_FAST : PERIOD_LOW;
+    idle();
+    if (dut.mode_q !== fast) fail($sformatf("mode_q is %b after the idle clock, expected %b", dut.mode_q, fast));
+  endtask
+
+  function automatic logic [15:0] checker_word(input int addr, input bit phase);
+    logic [15:0] w;
+    for (int b = 0; b < 16; b++) w[b] = ((addr + b) % 2) ^ phase;
+    return w;
+  endfunction
+
+  // every address written then read, with random and checkerboard data
+  // Icarus loses an automatic seed's update when $random(seed) is itself a task's argument: draw into word first.
+  task automatic sweep(input int seed_base);
+    int seed;
+    logic [15:0] word;
+    seed = seed_base;
+    for (int i = 0; i < 16; i++) begin
+      word = $random(seed);
+      write(i, word);
+    end
+    for (int i = 0; i < 16; i++) read(i);
+    for (int phase = 0; phase < 2; phase++) begin
+      for (int i = 0; i < 16; i++) write(i, checker_word(i, phase));
+      for (int i = 15; i >= 0; i--) read(i);
+    end
+  endtask
+
+  task automatic mixed(input int seed_base);
+    int seed;
+    logic [15:0] word;
+    seed = seed_base;
+    // back-to-back reads of the same and of different words
+    read(3);
+    read(3);
+    read(12);
+    // writes between reads
+    for (int i = 0; i < 8; i++) begin
+      word = $random(seed);
+      write(i, word);
+      read(i);
+      write(15 - i, ~array[i]);
+      read(15 - i);
+    end
+    // reads whose clock is high for a tenth of the cycle: the read ends on rdone, not on the clock
+    for (int i = 0; i < 16; i += 5) read(i, period / 10);
+    idle();
+  endtask
+
+  initial begin
+    // power-up in reset
+    #(PERIOD_LOW);
+    rst_n = 1;
+    #(PERIOD_LOW / 2);
+
+    set_mode(1);
+    sweep(11);
+    mixed(12);
+
+    set_mode(0);
+    sweep(21);
+    mixed(22);
+
+    // reset in mid-run, half a nanosecond into a read, which is then lost; the array keeps its words and the
+    // sequencer comes back in LOW
+    set_mode(1);
+    ce = 1;
+    we = 0;
+    a = 7;
+    #(period / 2);
+    clk = 1;
+    #0.5 rst_n = 0;
+    #(period / 2 - 0.5) clk = 0;
+    #(period / 2);
+    rst_n = 1;
+    if (dut.mode_q !== 1'b0) fail("mode_q is not LOW after reset");
+    period = PERIOD_LOW;
+    idle();
+    for (int i = 0; i < 16; i++) read(i);
+    set_mode(1);
+    for (int i = 0; i < 16; i++) read(i);
+    idle();
+    idle();
+
+    if (expect_time.size() != 0) fail($sformatf("%0d reads never changed q", expect_time.size()));
+    if (dut.misuse != 0) fail($sformatf("the model reported %0d misuse events", dut.misuse));
+    if (checked != issued || issued < 150) fail($sformatf("%0d reads issued, %0d checked", issued, checked));
+    $display("seq_bench: %0d reads checked", checked);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
