@@ -26,3 +26,24 @@ replica_rule_low on unit_replica, the drawn column extracted). A second entry of
 fault_tap_inverted_rule, aims there. At ss_caplow (`signoff sim signoff/caplow.toml unit_replica --corner ss_caplow`,
 2026-12-25) the clean design gives +5.5 % FAST and +4.9 % LOW over the rule; a patched copy gives +17.1 % FAST and
 -5.8 % LOW, so the row fails. The entry on read_4sigma_low stays as a listed miss.
+
+**The model's replica margin.** The model's own check (rows model_replica_fast and model_replica_low, bench
+replica_margin: unit_replica's rdone against a cell 4 sigma weak in Iread, taken as the nominal cell's time to the
+sense's trip over 1 - 4 s with the rule's s) gives a third aim for the same patch. It falls without the tap in LOW but
+stays positive at every corner (`signoff sim signoff/baum.toml replica_margin --corner C` on the design and on a
+patched copy, column extracted, 2026-12-26):
+
+| corner | LOW margin, ns | patched, ns | FAST margin, ns | patched, ns |
+|---|---|---|---|---|
+| tt | 0.72 | 0.54 | 0.28 | 0.38 |
+| ss | 1.44 | 1.11 | 0.53 | 0.70 |
+| ff | 0.39 | 0.27 | 0.16 | 0.23 |
+| snfp | 0.92 | 0.70 | 0.39 | 0.52 |
+| fnsp | 1.13 | 0.86 | 0.50 | 0.67 |
+
+The tap moves LOW's rdone by 0.12 to 0.33 ns, and the margin is larger than that, for the reason above: the rule's
+s is 3.5 % where the cell's is nearer 2 %. Holding the margin to the rule's other terms as well (replica cells strong
+by 4 s / sqrt(Nr), the trip mismatch, the latch's m) turns it negative at tt on the clean design, because the
+bitlines' times are not proportional to their loads (the wordline's rise and rdet's buffer add to rdone). So the
+model's entry, fault_tap_inverted_model, is a listed miss as well; the entry on replica_rule_low is the one that
+fails.
