@@ -6,7 +6,9 @@
 * The dummy row (rules R2, R3, R7; second review, case 1): the predecoder's line-0 NAND3 gated by wl_en
 * and a wldrv copy selected through it, so its wordlines rise and fall through the same four gates as a real row's,
 * fired by wl_en and rd (rrwl) or by wl_en and wr (ww_far). Each carries at least a real row's load: 16 bitcells' read
-* and write gates (their bitlines tied so that no current flows: rbl to vss, wbl and wblb to vdd) and the same wire.
+* and write gates and the same wire. Their bitlines are tied so that no current flows once the first write has set
+* them to 1: rbl to vss, wbl to vdd, wblb to vss. With both write bitlines at vdd, every write's ww_far pulse drew
+* about 1.9 mA through the 16 cells' 0 sides (doc/notes/dummy-row-write-current.md).
 * rrwl also carries the replica's Nr rcells, meant to make it lag a real RWL's far end (R2); at ss it still leads rwl15
 * by about 5 ps on the short bench (doc/notes/rowdec-r2-lead.md). ctl holds the
 * precharge off until rrwl is low (R3) and the write drivers on until ww_far is low (R7). The wire capacitance is lumped
@@ -92,20 +94,20 @@ cdp0 dp0 vss 7f
 Xwd dp0 vss rd wr rrwl ww_far vdd vss wldrv
 crrwl rrwl vss 18.6f
 cwwf ww_far vss 18.6f
-Xdc0 vdd vdd vss ww_far rrwl dq0 dqb0 vdd vss bitcell
-Xdc1 vdd vdd vss ww_far rrwl dq1 dqb1 vdd vss bitcell
-Xdc2 vdd vdd vss ww_far rrwl dq2 dqb2 vdd vss bitcell
-Xdc3 vdd vdd vss ww_far rrwl dq3 dqb3 vdd vss bitcell
-Xdc4 vdd vdd vss ww_far rrwl dq4 dqb4 vdd vss bitcell
-Xdc5 vdd vdd vss ww_far rrwl dq5 dqb5 vdd vss bitcell
-Xdc6 vdd vdd vss ww_far rrwl dq6 dqb6 vdd vss bitcell
-Xdc7 vdd vdd vss ww_far rrwl dq7 dqb7 vdd vss bitcell
-Xdc8 vdd vdd vss ww_far rrwl dq8 dqb8 vdd vss bitcell
-Xdc9 vdd vdd vss ww_far rrwl dq9 dqb9 vdd vss bitcell
-Xdc10 vdd vdd vss ww_far rrwl dq10 dqb10 vdd vss bitcell
-Xdc11 vdd vdd vss ww_far rrwl dq11 dqb11 vdd vss bitcell
-Xdc12 vdd vdd vss ww_far rrwl dq12 dqb12 vdd vss bitcell
-Xdc13 vdd vdd vss ww_far rrwl dq13 dqb13 vdd vss bitcell
-Xdc14 vdd vdd vss ww_far rrwl dq14 dqb14 vdd vss bitcell
-Xdc15 vdd vdd vss ww_far rrwl dq15 dqb15 vdd vss bitcell
+Xdc0 vdd vss vss ww_far rrwl dq0 dqb0 vdd vss bitcell
+Xdc1 vdd vss vss ww_far rrwl dq1 dqb1 vdd vss bitcell
+Xdc2 vdd vss vss ww_far rrwl dq2 dqb2 vdd vss bitcell
+Xdc3 vdd vss vss ww_far rrwl dq3 dqb3 vdd vss bitcell
+Xdc4 vdd vss vss ww_far rrwl dq4 dqb4 vdd vss bitcell
+Xdc5 vdd vss vss ww_far rrwl dq5 dqb5 vdd vss bitcell
+Xdc6 vdd vss vss ww_far rrwl dq6 dqb6 vdd vss bitcell
+Xdc7 vdd vss vss ww_far rrwl dq7 dqb7 vdd vss bitcell
+Xdc8 vdd vss vss ww_far rrwl dq8 dqb8 vdd vss bitcell
+Xdc9 vdd vss vss ww_far rrwl dq9 dqb9 vdd vss bitcell
+Xdc10 vdd vss vss ww_far rrwl dq10 dqb10 vdd vss bitcell
+Xdc11 vdd vss vss ww_far rrwl dq11 dqb11 vdd vss bitcell
+Xdc12 vdd vss vss ww_far rrwl dq12 dqb12 vdd vss bitcell
+Xdc13 vdd vss vss ww_far rrwl dq13 dqb13 vdd vss bitcell
+Xdc14 vdd vss vss ww_far rrwl dq14 dqb14 vdd vss bitcell
+Xdc15 vdd vss vss ww_far rrwl dq15 dqb15 vdd vss bitcell
 .ends rowdec

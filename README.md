@@ -44,8 +44,9 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
 | column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 342.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
-| column_sch, shortbench | netlist/*.spice | the mismatch benches' schematic column and the short bench around one column (the macro's own ctl, rowdec and replica) |
+| column_sch, shortbench, slice, column_loads | netlist/*.spice | the mismatch benches' schematic column, the short bench around one column (the macro's own ctl, rowdec and replica), the model bench's read path with the sequencer, and the other 15 columns as gate loads for both |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
+| timed model | model/baum_model.sv | the macro's pins and behaviour around the real sequencer, its read the sum of four stages measured at each corner |
 | read-stack model | model/stack_sigma.tcl, stack_devices.tcl, stack_sizing.tcl, stack_mc.tcl | the model's equations (the reference's Table 1 and eq. 1); DC runs and power-law fits of each device alone; the sizing sweep and its plots; the model against Monte Carlo (row model_vs_mc, deck benches/read_stack_nb.sp) |
 | measurement scripts | meas/*.tcl | read-back of q (readback), hold SNM (snm), write trip (flip), clock-to-data delays and stages (delay); tcltest cases in tests/ |
 
@@ -156,6 +157,43 @@ pick's lengths with the seed-1 points is `make curves-sigma` (outside CI):
 ![model and Monte Carlo against the size ratio](doc/stack_sigma_mc.png)
 
 ![the drawn column](doc/column_layout.png)
+
+### The timed model
+
+`model/baum_model.sv` is the macro's behaviour in SystemVerilog around the real sequencer (rtl/baum_seq.sv, which it
+instantiates). A read's q changes at the clock edge plus four stages, each a parameter per mode: clk to rd and aq (the
+flops), rd to the far RWL (ctl's wl_en and rowdec), the far RWL to rdone (the replica), and rdone to sae to q (ctl, the
+sense and latch into the pin load). The core keeps the rd and rdone handshake: rdone follows rd only while rd is still
+high, and sae = rd AND rdone, so a sequencer that clears rd early loses the read. Energies per read and per write and
+the standby current of each mode are parameters too, summed and printed at the end of a run. q goes to X with a
+message on a mode change with ce = 1, a read of a word never written, and FAST mode at a LOW supply (parameter
+SUPPLY_V).
+
+The command bench `model` (benches/model.tcl, rows model_fast and model_low) does at each corner what the model needs
+and nothing is kept between runs:
+
+1. Runs the read path in each mode through signoff's header and netlists (netlist/slice.spice: the sequencer, ctl,
+   rowdec and replica around the drawn column's extraction, the other 15 columns as gate loads, the column on a supply
+   of its own), with the access bench's stimulus and pins.
+2. Measures the stages with meas/delay.tcl on q0, the energy of the write and of the read in which q rises (the
+   periphery's charge plus 16 times the column's, less leakage), and the standby current on the idle clock.
+3. Writes the model's parameters for the corner, runs the model in Icarus on the access schedule
+   (benches/model_access.sv), and runs the macro's own access decks (benches/access_fast.sp and access_low.sp at the
+   corner's temperature, the column extracted).
+4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
+   access times beside them.
+
+The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
+alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
+nominal cell's time over 1 - 4 s with the replica rule's s (3 % FAST, 3.5 % LOW). It runs no whole-macro transient, so
+the planted fault aimed at it reruns only that block run.
+
+The logic's self-checking bench (bench seq_bench, row logic_bench) runs benches/seq_bench.sv around the model in
+Icarus: every address written and read with random and checkerboard data in both modes, back-to-back reads, writes
+between reads, reads whose clock is high for a tenth of the cycle, a mode change on an idle clock, and reset half a
+nanosecond into a read. Its scoreboard holds q's word and the time of each change to the model's access in the present
+mode, and any other change of q fails. It prints failures, 0 on the design; the planted fault fault_seq_rd_early (rd
+made by a copy of the write's clock-gating latch, so it ends at the clock's fall) fails the short-clock reads.
 
 ### The sequencer's reset test and flow
 
