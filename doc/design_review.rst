@@ -35,7 +35,8 @@ The design review of the plan
    * - DR3 transmission-gate tap
      - high
      - no switch on rrbl: a MIM whose plate an nfet grounds in LOW, precharged to vdd with rrbl in FAST
-     - read_4sigma_low at every corner and read_4sigma_low_caplow (CI); mode_change at every corner (CI)
+     - read_4sigma_low at every corner and read_4sigma_low_caplow (CI); mode_change at every corner (CI); the model's
+       replica margin model_replica_low at every corner (CI)
    * - DR4 a keeper on rbl unseen by the replica
      - medium
      - no keeper on rbl or rrbl
@@ -61,7 +62,9 @@ The design review of the plan
    * - DR9 the sequencer's share of the access
      - medium
      - sae and every core driver in ctl
-     - access_fast and access_low print each stage's time through meas/delay.tcl (CI)
+     - access_fast and access_low print each stage's time through meas/delay.tcl (CI); rows model_fast and
+       model_low (CI): the timed model's access, the sum of the four stages measured on the read path's block run at
+       each corner, against the macro's access at that corner in both modes
    * - DR10 the CI time budget
      - medium
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
@@ -236,7 +239,8 @@ Findings of the project's own runs
    * - the inverted tap drive still reads the 4-sigma cell in LOW
      - medium
      - the fault aimed at the replica rule at cap = low as well (doc/notes/replica-tap-fault-margin.md)
-     - fault_tap_inverted_rule (CI); the entry on read_4sigma_low is a listed miss
+     - fault_tap_inverted_rule (CI); the entries on read_4sigma_low and on the model's replica margin
+       model_replica_low are listed misses (the margin falls from 0.72 to 0.54 ns at tt and stays positive)
    * - a DC sweep of many cells lost their stored branches
      - low
      - a slow ramp in place of the sweep (doc/notes/write-margin-dc-sweep.md)
@@ -255,3 +259,18 @@ Findings of the project's own runs
      - low
      - none yet; the device fits (model/stack_devices.tcl) sweep the drain to 0.65 V, and Vread is 0.71 V there
      - open; row model_vs_mc runs at tt only
+   * - the dummy row's 16 cells drew 1.9 mA through their 0 sides whenever ww_far was high (write energy 17.4 pJ in
+       FAST at tt, model bench)
+     - medium
+     - the dummy cells' wblb tied to vss, so that after the first write no pass gate has a voltage across it
+       (doc/notes/dummy-row-write-current.md)
+     - the model bench's e_write figures at every corner (CI); write_release_order and unit_rowdec's t_r7_ns for R7
+   * - the sequencer's stock flow timed wr as data and rst_n as a clock enable, and missed removal at ss_n40C_1v28
+     - medium
+     - wr as a forwarded clock with data checks at its AND, rst_n's paths through the latch's gate false, a 0.75 ns
+       maximum transition (doc/notes/seq-flow-closing.md)
+     - rows logic_route, logic_slack_slow and logic_slack_fast (CI)
+   * - a read whose clock is high for less than the wordline and replica delays is lost if rd ends with the clock
+     - high
+     - rd is a one-shot cleared by rdone, never by the clock (rtl/baum_seq.sv)
+     - row logic_bench, whose reads include clocks high for a tenth of the cycle; fault_seq_rd_early (CI)
