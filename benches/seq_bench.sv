@@ -19,6 +19,53 @@ module seq_bench;
       .q0(q[0]), .q1(q[1]), .q2(q[2]), .q3(q[3]), .q4(q[4]), .q5(q[5]), .q6(q[6]), .q7(q[7]),
       .q8(q[8]), .q9(q[9]), .q10(q[10]), .q11(q[11]), .q12(q[12]), .q13(q[13]), .q14(q[14]), .q15(q[15]));
 
+  // a second model at a LOW supply, for the uses outside the specification, each of which must put q at X
+  logic m_clk = 0, m_rst_n = 1, m_ce = 0, m_we = 0, m_mode = 0;
+  logic [3:0] m_a = 0;
+  wire [15:0] m_q;
+  baum_model #(.SUPPLY_V(1.3)) misused (
+      .clk(m_clk), .rst_n(m_rst_n), .ce(m_ce), .we(m_we), .mode(m_mode),
+      .a0(m_a[0]), .a1(m_a[1]), .a2(m_a[2]), .a3(m_a[3]),
+      .d0(1'b1), .d1(1'b0), .d2(1'b1), .d3(1'b0), .d4(1'b1), .d5(1'b0), .d6(1'b1), .d7(1'b0),
+      .d8(1'b1), .d9(1'b0), .d10(1'b1), .d11(1'b0), .d12(1'b1), .d13(1'b0), .d14(1'b1), .d15(1'b0),
+      .q0(m_q[0]), .q1(m_q[1]), .q2(m_q[2]), .q3(m_q[3]), .q4(m_q[4]), .q5(m_q[5]), .q6(m_q[6]), .q7(m_q[7]),
+      .q8(m_q[8]), .q9(m_q[9]), .q10(m_q[10]), .q11(m_q[11]), .q12(m_q[12]), .q13(m_q[13]), .q14(m_q[14]),
+      .q15(m_q[15]));
+
+  task automatic m_cycle(input bit ce_in, we_in, mode_in, input [3:0] addr);
+    m_ce = ce_in;
+    m_we = we_in;
+    m_mode = mode_in;
+    m_a = addr;
+    #(PERIOD_LOW / 2) m_clk = 1;
+    #(PERIOD_LOW / 2) m_clk = 0;
+  endtask
+
+  // each misuse: the model's count must rise by one and q must be X by the cycle after
+  task automatic misuse_case(input string what, input bit ce_in, we_in, mode_in, input [3:0] addr);
+    int counted;
+    counted = misused.misuse;
+    m_cycle(ce_in, we_in, mode_in, addr);
+    m_cycle(0, 0, mode_in, addr);
+    if (misused.misuse != counted + 1) fail($sformatf("%s: the model counted %0d misuse events", what, misused.misuse - counted));
+    if (m_q !== 16'bx) fail($sformatf("%s: q is %h, not X", what, m_q));
+  endtask
+
+  task automatic misuse_cases();
+    // a reset held from time 0 has no falling edge for the flops to see, so this one falls after it
+    #1 m_rst_n = 0;
+    #(PERIOD_LOW) m_rst_n = 1;
+    m_cycle(1, 1, 0, 2);
+    m_cycle(1, 0, 0, 2);
+    m_cycle(0, 0, 0, 2);
+    if (m_q !== 16'h5555) fail($sformatf("LOW read at 1.3 V gave %h, not 5555", m_q));
+    misuse_case("read of a word never written", 1, 0, 0, 9);
+    m_cycle(1, 0, 0, 2);
+    misuse_case("mode changed on a clock with ce = 1", 1, 0, 1, 2);
+    m_cycle(0, 0, 1, 2);
+    misuse_case("FAST mode at a LOW supply", 1, 0, 1, 2);
+  endtask
+
   // scoreboard
   int failures = 0, checked = 0, issued = 0;
   logic [15:0] array[16];
@@ -180,6 +227,7 @@ module seq_bench;
     idle();
     idle();
 
+    misuse_cases();
     if (expect_time.size() != 0) fail($sformatf("%0d reads never changed q", expect_time.size()));
     if (dut.misuse != 0) fail($sformatf("the model reported %0d misuse events", dut.misuse));
     if (checked != issued || issued < 150) fail($sformatf("%0d reads issued, %0d checked", issued, checked));

@@ -192,7 +192,9 @@ The logic's self-checking bench (bench seq_bench, row logic_bench) runs benches/
 Icarus: every address written and read with random and checkerboard data in both modes, back-to-back reads, writes
 between reads, reads whose clock is high for a tenth of the cycle, a mode change on an idle clock, and reset half a
 nanosecond into a read. Its scoreboard holds q's word and the time of each change to the model's access in the present
-mode, and any other change of q fails. It prints failures, 0 on the design; the planted fault fault_seq_rd_early (rd
+mode, and any other change of q fails. A second model at 1.3 V then takes the three uses outside the specification
+(a read of a word never written, a mode change on a clock with ce = 1, FAST mode at a LOW supply), and each must put q
+at X and count one misuse. It prints failures, 0 on the design; the planted fault fault_seq_rd_early (rd
 made by a copy of the write's clock-gating latch, so it ends at the clock's fall) fails the short-clock reads.
 
 ### The sequencer's reset test and flow
