@@ -11,7 +11,8 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 # xschem wants a ~/.xschem; CI runs with an empty HOME, so it gets one of its own under build/.
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing crossings clean
+.PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing crossings curve-access \
+        curve-energy clean
 all: netlists synth layout
 
 tools:
@@ -106,6 +107,15 @@ crossings: netlists synth
 	  signoff sim benches/crossings.toml hold --corner $$c --at vdd=1.25 --samples 30 --out build/crossings/$$c.hold > build/crossings/$$c.hold.log 2>&1 || echo "$$c: hold failed" >> build/crossings/failed.txt; \
 	done
 	grep -h "^row " build/crossings/*.log | tee build/crossings/rows.txt
+
+# Datasheet curves against supply (outside CI): the signoff runs go to build/curves/, their points to doc/curves/ and
+# the plots to doc/. Whole-macro runs hold about 3.1 GB each, so two at a time.
+CURVE_JOBS ?= 2
+curve-access: netlists synth layout
+	tclsh meas/curves.tcl access -j $(CURVE_JOBS)
+
+curve-energy: netlists synth layout
+	tclsh meas/curves.tcl energy -j $(CURVE_JOBS)
 
 clean:
 	rm -rf build

@@ -201,10 +201,13 @@ The machine needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice, M
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in
 Magic, build/layout/column.mag and .gds), `make layout-png` (doc/column_layout.png), `make tcltest`, `make rtlcheck`,
 `make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make stim` (bench stimulus), `make
-crossings` (each block's shortest bench at the crossings of the ranges, outside CI; doc/notes/crossings.md). One bench
-at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+crossings` (each block's shortest bench at the crossings of the ranges, outside CI; doc/notes/crossings.md), `make
+curve-access` and `make curve-energy` (the datasheet's curves against supply, outside CI, with their points in
+doc/curves/; needs gnuplot). One bench at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
 
 ## Documents
+
+`doc/datasheet.md` is the datasheet (draft): pins, modes, operation and timing, results, energy, area and curves.
 
 `doc/design_review.rst` is the review table: every finding of the design review of the plan (DR1 to DR12), the second
 review (cases 1 to 6), the later reviews (RV1 to RV12) and the project's own runs, with its severity, fix and the run

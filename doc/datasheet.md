@@ -1,0 +1,220 @@
+# BAUM datasheet
+
+BAUM is a 256-bit SRAM hard macro on SKY130 (sky130A), organised as 16 words of 16 bits. It is meant for the always-on
+retention domain of a low-power microcontroller. It has one port and one clock, and runs in two supply ranges that the
+pin `mode` selects: FAST (1.62 to 1.98 V) and LOW (1.25 to 1.35 V), from 0 to 70 C.
+
+The bitcell is an 8T cell. Its 6T core is written through the write wordline (WWL) and a pair of write bitlines, and it
+is read through a separate two-transistor stack, the read pass gate (RPG) and the read pull-down (RPD), onto a
+single-ended read bitline. Because writing does not constrain this stack, we sized it for the least spread of read
+current. The effective-stack-variability model (Venugopalan et al., "SRAM Read Current Variability and its Dependence
+on Transistor Statistics", IEEE Custom Integrated Circuits Conference 2013, Table 1 and Sections II to IV) picks a
+pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down (RPG 0.78/0.35, RPD 0.56/1.0). A schematic Monte Carlo of 200
+samples gives sigma(Iread)/Iread = 1.85 % at 1.3 V, typical.
+
+Reads are self-timed. A replica bitline with two replica cells, whose load a MIM tap raises in LOW mode, fires `rdone`
+late enough for a cell 4 sigma weak in read current, and `rdone` ends the read. Each of the 16 columns holds 16
+bitcells, a PMOS precharge, a plain write driver and a skewed-inverter sense with an edge-triggered output latch. A
+NAND-NOR row decoder drives the read and write wordlines, and a sequencer synthesised to the kit's standard cells
+registers the inputs and orders precharge, wordline and sense.
+
+Every electrical figure here is from ngspice on transistors. The critical column is drawn, and the testbenches that
+hold it simulate its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The
+macro as a whole is not drawn yet.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | a rising edge starts an access, and its high phase times a write |
+| rst_n | input | asynchronous reset, active low, which puts the sequencer idle and mode_q at LOW |
+| ce | input | access enable, sampled at the rising edge of clk |
+| we | input | 1 for a write, 0 for a read, sampled at the rising edge of clk |
+| mode | input | 1 for FAST, 0 for LOW, taken in only on a clock with ce = 0 |
+| a0 to a3 | input | word address, registered at the rising edge of clk |
+| d0 to d15 | input | write data, registered at the rising edge of clk |
+| q0 to q15 | output | read data, which changes only when a read's sae rises and holds otherwise |
+| vdd | supply | array, periphery and every driver of the core |
+| vddc | supply | the sequencer's logic alone |
+| vss | ground | |
+
+In use vdd and vddc are tied together. They are separate pins so that a testbench can leave the sequencer out of the
+energy and leakage figures.
+
+## Modes and supplies
+
+| mode | pin mode | supply (vdd, vddc) | temperature | clock period in the testbenches | read access, limit |
+|---|---|---|---|---|---|
+| FAST | 1 | 1.62 to 1.98 V | 0 to 70 C | 10 ns, 50 % duty | 5 ns at 1.62 V |
+| LOW | 0 | 1.25 to 1.35 V | 0 to 70 C | 20 ns, 50 % duty | 12 ns at 1.25 V |
+
+In LOW mode the replica's MIM tap is grounded at its plate, which adds load to the replica bitline so that `rdone`
+keeps its margin at the larger read-current spread of the low supply. In FAST mode the plate is precharged to vdd with
+the replica bitline and follows it down, so the tap adds no load.
+
+Reset selects LOW. LOW timing at a FAST supply is only slower, while FAST timing at a LOW supply is outside the
+specification. The supply and the mode must therefore change in this order:
+
+1. Finish the last access and stop the clock. The data and q are held.
+2. Move vdd and vddc to the new range with the clock stopped.
+3. Give one idle clock (ce = 0) with `mode` at the new value. mode_q takes it on that edge, and the replica's tap
+   switches while no access is running.
+4. Start accessing.
+
+The mode_change testbench runs this sequence from FAST to LOW at every corner (a FAST write and read, the supply moved
+from vdd to vlow over 100 ns with the clock stopped, an idle clock in LOW and two reads) and checks q at five points.
+
+## Operation
+
+### Read
+
+A read is a rising clock edge with ce = 1 and we = 0. The sequencer's flops take the address and set `rd`. The column
+precharge turns off at once, and the wordline enable follows two gate delays after the address flops so that a stale
+select cannot pulse. The selected read wordline and the replica's wordline rise together. A cell with q high
+discharges the read bitline through RPG and RPD, and a cell with q low leaves it precharged. When the replica bitline
+reaches its detector's trip point, `rdone` rises, `sae` rises, and the 16 output latches capture the sense outputs on
+that edge. `rdone` then clears `rd`, the wordlines fall, and the precharge comes back on only after the dummy row's far
+end is low.
+
+The read ends on `rdone`, not on the clock, so a longer clock cycle leaves the read unchanged. The outputs q0 to q15
+change only on a read's rising sae and hold their value until the next read's sae, through idle cycles, writes, a
+stopped clock and a mode change. After power-up q is undefined until the first read.
+
+### Write
+
+A write is a rising clock edge with ce = 1 and we = 1. The sequencer registers the address and data and raises `wr`
+for the high phase of the clock. The write drivers turn on first and the selected write wordline rises two gate delays
+later. When clk falls, `wr` and the write wordline fall, and the drivers release only after the dummy row's far end is
+below 0.1 of the supply. The high phase of the clock is the write pulse, so its width sets how long the cell is
+written. A write leaves q unchanged.
+
+### Timing in the testbenches
+
+Every input pin is driven by a sky130_fd_sc_hd__buf_2 with 150 ps edges, and every q pin drives a sky130_fd_sc_hd__inv_1
+input and 10 fF of wire. The inputs change on the falling clock edge, half a period before the rising edge that samples
+them. The results below hold for the periods in the table of modes. The minimum cycle time, the setup and hold times of
+the inputs and the shortest clock high phase for a write have not been measured yet.
+
+Read access is the time from clk at the pin crossing half the supply to the last q crossing half the supply, on the
+farthest word (row 15), with every bit toggling in both directions. At the slowest corner it splits into these stages
+(first read with rising q, `make curve-access` runs of 2026-12-26, column extracted):
+
+| stage | FAST, ss, 70 C, 1.62 V | budget | LOW, ss, 0 C, 1.25 V | budget |
+|---|---|---|---|---|
+| clk to rd (flops, clock buffer) | 0.73 ns | 1.0 ns | 2.44 ns | 2.8 ns |
+| rd to rwl15 (wordline enable, predecoder, driver) | 0.87 ns | 1.0 ns | 2.47 ns | 2.6 ns |
+| rwl15 to rdone (replica bitline, detector) | 1.74 ns | 1.1 ns | 3.49 ns | 2.6 ns |
+| rdone to sae to q | 0.94 ns | 0.8 ns | 2.52 ns | 2.0 ns |
+| read access (worst edge) | 4.33 ns | 3.9 ns (limit 5 ns) | 11.09 ns | 10.0 ns (limit 12 ns) |
+
+The budget is that of the BAUM architecture, section 5. The replica stage and the output stage run over their budgets
+in both modes, and the first two stages give some of it back. The replica's fixed MIM load was grown to keep the replica
+rule's margin with the extracted read bitline (23.1 fF against the 20 fF planned). The access time still meets both
+limits.
+
+## Results
+
+The table gives the figures of the CI run of 98114fb (2026-12-26), `signoff run` on every configuration. The limits
+are the specification's. "Extracted column" means the drawn column's extraction inside the macro or the short
+testbench, with every other block as its schematic.
+
+| figure | condition | limit | result | worst at | netlist |
+|---|---|---|---|---|---|
+| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.33 ns | ss, 70 C | extracted column |
+| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.09 ns | ss, 0 C | extracted column |
+| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.09 ns, missed | ss, 0 C | extracted column |
+| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.83 ns | ff | extracted column |
+| read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.85 % | tt | schematic Monte Carlo |
+| hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 333.7 mV | fnsp, 0 C | schematic |
+| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.136 uA | ff | extracted column |
+| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.01 pJ, missed | tt | extracted column |
+| checkerboard and inverse, FAST | every corner | 512 of 512 bits | 512 | | extracted column |
+| checkerboard and inverse, LOW | every corner | 512 of 512 bits | 512 | | extracted column |
+| checkerboard and inverse, LOW at 1.2 V, stretch | every corner | 512 of 512 bits | 512 | | extracted column |
+| every word its own address, FAST | tt | 256 of 256 bits | 256 | | extracted column |
+| mode change with data held | every corner | 80 of 80 bits | 80 | | extracted column |
+| read of a cell 4 sigma weak in read current | both modes, every corner | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
+| write of a cell 3 sigma weak for writing | fnsp and ff, both modes | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
+| write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | -0.019, missed | snfp, 1.25 V | schematic |
+| replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.98 %, 5.81 % | snfp | extracted column |
+| the drawn column alone, checkerboard and inverse | every corner, 1.25 V LOW and 1.98 V FAST | 32 of 32 bits | 32 | | extracted column |
+
+The drawn column is free of DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
+netgen. The timed SystemVerilog model and the sequencer's own flow and reset test are not built yet, so their rows (model
+access time within 10 % of the transistors, logic bench, reset, routing and slack) have no figure.
+
+Two rows miss their limits and stand open, and so does one stretch row. The read energy is about 1 pJ over its limit after three attempts, as
+the next section explains. The write margin misses at snfp, 1.25 V, in 6 of 20 samples, by a bound that takes the cell
+at full strength, while the testbench that writes a cell 3 sigma weak for writing through the real driver reads it back
+right. The LOW access stretch of 8 ns is missed by 3.1 ns. A later input stage that decodes the address while the
+clock is low is planned for it.
+
+## Energy and leakage
+
+The read energy is that of one 16-bit word with every bitline discharging and every q rising, from the vdd charge over
+the read's cycle less a cycle's leakage, with the sequencer on vddc left out. The energy testbench runs in LOW mode
+only, at a 20 ns period.
+
+| supply | read energy, tt, 27 C |
+|---|---|
+| 1.25 V | 2.80 pJ |
+| 1.30 V | 3.01 pJ |
+| 1.35 V | 3.26 pJ |
+
+These are the `make curve-energy` runs of 2026-12-26 (column extracted), and the figure at 1.3 V equals that of the CI
+run of 98114fb. The energy follows the square of the supply, with about 1.79 pF switched in a read. Read energy in FAST
+mode and write energy are not measured, since no testbench gives them yet.
+
+The same runs split the read's charge into four phases. At 1.3 V they are:
+
+| phase | from | to | charge |
+|---|---|---|---|
+| decode | 0.5 ns before the clock edge | rwl15 at half the supply | 0.22 pC |
+| bitlines | rwl15 | rdone | 0.27 pC |
+| sense | rdone | the last q | 0.64 pC |
+| restore | the last q | the end of the cycle | 1.18 pC |
+
+Most of the read energy is in parts that the plan fixes: the full-swing recharge of 16 read bitlines of 23 fF, the
+sense's clock inverters and their wiring in every column, the 16 q loads of the testbench and the two wordlines of a
+read (the selected row and the dummy row). A read bitline with a limited swing would be a change of architecture.
+
+Standby leakage with the clock stopped is 0.136 uA at ff, 70 C, 1.35 V, the worst of an all-zeros, an all-ones and a
+checkerboard fill (sequencer excluded). The bitcell's pull-ups and the write path's line drivers are high-VT devices to
+keep it low.
+
+## Area
+
+| item | area | source |
+|---|---|---|
+| bitcell | 14.34 um2 (4.845 by 2.96 um) | drawn |
+| column (16 bitcells, precharge, write driver, sense) | 342.13 um2 (4.845 by 70.615 um) | drawn, bounding box of the GDS |
+| macro | not drawn | |
+
+The row decoder, the replica, the control and the sequencer are not drawn, so the macro has no area yet. The 16 columns
+side by side would take 77.5 by 70.6 um (5,474 um2) before those blocks are added.
+
+## Curves
+
+![sigma/I against the size ratio](stack_sigma.png)
+
+The read stack's sigma(Iread)/Iread against the geometric ratio (W/L)_PD/(W/L)_PG, for each pair of lengths, at a
+constant read current of 20 uA. The pick is the least value within the cell's area, leakage and read-bitline budgets.
+Run: `make sizing` (model, tt, 1.3 V), plot of 2026-12-25.
+
+![read access against supply](access_supply.png)
+
+Read access against supply in both modes, at tt (27 C) and at ss at the worse temperature of each mode (70 C in FAST,
+0 C in LOW). Run: `make curve-access` (the four `signoff sim` commands printed under the plot), 2026-12-26, column
+extracted. The points are in doc/curves/access_supply.csv.
+
+![read energy against supply](read_energy_supply.png)
+
+Read energy of a 16-bit word against supply in LOW mode at tt. Run: `make curve-energy` (`signoff sim
+signoff/baum.toml energy --corner tt --at vlow=1.25,1.3,1.35 --at temp=27`), 2026-12-26, column extracted. The points
+are in doc/curves/read_energy_supply.csv.
+
+![the drawn column](column_layout.png)
+
+The drawn column, turned on its side, with the periphery (sense, write driver and precharge) at the left and the 16
+bitcells in mirrored pairs to the right, row 0 next to the periphery and row 15 at the far end. Run: `make layout-png` (the GDS that Magic writes from the layout script),
+2026-12-26, drawn layout.
