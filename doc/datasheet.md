@@ -9,8 +9,8 @@ is read through a separate two-transistor stack, the read pass gate (RPG) and th
 single-ended read bitline. Because writing does not constrain this stack, we sized it for the least spread of read
 current. The effective-stack-variability model (Venugopalan et al., "SRAM Read Current Variability and its Dependence
 on Transistor Statistics", IEEE Custom Integrated Circuits Conference 2013, Table 1 and Sections II to IV) picks a
-pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down (RPG 0.78/0.35, RPD 0.56/1.0). A schematic Monte Carlo of 200
-samples gives sigma(Iread)/Iread = 1.85 % at 1.3 V, typical.
+pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down (RPG 0.78/0.35, RPD 0.56/1.0), and a Monte Carlo run of the
+schematic confirms it.
 
 Reads are self-timed. A replica bitline with two replica cells, whose load a MIM tap raises in LOW mode, fires `rdone`
 late enough for a cell 4 sigma weak in read current, and `rdone` ends the read. Each of the 16 columns holds 16
@@ -112,7 +112,7 @@ in both modes, and the first two stages give some of it back. The replica's fixe
 rule's margin with the extracted read bitline (23.1 fF against the 20 fF planned). The access time still meets both
 limits.
 
-## Results
+## Results (CI run of 98114fb)
 
 The table gives the figures of the CI run of 98114fb (2026-12-26), `signoff run` on every configuration. The limits
 are the specification's. "Extracted column" means the drawn column's extraction inside the macro or the short
@@ -178,9 +178,8 @@ Most of the read energy is in parts that the plan fixes: the full-swing recharge
 sense's clock inverters and their wiring in every column, the 16 q loads of the testbench and the two wordlines of a
 read (the selected row and the dummy row). A read bitline with a limited swing would be a change of architecture.
 
-Standby leakage with the clock stopped is 0.136 uA at ff, 70 C, 1.35 V, the worst of an all-zeros, an all-ones and a
-checkerboard fill (sequencer excluded). The bitcell's pull-ups and the write path's line drivers are high-VT devices to
-keep it low.
+The standby leakage of the results table is the worst of three fills (all zeros, all ones and the checkerboard) with
+the clock stopped. The bitcell's pull-ups and the write path's line drivers are high-VT devices to keep it low.
 
 ## Area
 
