@@ -9,8 +9,8 @@ is read through a separate two-transistor stack, the read pass gate (RPG) and th
 single-ended read bitline. Because writing does not constrain this stack, we sized it for the least spread of read
 current. The effective-stack-variability model (Venugopalan et al., "SRAM Read Current Variability and its Dependence
 on Transistor Statistics", IEEE Custom Integrated Circuits Conference 2013, Table 1 and Sections II to IV) picks a
-pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down (RPG 0.78/0.35, RPD 0.56/1.0), and a Monte Carlo run of the
-schematic confirms it.
+pull-down-to-pass-gate ratio of 0.25 with a 1 um pull-down (RPG 0.78/0.35, RPD 0.56/1.0). A Monte Carlo run of
+the schematic at that size agrees with the model's sigma(Iread)/Iread.
 
 Reads are self-timed. A replica bitline with two replica cells, whose load a MIM tap raises in LOW mode, fires `rdone`
 late enough for a cell 4 sigma weak in read current, and `rdone` ends the read. Each of the 16 columns holds 16
