@@ -129,7 +129,7 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26),
 |---|---|---|
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
 | C_rbl, read bitline load by charge | 23.1 fF FAST, 22.9 fF LOW (budget 20 fF, listed after three attempts) | unit_replica, tt, column extracted (2026-12-26) |
-| bitcell and column area | 14.34 um2 (architecture: 15 um2), 342.1 um2 (4.845 by 70.535 um) | layout/column.tcl, signoff's column.area_um2 |
+| bitcell and column area | 14.34 um2 (architecture: 15 um2), 342.1 um2 (4.845 by 70.615 um) | layout/column.tcl, signoff's column.area_um2 |
 | standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
 | crossings of the ranges | every block bench met at seven crossings but one listed miss | `make crossings` (doc/notes/crossings.md) |
 
@@ -291,12 +291,15 @@ and stops with a message naming anything missing.
 
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in
 Magic, build/layout/column.mag and .gds), `make layout-png` (doc/column_layout.png), `make tcltest`, `make rtlcheck`,
-`make sizing` (the read-stack sweep and doc/stack_sigma.png; needs gnuplot), `make curves-sigma` (the row model_vs_mc
-and doc/stack_sigma_mc.png), `make stim` (bench stimulus), `make
-crossings` (each block's shortest bench at the crossings of the ranges, outside CI; doc/notes/crossings.md). One bench
-at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+`make sizing` (the read-stack sweep and doc/stack_sigma.png), `make curves-sigma` (the row model_vs_mc and
+doc/stack_sigma_mc.png), `make stim` (bench stimulus), `make crossings` (each block's shortest bench at the crossings
+of the ranges, outside CI; doc/notes/crossings.md), `make curve-access` and `make curve-energy` (the datasheet's
+curves against supply, outside CI, with their points in doc/curves/). The plot targets need gnuplot. One bench at one
+corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
 
 ## Documents
+
+`doc/datasheet.md` is the datasheet (draft): pins, modes, operation and timing, results, energy, area and curves.
 
 `doc/design_review.rst` is the review table: every finding of the design review of the plan (DR1 to DR12), the second
 review (cases 1 to 6), the later reviews (RV1 to RV12) and the project's own runs, with its severity, fix and the run
