@@ -52,11 +52,13 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 98114fb, with an empty HOME, on
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d781b2c, with an empty HOME, on
 2026-12-26, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`,
-`signoff/caplow.toml` and `signoff/column.toml` (CI time 4907 s, 81.8 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
-(every failure on `signoff/pending`), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the
-layout fault). The commits after 98114fb change only documents and `signoff/pending`.
+`signoff/caplow.toml` and `signoff/column.toml` (CI time 4024 s, 67.1 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
+(every failure on `signoff/pending`: read_energy, write_margin and two entries of fault_tap_inverted; the faults
+fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS
+(DRC, LVS, extraction, column_rw and the layout fault). The commits after d781b2c change only documents and
+`signoff/pending`.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
@@ -73,34 +75,37 @@ figure.
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3287 | ns | ss temp=70 vdd=1.62 | 2.6481 | 4.3287 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.09 | ns | ss temp=0 vlow=1.25 | 5.0032 | 11.09 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.09 | ns | ss temp=0 vlow=1.25 | 5.0032 | 11.09 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3287 | ns | ss temp=70 vdd=1.62 | 2.6497 | 4.3287 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.099 | ns | ss temp=0 vlow=1.25 | 5.0082 | 11.099 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.099 | ns | ss temp=0 vlow=1.25 | 5.0082 | 11.099 | missed on the schematic (stretch) | column extracted |
 | read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
 | hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
-| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13551 | uA | ff vlow=1.35 | 0.13551 | 0.13551 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.01 | pJ | tt vlow=1.3 | 3.01 | 3.01 | missed on the schematic | column extracted |
-| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
-| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 |  | % |  |  |  | not measured | not built |
-| logic_bench | self-checking bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured | not built |
-| logic_reset | reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not built |
-| logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured | not built |
-| logic_slack_slow | worst setup or hold slack at the slow corners | at least 0 |  | ns |  |  |  | not measured | not built |
-| logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13606 | uA | ff vlow=1.35 | 0.13606 | 0.13606 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0276 | pJ | tt vlow=1.3 | 3.0276 | 3.0276 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.3212 | % | ss | 0.11685 | 0.3212 | met on the schematic | model against the transistors (column extracted) |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.43552 | % | snfp | 0.010742 | 0.43552 | met on the schematic | model against the transistors (column extracted) |
+| logic_bench | self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model around the sequencer's RTL |
+| logic_reset | reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | synthesised netlist, kit cell models |
+| logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed design |
+| logic_slack_slow | worst setup or hold slack at the slow corners | at least 0 | 0.4744 | ns | tt | 0.4744 | 0.4744 | met | routed design, OpenRCX parasitics |
+| logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met | routed design, OpenRCX parasitics |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.832 | ns | ff temp=0 vdd=1.98 | 1.832 | 1.832 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8323 | ns | ff temp=0 vdd=1.98 | 1.8323 | 1.8323 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
 | corners_ss | ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met | kit devices |
 | corners_ff | ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met | kit devices |
+| model_vs_mc | worst error of the read-stack model's sigma(Iread)/Iread against 200-sample Monte Carlo, in % of the Monte Carlo figure: the bitcell's stack and the sweep's sizes either side of it in (W/L)_PD/(W/L)_PG (0.20, 0.30) at 20 uA, kit devices | at most 10 | 6.22 | % | tt vlow=1.3 sample 1 | 3.957 | 6.22 | met on the schematic | model and schematic Monte Carlo (kit devices) |
 | read_4sigma_fast | FAST mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=1 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_low | LOW mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | -0.019219 |  | snfp vdd=1.25 sample 5 | -0.019219 | 0.30463 | missed on the schematic | schematic |
 | write_release | a cell 3 sigma weak for writing (both write pass gates weak, both pull-ups strong) in row 15 of the schematic column column_sch, written 0 and read, written 1 and read, both modes; reads right, of 2 | at least 2 | 2 | bits | fnsp fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20006 | ns | ff fast=1 | 0.20006 | 0.7116 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20468 | ns | ff fast=1 | 0.20468 | 0.72302 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| model_replica_fast | FAST mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.15961 | ns | ff | 0.15961 | 0.53184 | met on the schematic | model from a block run (column extracted) |
+| model_replica_low | LOW mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.38511 | ns | ff | 0.38511 | 1.4366 | met on the schematic | model from a block run (column extracted) |
 
 `signoff/column.toml`:
 
@@ -116,12 +121,12 @@ figure.
 | replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.9788 | % | snfp_caplow | 5.9788 | 13.827 | met on the schematic | column extracted |
 | replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8057 | % | snfp_caplow | 5.8057 | 14.732 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.01 pJ on the drawn column against 2 pJ,
-after three attempts), write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), the model and logic rows
-(not built yet), and the planted fault fault_tap_inverted's entry on read_4sigma_low (a listed miss; the same patch
-fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.09 ns); pattern_low_1v2 is met at all
-five corners. C_rbl (23.1 fF against 20 fF, after three attempts) and rule R2 on the short bench (the dummy row's
-wordline 4 to 5 ps ahead of rwl15 at ss) are listed there too.
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.03 pJ on the drawn column against 2 pJ,
+after three attempts), write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), and the planted fault
+fault_tap_inverted's entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the
+same patch fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.10 ns); pattern_low_1v2 is
+met at all five corners. C_rbl (23.1 fF against 20 fF, after three attempts), rule R2 on the short bench (the dummy
+row's wordline 4 to 5 ps ahead of rwl15 at ss) and CI's budget are listed there too.
 
 Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26), not from the CI run:
 
@@ -183,6 +188,18 @@ and nothing is kept between runs:
 4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
    access times beside them.
 
+In the CI run of d781b2c the model was within 0.44 % of the macro at every corner (the macro's access decks at the
+corner's own temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was
+positive at every corner:
+
+| corner | FAST model, ns | FAST macro, ns | error | LOW model, ns | LOW macro, ns | error | replica margin FAST, LOW, ns |
+|---|---|---|---|---|---|---|---|
+| tt | 2.686 | 2.682 | 0.16 % | 6.267 | 6.266 | 0.01 % | 0.28, 0.72 |
+| ss | 4.263 | 4.277 | 0.32 % | 11.114 | 11.099 | 0.14 % | 0.53, 1.44 |
+| ff | 1.973 | 1.969 | 0.22 % | 4.131 | 4.118 | 0.31 % | 0.16, 0.39 |
+| snfp | 3.297 | 3.301 | 0.12 % | 7.153 | 7.122 | 0.44 % | 0.39, 0.92 |
+| fnsp | 3.591 | 3.586 | 0.15 % | 7.574 | 7.584 | 0.13 % | 0.50, 1.13 |
+
 The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
 alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
 nominal cell's time over 1 - 4 s with the replica rule's s (3 % FAST, 3.5 % LOW). It runs no whole-macro transient, so
@@ -233,42 +250,47 @@ figures.
 
 CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
 cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
-run's time is its run folder's deck to its log's last write, six runs at a time on 8 cores with nothing else running,
-and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than that are not
-seen). DR10 stays open: the run took 467 core-minutes here, against 411 in the CI run of e1563a5 at five runs at a
-time. Each whole-macro run is slower when six share the machine (pattern_low's runs took 17 to 18 minutes here against
-12 to 14 there), so the sum grew although pattern_fast and address_fast now run at trtol = 3 in place of 1 (a third
-and 29 % less time side by side; doc/notes/pattern-latch-step.md). This machine ran the first cut's pattern_fast in
-8.50 minutes against 7.4 on the first cut's (doc/notes/ci-budget.md), so that is about 407 core-minutes at the
-budget's speed, against 200. Scaling by this run's own mean pattern_fast run (17.3 minutes) would give 200, but that
-bench now simulates the extracted column at a tighter tolerance than the first cut's, so it no longer measures the
-machine alone and the figure is not taken as the budget met. On 2 cores the run would take about four hours. The
-pattern and mode-change runs take 313 of the 467 core-minutes. Levers kept and dropped are in doc/notes/ci-budget.md.
+run's time is its run folder's deck or command to its last write, six runs at a time on 8 cores with nothing else
+running, and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than
+that are not seen). DR10 stays open: the run took 380 core-minutes and 67 minutes here. This machine ran the first
+cut's own pattern_fast deck (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`, alone,
+2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 414 core-minutes at the
+budget's speed, against 200. The CI run of 98114fb took 467 core-minutes on a slower machine, about 407 at the budget's
+speed by a pattern_fast run of a later commit there (doc/notes/ci-budget.md). The parts added since (the model bench, the replica margin and
+its fault, model_vs_mc, the logic's benches) take 43 core-minutes here. On 2 cores the run would take about three
+hours. The pattern and mode-change runs take 229 of the 380 core-minutes. Levers kept and dropped are in
+doc/notes/ci-budget.md.
 
-| bench | runs | longest run, min | all runs, core-min | CI of e1563a5, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+| bench | runs | longest run, min | all runs, core-min | CI of 98114fb, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 18.1 | 170.7 | 124.9 | 94.9 | 3.1 |
-| pattern_fast (5 corners; trtol = 3) | 5 | 18.2 | 86.5 | 105.4 | 37.0 | 3.1 |
-| mode_change (5 corners; trtol = 1) | 5 | 14.2 | 55.6 | 57.8 | 34.8 | 3.1 |
-| access_low (5 corners, 0 and 70 C) | 10 | 4.2 | 37.7 | 27.7 | 46.1 | 3.1 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.4 | 33.0 | 25.4 | 87.4 | 3.1 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 2.6 | 22.2 | 16.3 |  | 0.7 |
-| standby | 1 | 12.5 | 12.5 | 11.5 | 7.5 | 3.1 |
-| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.6 | 10.7 | 8.5 |  | 0.7 |
-| address_fast (tt; trtol = 3) | 1 | 8.8 | 8.8 | 11.6 | 4.0 | 3.1 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 4.6 | 3.7 | 3.1 | 0.03 |
-| caplow: unit_replica (3 corners) | 3 | 1.4 | 4.2 | 2.8 |  | 0.45 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.4 | 3.9 | 2.5 |  | 0.45 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.6 | 3.1 |  | 0.13 |
-| energy | 1 | 2.8 | 2.8 | 2.5 | 13.6 | 3.1 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.6 | 2.7 | 1.6 |  | 0.7 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.6 | 2.7 | 1.6 |  | 0.7 |
-| write_release (fnsp, ff, both modes) | 4 | 0.8 | 2.4 | 1.7 |  | 0.7 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.6 | 1.7 | 1.2 |  | 0.7 |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.9 | 0.9 | 0.7 | 0.03 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.7 | 116.5 | 170.7 | 94.9 | 3.1 |
+| pattern_fast (5 corners; trtol = 3) | 5 | 14.7 | 69.6 | 86.5 | 37.0 | 3.1 |
+| mode_change (5 corners; trtol = 1) | 5 | 10.7 | 42.4 | 55.6 | 34.8 | 3.1 |
+| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 6.1 | 29.1 |  |  | 3.1 |
+| access_low (5 corners, 0 and 70 C) | 10 | 2.9 | 25.8 | 37.7 | 46.1 | 3.1 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 2.3 | 21.9 | 33.0 | 87.4 | 3.1 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 1.8 | 16.0 | 22.2 |  | 0.70 |
+| standby | 1 | 8.5 | 8.5 | 12.5 | 7.5 | 3.1 |
+| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.6 | 7.9 | 10.7 |  | 0.71 |
+| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.8 | 7.4 |  |  | 0.45 |
+| address_fast (tt; trtol = 3) | 1 | 7.1 | 7.1 | 8.8 | 4.0 | 3.1 |
+| replica_margin (5 corners) | 5 | 0.9 | 4.5 |  |  | 0.45 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.3 | 2.7 |  | 0.71 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.7 | 3.2 | 2.7 |  | 0.71 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.1 | 4.6 | 3.1 | 0.03 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 0.8 | 2.5 | 3.9 |  | 0.45 |
+| caplow: unit_replica (3 corners) | 3 | 0.8 | 2.4 | 4.2 |  | 0.45 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 2.3 | 3.6 |  | 0.13 |
+| energy | 1 | 1.8 | 1.8 | 2.8 | 13.6 | 3.1 |
+| write_release (fnsp, ff, both modes) | 4 | 0.6 | 1.8 | 2.4 |  | 0.70 |
+| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.6 | 1.1 |  |  | 1.2 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.3 | 0.9 | 1.7 |  | 0.71 |
+| seq_flow (the stock flow on two threads, three timing runs) | 1 | 0.7 | 0.7 |  |  | not sampled |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.6 | 0.9 | 0.7 | 0.02 |
 | corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
+| seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | | | not seen |
 | builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
-| all of CI | | | 467 | 411 | about 330 | |
+| all of CI | | | 380 | 467 | about 330 | |
 
 ## Sign-off
 

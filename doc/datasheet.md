@@ -112,42 +112,92 @@ in both modes, and the first two stages give some of it back. The replica's fixe
 rule's margin with the extracted read bitline (23.1 fF against the 20 fF planned). The access time still meets both
 limits.
 
-## Results (CI run of 98114fb)
+## Timed model
 
-The table gives the figures of the CI run of 98114fb (2026-12-26), `signoff run` on every configuration. The limits
+`model/baum_model.sv` is a SystemVerilog model of the macro for system simulation. It has the macro's pins (the
+supplies aside) and instantiates the real sequencer, so reset, mode and the read and write pulses behave as in the
+netlist. A read changes q at the clock edge plus four stages, each a parameter per mode (clk to rd, rd to the far
+read wordline, the wordline to rdone, rdone to sae to q), and q holds until the next read's sae. The model keeps the
+rd and rdone handshake of the transistors, so a read whose rd is cleared before rdone is lost, as it would be in the
+macro. Energies per read and per write and the standby current of each mode are parameters too, and the model prints
+their sum at the end of a run.
+
+Outside the specification's use q goes to X and the model prints why:
+
+- a change of `mode` on a clock with ce = 1,
+- a read of a word never written since power-up,
+- FAST mode with the parameter SUPPLY_V below 1.62 V.
+
+The parameters default to the budget of the BAUM architecture, section 5. For one corner, pass the set that the model
+bench measured there (table below). The model bench runs the read path (the sequencer, ctl, rowdec and replica around
+one drawn column, with the other 15 columns as loads) at the corner, sets the model's parameters from it, and holds the
+model's access to the macro's own access at that corner in both modes.
+
+The parameter sets of the CI run of d781b2c (model, from the read path's block run with the column extracted, at each
+corner's own supply and temperature; energies less leakage, with the sequencer left out):
+
+| corner | mode | clk to rd | rd to far RWL | RWL to rdone | rdone to sae | sae to q | read energy | write energy | standby |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | FAST | 0.47 ns | 0.54 ns | 1.02 ns | 0.12 ns | 0.53 ns | 5.77 pJ | 2.79 pJ | 0.107 uA |
+| tt | LOW | 1.14 ns | 1.34 ns | 2.21 ns | 0.28 ns | 1.29 ns | 2.97 pJ | 1.18 pJ | 0.053 uA |
+| ss | FAST | 0.79 ns | 0.85 ns | 1.57 ns | 0.18 ns | 0.88 ns | 4.66 pJ | 1.90 pJ | 0.093 uA |
+| ss | LOW | 2.43 ns | 2.36 ns | 3.62 ns | 0.45 ns | 2.25 ns | 2.76 pJ | 1.18 pJ | 1.031 uA |
+| ff | FAST | 0.37 ns | 0.39 ns | 0.74 ns | 0.09 ns | 0.37 ns | 7.09 pJ | 3.01 pJ | 0.187 uA |
+| ff | LOW | 0.72 ns | 0.90 ns | 1.50 ns | 0.19 ns | 0.81 ns | 3.20 pJ | 1.32 pJ | 0.087 uA |
+| snfp | FAST | 0.56 ns | 0.69 ns | 1.25 ns | 0.14 ns | 0.66 ns | 4.74 pJ | 1.94 pJ | 0.107 uA |
+| snfp | LOW | 1.25 ns | 1.60 ns | 2.55 ns | 0.32 ns | 1.43 ns | 2.80 pJ | 1.22 pJ | 0.052 uA |
+| fnsp | FAST | 0.60 ns | 0.68 ns | 1.44 ns | 0.16 ns | 0.71 ns | 4.59 pJ | 1.87 pJ | 0.144 uA |
+| fnsp | LOW | 1.35 ns | 1.49 ns | 2.81 ns | 0.32 ns | 1.59 ns | 2.70 pJ | 1.06 pJ | 0.072 uA |
+
+The standby figure is the read path's current over the idle clock that follows the last read. At ss in LOW mode it
+had not settled there: the same deck run on to 600 ns gives a column current that peaks at 0.14 uA about 120 ns after
+the read and falls to 2 nA by 590 ns (a copy of that corner's slice deck with a longer transient, 2026-12-26). The
+leakage row, with the clock stopped, is the figure to use for standby.
+
+## Results
+
+The table gives the figures of the CI run of d781b2c (2026-12-26), `signoff run` on every configuration. The limits
 are the specification's. "Extracted column" means the drawn column's extraction inside the macro or the short
 testbench, with every other block as its schematic.
 
 | figure | condition | limit | result | worst at | netlist |
 |---|---|---|---|---|---|
 | FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.33 ns | ss, 70 C | extracted column |
-| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.09 ns | ss, 0 C | extracted column |
-| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.09 ns, missed | ss, 0 C | extracted column |
+| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.10 ns | ss, 0 C | extracted column |
+| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.10 ns, missed | ss, 0 C | extracted column |
 | FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.83 ns | ff | extracted column |
+| model access time against the transistors, FAST | every corner | within 10 % | 0.32 % | ss | model against the extracted column |
+| model access time against the transistors, LOW | every corner | within 10 % | 0.44 % | snfp | model against the extracted column |
 | read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.85 % | tt | schematic Monte Carlo |
+| read-stack model against Monte Carlo | tt, 1.3 V, the pick and two neighbours, 2 sets of 200 samples | within 10 % | 6.2 % | tt, the pick | model and schematic Monte Carlo |
 | hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 333.7 mV | fnsp, 0 C | schematic |
 | standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.136 uA | ff | extracted column |
-| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.01 pJ, missed | tt | extracted column |
+| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.03 pJ, missed | tt | extracted column |
 | checkerboard and inverse, FAST | every corner | 512 of 512 bits | 512 | | extracted column |
 | checkerboard and inverse, LOW | every corner | 512 of 512 bits | 512 | | extracted column |
 | checkerboard and inverse, LOW at 1.2 V, stretch | every corner | 512 of 512 bits | 512 | | extracted column |
 | every word its own address, FAST | tt | 256 of 256 bits | 256 | | extracted column |
 | mode change with data held | every corner | 80 of 80 bits | 80 | | extracted column |
 | read of a cell 4 sigma weak in read current | both modes, every corner | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
+| the model's replica margin, FAST and LOW | every corner | above 0 ns | 0.16 ns, 0.39 ns | ff | model from a block run, extracted column |
 | write of a cell 3 sigma weak for writing | fnsp and ff, both modes | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
 | write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | -0.019, missed | snfp, 1.25 V | schematic |
 | replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.98 %, 5.81 % | snfp | extracted column |
 | the drawn column alone, checkerboard and inverse | every corner, 1.25 V LOW and 1.98 V FAST | 32 of 32 bits | 32 | | extracted column |
+| sequencer: self-checking testbench around the model | both modes | no failure | 0 failures | | model around the RTL |
+| sequencer: unknown outputs after reset | from power-up X | none | 0 | | synthesised netlist |
+| sequencer: routing violations in the stock flow | sky130hd | none | 0 | | routed design |
+| sequencer: worst slack at the slow corners | ss_100C_1v60 at 10 ns, ss_n40C_1v28 at 20 ns, 5 % derate | at least 0 | 0.47 ns | ss_100C_1v60, hold | routed design |
+| sequencer: worst slack at the fast corner | ff_n40C_1v95 at 10 ns, 5 % derate | at least 0 | 0.12 ns | hold | routed design |
 
 The drawn column is free of DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
-netgen. The timed SystemVerilog model and the sequencer's own flow and reset test are not built yet, so their rows (model
-access time within 10 % of the transistors, logic bench, reset, routing and slack) have no figure.
+netgen.
 
-Two rows miss their limits and stand open, and so does one stretch row. The read energy is about 1 pJ over its limit after three attempts, as
-the next section explains. The write margin misses at snfp, 1.25 V, in 6 of 20 samples, by a bound that takes the cell
-at full strength, while the testbench that writes a cell 3 sigma weak for writing through the real driver reads it back
-right. The LOW access stretch of 8 ns is missed by 3.1 ns. A later input stage that decodes the address while the
-clock is low is planned for it.
+Two rows miss their limits and stand open, and so does one stretch row. The read energy is about 1 pJ over its limit
+after three attempts, as the next section explains. The write margin misses at snfp, 1.25 V, in 6 of 20 samples, by a
+bound that takes the cell at full strength, while the testbench that writes a cell 3 sigma weak for writing through
+the real driver reads it back right. The LOW access stretch of 8 ns is missed by 3.1 ns. A later input stage that
+decodes the address while the clock is low is planned for it.
 
 ## Energy and leakage
 
@@ -161,9 +211,20 @@ only, at a 20 ns period.
 | 1.30 V | 3.01 pJ |
 | 1.35 V | 3.26 pJ |
 
-These are the `make curve-energy` runs of 2026-12-26 (column extracted), and the figure at 1.3 V equals that of the CI
-run of 98114fb. The energy follows the square of the supply, with about 1.79 pF switched in a read. Read energy in FAST
-mode and write energy are not measured, since no testbench gives them yet.
+These are the `make curve-energy` runs of 2026-12-26 (column extracted). They were made before the dummy row's
+write-bitline change (doc/notes/dummy-row-write-current.md), which put the CI run of d781b2c at 3.03 pJ against 3.01
+pJ here at 1.3 V. The energy follows the square of the supply, with about 1.79 pF switched in a read.
+
+The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
+path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At
+tt they are:
+
+| mode and supply | read | write |
+|---|---|---|
+| FAST, 1.8 V | 5.77 pJ | 2.79 pJ |
+| LOW, 1.3 V | 2.97 pJ | 1.18 pJ |
+
+The block run's LOW read, 2.97 pJ, lies within 2 % of the energy testbench's 3.03 pJ on the whole macro.
 
 The same runs split the read's charge into four phases. At 1.3 V they are:
 
@@ -198,7 +259,13 @@ side by side would take 77.5 by 70.6 um (5,474 um2) before those blocks are adde
 
 The read stack's sigma(Iread)/Iread against the geometric ratio (W/L)_PD/(W/L)_PG, for each pair of lengths, at a
 constant read current of 20 uA. The pick is the least value within the cell's area, leakage and read-bitline budgets.
-Run: `make sizing` (model, tt, 1.3 V), plot of 2026-12-25.
+Run: `make sizing` (model, tt, 1.3 V), plot of 2026-12-26.
+
+![model and Monte Carlo against the size ratio](stack_sigma_mc.png)
+
+The model's line at the pick's lengths (RPG L = 0.35 um, RPD L = 1.0 um) with Monte Carlo points at the pick and at
+the sizes either side of it in the ratio, 200 samples each. Run: `make curves-sigma` (model, and schematic Monte Carlo
+of kit devices, seed 1, tt, 1.3 V), 2026-12-26.
 
 ![read access against supply](access_supply.png)
 
