@@ -212,8 +212,8 @@ only, at a 20 ns period.
 | 1.35 V | 3.26 pJ |
 
 These are the `make curve-energy` runs of 2026-12-26 (column extracted). They were made before the dummy row's
-write-bitline change (doc/notes/dummy-row-write-current.md), which put the CI run of d781b2c at 3.03 pJ against 3.01
-pJ here at 1.3 V. The energy follows the square of the supply, with about 1.79 pF switched in a read.
+write-bitline change (doc/notes/dummy-row-write-current.md). The CI run of d781b2c, after it, gives 3.03 pJ at 1.3 V
+against 3.01 pJ here. The energy follows the square of the supply, with about 1.79 pF switched in a read.
 
 The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
 path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At

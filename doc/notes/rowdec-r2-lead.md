@@ -15,3 +15,11 @@ same bench with this lead in them, so the read holds. The rule itself is missed,
 
 **Fix:** not made. The dummy row's load or driver has to be adjusted so that rrwl lags at every corner, and R2 then needs a row
 of its own on the short bench. Until then it stays on signoff/pending (finding_rowdec_r2).
+
+**After the dummy cells' wblb went to vss** (doc/notes/dummy-row-write-current.md), the same measure on the same
+decks gives rrwl 4.9 ps ahead of rwl15 in FAST and 1.5 ps behind it in LOW at ss (`signoff sim -j 2
+signoff/baum.toml read_4sigma --corner ss`, copies of ss_fast_1 and ss_fast_0 with the meas added, schematic,
+2026-12-26). The dummy cells now hold 1 after a write, so their read pull-downs are on and rrwl sees the read pass
+gates' channels as well; the short bench writes no cell of the dummy row first, so which state they start in there is
+the operating point's. FAST still misses R2.
+
