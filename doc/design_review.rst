@@ -70,7 +70,7 @@ The design review of the plan
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast (doc/notes/ci-budget.md)
-     - open: the CI run of 98114fb took 82 minutes and 467 core-minutes at six runs at a time (about 407 at the
+     - open: the CI run of d781b2c took 67 minutes and 380 core-minutes at six runs at a time (about 414 at the
        budget's speed) against 200; the README's bench table; ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
      - medium
@@ -79,7 +79,7 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
+     - read_energy (3.03 pJ, CI run of d781b2c) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
 The second review of the plan
@@ -253,8 +253,9 @@ Findings of the project's own runs
        replica's two rcells off rrwl and loads rwl15 with a capacitor
      - medium
      - none yet; read_4sigma runs the real rowdec and replica with the weak cell in row 15 and holds its margin
-     - read_4sigma (CI); on the short bench with the real rowdec and replica, rrwl leads rwl15 by 4.8 ps (FAST) and
-       4.0 ps (LOW) at ss (copies of read_4sigma's decks, 2026-12-26): open, finding_rowdec_r2 in signoff/pending
+     - read_4sigma (CI); on the short bench with the real rowdec and replica, rrwl leads rwl15 by 4.9 ps in FAST and
+       lags it by 1.5 ps in LOW at ss (copies of read_4sigma's decks, 2026-12-26, after the dummy row's change): open,
+       finding_rowdec_r2 in signoff/pending
    * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
      - low
      - none yet; the device fits (model/stack_devices.tcl) sweep the drain to 0.65 V, and Vread is 0.71 V there
