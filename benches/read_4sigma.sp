@@ -9,7 +9,7 @@
 * runs; 0: the data = 1 run alone, the slow read).
 * Figures: bits_ok (second reads right, of 2, or of 1 with both = 0), first_ok (first reads right, likewise),
 * margin_ns (rbl crossing the sense trip to sae at 50 %, second read of data 1), t_rdone_ns (rrwl 50 % to rdone
-* 50 %, same read), iread_ratio (the weak stack's DC Iread over the nominal stack's, rwl and rbl at the supply, q high)
+* 50 %, same read), r2_lag_ps (rrwl 50 % after rwl15 50 %, same read: rule R2), iread_ratio (the weak stack's DC Iread over the nominal stack's, rwl and rbl at the supply, q high)
 * beside iread_lin (1 - 4 s, with s from 1-sigma steps of each device at the same bias).
 .param fast=1
 .param worst=1
@@ -144,6 +144,7 @@ set bits = 0
 set first = 0
 set timed = 0
 set trd = 0
+set lag = 0
 if c_both > 0.5
   set runs = ( 1 0 )
 else
@@ -175,7 +176,7 @@ foreach dd $runs
     alter @m.xh.xrep.xr1.xmrpd.msky130_fd_pr__nfet_01v8[delvto] = v0 + c_rep_pd
   end
 
-  save v(vdd) v(q) v(sae) v(xcol.rbl) v(xcol.xsa.sn) v(xh.rrwl) v(xh.rdone)
+  save v(vdd) v(q) v(sae) v(xcol.rbl) v(xcol.xsa.sn) v(xh.rrwl) v(xh.rdone) v(rwl15)
   let x = t1_c + 2*per_c + 37.3e-12
   tran $&tstep_c $&x
   let sv = v(vdd)[0]
@@ -196,6 +197,7 @@ foreach dd $runs
     let ts = -1
     let tw = -1
     let td = -1
+    meas tran tr when v(rwl15)=$&h rise=1 from=$&t2
     meas tran tx when v(xcol.xsa.sn)=v(xcol.rbl) cross=1 from=$&t2
     meas tran ts when v(sae)=$&h rise=1 from=$&t2
     meas tran tw when v(xh.rrwl)=$&h rise=1 from=$&t2
@@ -208,6 +210,8 @@ foreach dd $runs
       end
     end
     if tw > 0
+      let x = 1e12*(tw - tr)
+      set lag = "$&x"
       if td > 0
         let x = 1e9*(td - tw)
         set trd = "$&x"
@@ -227,6 +231,7 @@ if $ok = 1
   if $timed = 1
     echo "margin_ns = $margin"
     echo "t_rdone_ns = $trd"
+    echo "r2_lag_ps = $lag"
   end
 end
 echo "iread_ratio = $ratio_v"

@@ -252,10 +252,9 @@ Findings of the project's own runs
    * - unit_rowdec shows the dummy RWL 40 ps ahead of rwl15 at tt (180 ps at ss, 1.25 V); that bench leaves the
        replica's two rcells off rrwl and loads rwl15 with a capacitor
      - medium
-     - none yet; read_4sigma runs the real rowdec and replica with the weak cell in row 15 and holds its margin
-     - read_4sigma (CI); on the short bench with the real rowdec and replica, rrwl leads rwl15 by 4.9 ps in FAST and
-       lags it by 1.5 ps in LOW at ss (copies of read_4sigma's decks, 2026-12-26, after the dummy row's change): open,
-       finding_rowdec_r2 in signoff/pending
+     - rrwl's capacitor from 18.6 to 36 fF: on the short bench with the real rowdec and replica rrwl had led rwl15
+       by up to 10 ps, and now lags it by 12 ps or more (doc/notes/rowdec-r2-lead.md)
+     - project row rule_r2 on read_4sigma's runs, every corner, both modes (CI)
    * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
      - low
      - none yet; the device fits (model/stack_devices.tcl) sweep the drain to 0.65 V, and Vread is 0.71 V there

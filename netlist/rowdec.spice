@@ -9,8 +9,9 @@
 * and write gates and the same wire. Their bitlines are tied so that no current flows once the first write has set
 * them to 1: rbl to vss, wbl to vdd, wblb to vss. With both write bitlines at vdd, every write's ww_far pulse drew
 * about 1.9 mA through the 16 cells' 0 sides (doc/notes/dummy-row-write-current.md).
-* rrwl also carries the replica's Nr rcells, meant to make it lag a real RWL's far end (R2); at ss it still leads rwl15
-* by about 5 ps on the short bench (doc/notes/rowdec-r2-lead.md). ctl holds the
+* rrwl also carries the replica's Nr rcells and 17.4 fF more than a row's wire, so that it lags a real RWL's far end
+* (R2) at every corner: with the wire alone it led rwl15 by up to 10 ps on the short bench (doc/notes/rowdec-r2-lead.md,
+* row rule_r2). ctl holds the
 * precharge off until rrwl is low (R3) and the write drivers on until ww_far is low (R7). The wire capacitance is lumped
 * at the far end, so a driver output here is the far end of its line.
 *
@@ -92,7 +93,8 @@ XMNDA dn1 vdd dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' 
 XMNDB dn2 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 cdp0 dp0 vss 7f
 Xwd dp0 vss rd wr rrwl ww_far vdd vss wldrv
-crrwl rrwl vss 18.6f
+* rrwl: the row's wire, 18.6 fF, and 17.4 fF for rule R2's lag
+crrwl rrwl vss 36f
 cwwf ww_far vss 18.6f
 Xdc0 vdd vss vss ww_far rrwl dq0 dqb0 vdd vss bitcell
 Xdc1 vdd vss vss ww_far rrwl dq1 dqb1 vdd vss bitcell

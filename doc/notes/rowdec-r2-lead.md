@@ -23,3 +23,10 @@ signoff/baum.toml read_4sigma --corner ss`, copies of ss_fast_1 and ss_fast_0 wi
 gates' channels as well; the short bench writes no cell of the dummy row first, so which state they start in there is
 the operating point's. FAST still misses R2.
 
+**Fix (made).** read_4sigma now prints r2_lag_ps (rrwl 50 % after rwl15 50 % on the judged read), and the row rule_r2
+holds it above 0 at every corner in both modes. With rrwl's wire alone (18.6 fF) it gave -2.3 to -9.8 ps at every
+corner but fnsp in LOW (+0.3 ps). rrwl's capacitor is now 36 fF, the row's wire and 17.4 fF more, and the lag is 12 ps
+(ff, FAST) to 102 ps (ss, LOW), with read_4sigma's margins a little larger (`signoff sim -j 2 signoff/baum.toml
+read_4sigma --corner C --samples 0` at the five corners, 24, 32 and 36 fF tried, schematic with the 4-sigma cell,
+2026-12-26). The extra load makes rdone later, by about 20 ps in FAST and 80 ps in LOW at ss.
+
