@@ -13,8 +13,8 @@ changed only the gate in front of dp0.
 **Effect:** rdone comes a few ps early. read_4sigma's margins (0.6 ns and more at every corner) are measured on the
 same bench with this lead in them, so the read holds. The rule itself is missed, however.
 
-**Fix:** not made. The dummy row's load or driver has to be adjusted so that rrwl lags at every corner, and R2 then needs a row
-of its own on the short bench. Until then it stays on signoff/pending (finding_rowdec_r2).
+**Needed:** the dummy row's load or driver adjusted so that rrwl lags at every corner, and a row of its own for R2 on
+the short bench. It stood on signoff/pending (finding_rowdec_r2) until the fix below.
 
 **After the dummy cells' wblb went to vss** (doc/notes/dummy-row-write-current.md), the same measure on the same
 decks gives rrwl 4.9 ps ahead of rwl15 in FAST and 1.5 ps behind it in LOW at ss (`signoff sim -j 2
