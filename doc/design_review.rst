@@ -70,7 +70,7 @@ The design review of the plan
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast (doc/notes/ci-budget.md)
-     - open: the CI run of d781b2c took 67 minutes and 380 core-minutes at six runs at a time (about 414 at the
+     - open: the CI run of 3d24b53 took 71 minutes and 404 core-minutes at six runs at a time (about 439 at the
        budget's speed) against 200; the README's bench table; ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
      - medium
@@ -79,7 +79,7 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy (3.03 pJ, CI run of d781b2c) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
+     - read_energy (3.08 pJ, CI run of 3d24b53) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
 The second review of the plan

@@ -52,12 +52,12 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d781b2c, with an empty HOME, on
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 3d24b53, with an empty HOME, on
 2026-12-26, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`,
-`signoff/caplow.toml` and `signoff/column.toml` (CI time 4024 s, 67.1 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
+`signoff/caplow.toml` and `signoff/column.toml` (CI time 4284 s, 71.4 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
 (every failure on `signoff/pending`: read_energy, write_margin and two entries of fault_tap_inverted; the faults
 fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS
-(DRC, LVS, extraction, column_rw and the layout fault). The commits after d781b2c change only documents and
+(DRC, LVS, extraction, column_rw and the layout fault). The commits after 3d24b53 change only documents and
 `signoff/pending`.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
@@ -75,15 +75,15 @@ figure.
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3287 | ns | ss temp=70 vdd=1.62 | 2.6497 | 4.3287 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.099 | ns | ss temp=0 vlow=1.25 | 5.0082 | 11.099 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.099 | ns | ss temp=0 vlow=1.25 | 5.0082 | 11.099 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3808 | ns | ss temp=70 vdd=1.62 | 2.6949 | 4.3808 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.26 | ns | ss temp=0 vlow=1.25 | 5.0953 | 11.26 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.26 | ns | ss temp=0 vlow=1.25 | 5.0953 | 11.26 | missed on the schematic (stretch) | column extracted |
 | read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
 | hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
 | leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13606 | uA | ff vlow=1.35 | 0.13606 | 0.13606 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0276 | pJ | tt vlow=1.3 | 3.0276 | 3.0276 | missed on the schematic | column extracted |
-| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.3212 | % | ss | 0.11685 | 0.3212 | met on the schematic | model against the transistors (column extracted) |
-| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.43552 | % | snfp | 0.010742 | 0.43552 | met on the schematic | model against the transistors (column extracted) |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0761 | pJ | tt vlow=1.3 | 3.0761 | 3.0761 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.27471 | % | tt | 0.058415 | 0.27471 | met on the schematic | model against the transistors (column extracted) |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.7849 | % | snfp | 0.017232 | 0.7849 | met on the schematic | model against the transistors (column extracted) |
 | logic_bench | self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model around the sequencer's RTL |
 | logic_reset | reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | synthesised netlist, kit cell models |
 | logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed design |
@@ -91,13 +91,14 @@ figure.
 | logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met | routed design, OpenRCX parasitics |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8323 | ns | ff temp=0 vdd=1.98 | 1.8323 | 1.8323 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8607 | ns | ff temp=0 vdd=1.98 | 1.8607 | 1.8607 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
 | corners_ss | ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met | kit devices |
 | corners_ff | ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met | kit devices |
 | model_vs_mc | worst error of the read-stack model's sigma(Iread)/Iread against 200-sample Monte Carlo, in % of the Monte Carlo figure: the bitcell's stack and the sweep's sizes either side of it in (W/L)_PD/(W/L)_PG (0.20, 0.30) at 20 uA, kit devices | at most 10 | 6.22 | % | tt vlow=1.3 sample 1 | 3.957 | 6.22 | met on the schematic | model and schematic Monte Carlo (kit devices) |
+| rule_r2 | rrwl (the dummy row's read wordline, on which the replica hangs) crossing half the supply after rwl15, on the read of the 4-sigma cell, both modes | at least 0 | 12.04 | ps | ff fast=1 | 12.04 | 101.63 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_fast | FAST mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=1 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_low | LOW mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
@@ -121,12 +122,12 @@ figure.
 | replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.9788 | % | snfp_caplow | 5.9788 | 13.827 | met on the schematic | column extracted |
 | replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8057 | % | snfp_caplow | 5.8057 | 14.732 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.03 pJ on the drawn column against 2 pJ,
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.08 pJ on the drawn column against 2 pJ,
 after three attempts), write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), and the planted fault
 fault_tap_inverted's entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the
-same patch fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.10 ns); pattern_low_1v2 is
-met at all five corners. C_rbl (23.1 fF against 20 fF, after three attempts), rule R2 on the short bench (the dummy
-row's wordline 4 to 5 ps ahead of rwl15 at ss) and CI's budget are listed there too.
+same patch fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.26 ns); pattern_low_1v2 is
+met at all five corners. C_rbl (23.1 fF against 20 fF, after three attempts) and CI's budget are listed there too. Rule R2 (the
+dummy row's wordline never ahead of rwl15) now has a row of its own, rule_r2, met at every corner.
 
 Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26), not from the CI run:
 
@@ -188,17 +189,17 @@ and nothing is kept between runs:
 4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
    access times beside them.
 
-In the CI run of d781b2c the model was within 0.44 % of the macro at every corner (the macro's access decks at the
+In the CI run of 3d24b53 the model was within 0.78 % of the macro at every corner (the macro's access decks at the
 corner's own temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was
 positive at every corner:
 
 | corner | FAST model, ns | FAST macro, ns | error | LOW model, ns | LOW macro, ns | error | replica margin FAST, LOW, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 2.686 | 2.682 | 0.16 % | 6.267 | 6.266 | 0.01 % | 0.28, 0.72 |
-| ss | 4.263 | 4.277 | 0.32 % | 11.114 | 11.099 | 0.14 % | 0.53, 1.44 |
-| ff | 1.973 | 1.969 | 0.22 % | 4.131 | 4.118 | 0.31 % | 0.16, 0.39 |
-| snfp | 3.297 | 3.301 | 0.12 % | 7.153 | 7.122 | 0.44 % | 0.39, 0.92 |
-| fnsp | 3.591 | 3.586 | 0.15 % | 7.574 | 7.584 | 0.13 % | 0.50, 1.13 |
+| tt | 2.733 | 2.726 | 0.27 % | 6.370 | 6.362 | 0.13 % | 0.28, 0.72 |
+| ss | 4.338 | 4.333 | 0.11 % | 11.307 | 11.260 | 0.42 % | 0.53, 1.44 |
+| ff | 2.000 | 1.997 | 0.16 % | 4.191 | 4.183 | 0.20 % | 0.16, 0.39 |
+| snfp | 3.343 | 3.345 | 0.06 % | 7.293 | 7.236 | 0.78 % | 0.39, 0.92 |
+| fnsp | 3.642 | 3.639 | 0.09 % | 7.715 | 7.714 | 0.02 % | 0.50, 1.13 |
 
 The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
 alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
@@ -252,45 +253,45 @@ CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the sp
 cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
 run's time is its run folder's deck or command to its last write, six runs at a time on 8 cores with nothing else
 running, and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than
-that are not seen). DR10 stays open: the run took 380 core-minutes and 67 minutes here. This machine ran the first
+that are not seen). DR10 stays open: the run took 404 core-minutes and 71 minutes here. This machine ran the first
 cut's own pattern_fast deck (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`, alone,
-2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 414 core-minutes at the
+2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 439 core-minutes at the
 budget's speed, against 200. The CI run of 98114fb took 467 core-minutes on a slower machine, about 407 at the budget's
-speed by a pattern_fast run of a later commit there (doc/notes/ci-budget.md). The parts added since (the model bench, the replica margin and
-its fault, model_vs_mc, the logic's benches) take 43 core-minutes here. On 2 cores the run would take about three
-hours. The pattern and mode-change runs take 229 of the 380 core-minutes. Levers kept and dropped are in
-doc/notes/ci-budget.md.
+speed by a pattern_fast run of a later commit there (doc/notes/ci-budget.md). The parts added since (the model bench,
+the replica margin and its fault, model_vs_mc, the logic's benches) take 49 core-minutes here. On 2 cores the run
+would take about three and a half hours. The pattern and mode-change runs take 234 of the 404 core-minutes. Levers kept
+and dropped are in doc/notes/ci-budget.md.
 
 | bench | runs | longest run, min | all runs, core-min | CI of 98114fb, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.7 | 116.5 | 170.7 | 94.9 | 3.1 |
-| pattern_fast (5 corners; trtol = 3) | 5 | 14.7 | 69.6 | 86.5 | 37.0 | 3.1 |
-| mode_change (5 corners; trtol = 1) | 5 | 10.7 | 42.4 | 55.6 | 34.8 | 3.1 |
-| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 6.1 | 29.1 |  |  | 3.1 |
-| access_low (5 corners, 0 and 70 C) | 10 | 2.9 | 25.8 | 37.7 | 46.1 | 3.1 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 2.3 | 21.9 | 33.0 | 87.4 | 3.1 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 1.8 | 16.0 | 22.2 |  | 0.70 |
-| standby | 1 | 8.5 | 8.5 | 12.5 | 7.5 | 3.1 |
-| read_4sigma (both modes, 5 corners; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.6 | 7.9 | 10.7 |  | 0.71 |
-| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.8 | 7.4 |  |  | 0.45 |
-| address_fast (tt; trtol = 3) | 1 | 7.1 | 7.1 | 8.8 | 4.0 | 3.1 |
-| replica_margin (5 corners) | 5 | 0.9 | 4.5 |  |  | 0.45 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.3 | 2.7 |  | 0.71 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.7 | 3.2 | 2.7 |  | 0.71 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.1 | 4.6 | 3.1 | 0.03 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 0.8 | 2.5 | 3.9 |  | 0.45 |
-| caplow: unit_replica (3 corners) | 3 | 0.8 | 2.4 | 4.2 |  | 0.45 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 2.3 | 3.6 |  | 0.13 |
-| energy | 1 | 1.8 | 1.8 | 2.8 | 13.6 | 3.1 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.2 | 126.4 | 170.7 | 94.9 | 3.1 |
+| pattern_fast (5 corners; trtol = 3) | 5 | 13.8 | 65.4 | 86.5 | 37.0 | 3.1 |
+| mode_change (5 corners; trtol = 1) | 5 | 10.7 | 42.1 | 55.6 | 34.8 | 3.1 |
+| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 7.5 | 34.7 |  |  | 3.1 |
+| access_low (5 corners, 0 and 70 C) | 10 | 3.3 | 28.7 | 37.7 | 46.1 | 3.1 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 2.6 | 24.1 | 33.0 | 87.4 | 3.1 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 2.1 | 18.8 | 22.2 |  | 0.70 |
+| standby | 1 | 9.7 | 9.7 | 12.5 | 7.5 | 3.1 |
+| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 7.7 | 10.7 |  | 0.71 |
+| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.9 | 7.9 |  |  | 0.45 |
+| address_fast (tt; trtol = 3) | 1 | 6.9 | 6.9 | 8.8 | 4.0 | 3.1 |
+| replica_margin (5 corners) | 5 | 1.0 | 4.6 |  |  | 0.45 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.5 | 2.7 |  | 0.71 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.8 | 3.5 | 2.7 |  | 0.71 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.8 | 4.6 | 3.1 | 0.03 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.0 | 2.9 | 3.9 |  | 0.45 |
+| caplow: unit_replica (3 corners) | 3 | 1.0 | 2.8 | 4.2 |  | 0.45 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 2.5 | 3.6 |  | 0.13 |
+| energy | 1 | 2.2 | 2.2 | 2.8 | 13.6 | 3.1 |
 | write_release (fnsp, ff, both modes) | 4 | 0.6 | 1.8 | 2.4 |  | 0.70 |
-| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.6 | 1.1 |  |  | 1.2 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.3 | 0.9 | 1.7 |  | 0.71 |
-| seq_flow (the stock flow on two threads, three timing runs) | 1 | 0.7 | 0.7 |  |  | not sampled |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.6 | 0.9 | 0.7 | 0.02 |
+| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.0 |  |  | 1.2 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.1 | 1.7 |  | 0.71 |
+| seq_flow (the stock flow on two threads, three timing runs) | 1 | 0.8 | 0.8 |  |  | not sampled |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.7 | 0.9 | 0.7 | 0.03 |
 | corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
 | seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | | | not seen |
 | builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
-| all of CI | | | 380 | 467 | about 330 | |
+| all of CI | | | 404 | 467 | about 330 | |
 
 ## Sign-off
 

@@ -142,10 +142,11 @@ pattern rows' figures depend on every word and edge that they run, so their leng
 measured so far cuts the cost further without moving an edge; running fewer whole-macro runs at once would lower the
 sum but lengthen CI.
 
-## The CI run of d781b2c
+## The CI runs of d781b2c and 3d24b53
 
-The run took 67 minutes and 380 core-minutes on a faster machine (README, bench run times). The first cut's own
-pattern_fast deck ran there in 6.8 minutes alone (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast
---corner tt`, 2026-12-26, schematic), against that CI's mean pattern_fast run of 7.4 minutes, so the run is about 414
+The run of d781b2c took 67 minutes and 380 core-minutes on a faster machine, and the run of 3d24b53 (rule R2's load
+on rrwl added) 71 minutes and 404 core-minutes (README, bench run times). The first cut's own pattern_fast deck ran
+there in 6.8 minutes alone (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`,
+2026-12-26, schematic), against that CI's mean pattern_fast run of 7.4 minutes, so the run of 3d24b53 is about 439
 core-minutes at the budget's speed. The model bench, the model's replica margin with its fault, model_vs_mc and the
-logic's benches added 43 of them. No new lever was tried in this part.
+logic's benches took 49 of them. No new lever was tried in this part.
