@@ -248,7 +248,7 @@ proc ss::sweep {corner vdd temp itarget pngfile} {
 
 proc ss::plot {rows best png corner vdd itarget} {
     variable WORK
-    if {[auto_execok gnuplot] eq ""} { error "gnuplot is not installed (apt-get install -y gnuplot-nox)" }
+    need_gnuplot
     set dat [file join $WORK sweep.dat]
     set fh [open $dat w]
     set pairs [lsort -unique [lmap m $rows {list [dict get $m lpg] [dict get $m lpd]}]]
@@ -281,6 +281,15 @@ proc ss::plot {rows best png corner vdd itarget} {
     puts $fh [format "set label 1 'pick' at %g,%g point pt 7 ps 2 offset 1,1" [dict get $best ratio] [expr {100*[dict get $best sigrel]}]]
     puts $fh "plot [join $plots {, }]"
     close $fh
+    gnuplot $gp $png
+}
+
+proc ss::need_gnuplot {} {
+    if {[auto_execok gnuplot] eq ""} { error "gnuplot is not installed (apt-get install -y gnuplot-nox)" }
+}
+
+# Runs a gnuplot script that writes png, which must then exist and stay small enough to commit
+proc ss::gnuplot {gp png} {
     exec gnuplot $gp
     if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
     if {[file size $png] > 100000} { error "$png is [file size $png] bytes, over the 100 kB a committed plot may take" }
@@ -315,7 +324,7 @@ proc ss::read_mc_data {path} {
 # The datasheet's curve: the model's line at the pick's lengths, with the Monte Carlo points of the model_vs_mc row
 proc ss::plot_mc {rows best data png corner vdd itarget} {
     variable WORK
-    if {[auto_execok gnuplot] eq ""} { error "gnuplot is not installed (apt-get install -y gnuplot-nox)" }
+    need_gnuplot
     lassign [read_mc_data $data] run mcrows
     set lpg [dict get $best lpg]; set lpd [dict get $best lpd]
     set line [lsort -real -index 0 [lmap m $rows {
@@ -346,10 +355,7 @@ proc ss::plot_mc {rows best data png corner vdd itarget} {
     puts $fh "     '$dat' index 1 using 1:2 with points pt 6 ps 1.5 lc rgb 'black' title 'model at the Monte Carlo stacks', \\"
     puts $fh "     '$dat' index 1 using 1:3:4 with yerrorbars pt 7 ps 1.2 lc rgb 'red' title 'Monte Carlo (+-1 standard error of sigma)'"
     close $fh
-    exec gnuplot $gp
-    if {![file exists $png] || [file size $png] == 0} { error "gnuplot wrote no $png" }
-    if {[file size $png] > 100000} { error "$png is [file size $png] bytes, over the 100 kB a committed plot may take" }
-    puts "plot: $png ([file size $png] bytes)"
+    gnuplot $gp $png
 }
 
 # ===================================================================================== main

@@ -57,8 +57,9 @@ Every figure below comes from one CI run: `bash .ci/run` in a clean clone of com
 `signoff/caplow.toml` and `signoff/column.toml` (CI time 4284 s, 71.4 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
 (every failure on `signoff/pending`: read_energy, write_margin and two entries of fault_tap_inverted; the faults
 fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS
-(DRC, LVS, extraction, column_rw and the layout fault). The commits after 3d24b53 change only documents and
-`signoff/pending`.
+(DRC, LVS, extraction, column_rw and the layout fault). The commits after 3d24b53 change documents,
+`signoff/pending` and the sizing script's plotting, which `make sizing` and `make curves-sigma` use outside CI (one
+proc for the two plots' gnuplot run, both plots and the tcltest suites run again after it).
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
