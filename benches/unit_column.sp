@@ -39,16 +39,16 @@ cq q 0 10f
 
 * ---- control inputs: PWL (150 ps edges) -> buf_2 on vdrv
 * times in units of ts ns: C_rbl window 0.3-1.4; write 1: d 2.0, wen_c 2.5-5.5, wwl15 3.0-5.0;
-* read: pre_c_n off 6.0-9.0, rwl15 6.5-8.5, sae 8.0-9.5; write 0: d 10.5, wen_c 11.0-14.0, wwl15 11.5-13.5;
-* read: pre_c_n off 14.5-17.5, rwl15 15.0-17.0, sae 16.5-18.0.
+* read: pre_c_n off 6.0-9.0, rwl15 6.5-8.5, sae 8.3-9.5; write 0: d 10.5, wen_c 11.0-14.0, wwl15 11.5-13.5;
+* read: pre_c_n off 14.5-17.5, rwl15 15.0-17.0, sae 16.8-18.0.
 vpre pre_in 0 PWL(0 0 '0.3n*ts' 0 '0.3n*ts+tr' 'sup' '1.4n*ts' 'sup' '1.4n*ts+tr' 0
 + '6.0n*ts' 0 '6.0n*ts+tr' 'sup' '9.0n*ts' 'sup' '9.0n*ts+tr' 0
 + '14.5n*ts' 0 '14.5n*ts+tr' 'sup' '17.5n*ts' 'sup' '17.5n*ts+tr' 0)
 vwen wen_in 0 PWL(0 0 '2.5n*ts' 0 '2.5n*ts+tr' 'sup' '5.5n*ts' 'sup' '5.5n*ts+tr' 0
 + '11.0n*ts' 0 '11.0n*ts+tr' 'sup' '14.0n*ts' 'sup' '14.0n*ts+tr' 0)
 vd d_in 0 PWL(0 0 '2.0n*ts' 0 '2.0n*ts+tr' 'sup' '10.5n*ts' 'sup' '10.5n*ts+tr' 0)
-vsae sae_in 0 PWL(0 0 '8.0n*ts' 0 '8.0n*ts+tr' 'sup' '9.5n*ts' 'sup' '9.5n*ts+tr' 0
-+ '16.5n*ts' 0 '16.5n*ts+tr' 'sup' '18.0n*ts' 'sup' '18.0n*ts+tr' 0)
+vsae sae_in 0 PWL(0 0 '8.3n*ts' 0 '8.3n*ts+tr' 'sup' '9.5n*ts' 'sup' '9.5n*ts+tr' 0
++ '16.8n*ts' 0 '16.8n*ts+tr' 'sup' '18.0n*ts' 'sup' '18.0n*ts+tr' 0)
 vrwl rwl_in 0 PWL(0 0 '6.5n*ts' 0 '6.5n*ts+tr' 'sup' '8.5n*ts' 'sup' '8.5n*ts+tr' 0
 + '15.0n*ts' 0 '15.0n*ts+tr' 'sup' '17.0n*ts' 'sup' '17.0n*ts+tr' 0)
 vwwl wwl_in 0 PWL(0 0 '3.0n*ts' 0 '3.0n*ts+tr' 'sup' '5.0n*ts' 'sup' '5.0n*ts+tr' 0
