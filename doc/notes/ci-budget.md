@@ -150,3 +150,36 @@ there in 6.8 minutes alone (a clone of c91fb09, `signoff sim -j 1 signoff/baum.t
 2026-12-26, schematic), against that CI's mean pattern_fast run of 7.4 minutes, so the run of 3d24b53 is about 439
 core-minutes at the budget's speed. The model bench, the model's replica margin with its fault, model_vs_mc and the
 logic's benches took 49 of them. No new lever was tried in this part.
+
+## Where a whole-macro run's time goes, and the options measured (2026-12-26, later)
+
+A copy of the pattern_fast deck at tt (the run folder of the CI run of 3d24b53, stopped at 100 ns, with `rusage all`
+after the run and the compatibility mode that signoff's runs select, `ngbehavior=hsa`) took 112 s alone. Reading the
+kit's models and expanding the netlist took 11 s of it, the transient 101 s. Of the transient, loading the devices took
+76 s, factoring the matrix 9.6 s and solving it 2.7 s. There were 4,779 Newton iterations over 1,042 time points, 4.6
+a point, so each iteration loads the macro's 4,190 MOSFETs in about 16 ms. A longer copy (300 ns, writes and the
+first reads) took about 96 points a write cycle and 110 a read cycle. The inputs' edges, the clock's rise and the
+access hold about half of them, and the quiet rest of each cycle runs at the 0.2 ns bound.
+
+So the cost is the kit's device evaluation times the number of Newton iterations, and the iterations scale with the
+bench's length. These options were measured on copies that differ in one line, run side by side with other runs on the
+machine (edges: the q edges at half the supply against the copy as it stands, over the 184 edges of 300 ns):
+
+| option | run | time | iterations | q edges |
+|---|---|---|---|---|
+| as it stands (trtol = 3, 0.2 ns bound) | 300 ns | 336 s | 17,048 | |
+| bypass = 1 | 300 ns | 281 s | 16,786 | 48 ps at most, 12 ps mean |
+| bound 0.5 ns | 300 ns | 340 s | 15,927 | 45 ps at most, 21 ps mean |
+| bound 1 ns | 300 ns | 337 s | 15,597 | 44 ps at most, 21 ps mean |
+| abstol = 1e-10 | 100 ns | 118 s (117 s as it stands) | 4,771 (4,779) | |
+| vntol = 1e-4 | 100 ns | 111 s | 4,509 | |
+
+Bypass saves a sixth of the time and a longer bound up to a tenth of the iterations (its time was lost in the shared
+machine's noise). None of them is kept yet. Together they would cut a whole-macro run by about a quarter, and each
+must first read every bit of the pattern rows at every corner, which is as long as a CI run.
+
+**Out of reach as the benches stand.** The locked rows alone (pattern_fast and pattern_low with the stretch supply,
+access_fast and access_low, standby and energy) took about 254 of the 404 core-minutes of the CI run of 3d24b53 (access_ff_races, a project row, left out), about 277 at
+the budget's speed. That is more than 200 before any project row runs. The bench lengths follow the architecture (64
+cycles of 10 and 20 ns for the pattern rows), and the netlist is the macro's own, so the budget needs a whole-macro step
+at half its present cost, which no simulator option measured here gives. DR10 stays open with this analysis.
