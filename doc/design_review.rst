@@ -71,7 +71,9 @@ The design review of the plan
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast (doc/notes/ci-budget.md)
      - open: the CI run of 3d24b53 took 71 minutes and 404 core-minutes at six runs at a time (about 439 at the
-       budget's speed) against 200; the README's bench table; ci_budget in signoff/pending
+       budget's speed) against 200, the locked rows alone about 277 at the budget's speed; five simulator options
+       measured on copies would save about a quarter at most (doc/notes/ci-budget.md); the README's bench table;
+       ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
      - medium
      - R1: wl_en gates the predecoders two gate delays after rd or wr
@@ -274,3 +276,8 @@ Findings of the project's own runs
      - high
      - rd is a one-shot cleared by rdone, never by the clock (rtl/baum_seq.sv)
      - row logic_bench, whose reads include clocks high for a tenth of the cycle; fault_seq_rd_early (CI)
+   * - unit_column's fixed sae edge came 0.11 ns after the drawn column's sense output at ss, 70 C, and its latch
+       captured 0 in FAST (crossing x_ss_hot)
+     - low
+     - the bench's sae edge from 8.0 to 8.3 ns, inside the read wordline's window (doc/notes/crossings.md)
+     - unit_column at x_ss_hot and tt, 2 bits in both modes (`make crossings` configuration, 2026-12-26, outside CI)
