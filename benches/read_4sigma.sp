@@ -101,6 +101,12 @@ xdc dcw dcw dcrbl dcwwl dcrwl dcq dcqb vdd 0 bitcell
 + v(xcol.xsa.m)=0 v(xcol.xsa.mb)='sup' v(xcol.xsa.mf)=0
 + v(xcol.xsa.s)='(1-data)*sup' v(xcol.xsa.sb)='data*sup' v(xcol.xsa.sf)='(1-data)*sup' v(q)='data*sup'
 
+* ---- the dummy row as in the macro after the first write: every cell holds 1
+.ic v(xh.xrow.dq0)='sup' v(xh.xrow.dqb0)=0 v(xh.xrow.dq1)='sup' v(xh.xrow.dqb1)=0 v(xh.xrow.dq2)='sup' v(xh.xrow.dqb2)=0 v(xh.xrow.dq3)='sup' v(xh.xrow.dqb3)=0
++ v(xh.xrow.dq4)='sup' v(xh.xrow.dqb4)=0 v(xh.xrow.dq5)='sup' v(xh.xrow.dqb5)=0 v(xh.xrow.dq6)='sup' v(xh.xrow.dqb6)=0 v(xh.xrow.dq7)='sup' v(xh.xrow.dqb7)=0
++ v(xh.xrow.dq8)='sup' v(xh.xrow.dqb8)=0 v(xh.xrow.dq9)='sup' v(xh.xrow.dqb9)=0 v(xh.xrow.dq10)='sup' v(xh.xrow.dqb10)=0 v(xh.xrow.dq11)='sup' v(xh.xrow.dqb11)=0
++ v(xh.xrow.dq12)='sup' v(xh.xrow.dqb12)=0 v(xh.xrow.dq13)='sup' v(xh.xrow.dqb13)=0 v(xh.xrow.dq14)='sup' v(xh.xrow.dqb14)=0 v(xh.xrow.dq15)='sup' v(xh.xrow.dqb15)=0
+
 .control
 set num_threads=1
 set ok = 1

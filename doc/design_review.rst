@@ -252,8 +252,10 @@ Findings of the project's own runs
    * - unit_rowdec shows the dummy RWL 40 ps ahead of rwl15 at tt (180 ps at ss, 1.25 V); that bench leaves the
        replica's two rcells off rrwl and loads rwl15 with a capacitor
      - medium
-     - rrwl's capacitor from 18.6 to 36 fF: on the short bench with the real rowdec and replica rrwl had led rwl15
-       by up to 10 ps, and now lags it by 12 ps or more (doc/notes/rowdec-r2-lead.md)
+     - rrwl loaded with 12 read gates more than a row (one nfet_01v8 of 9.36/0.35, first a 17.4 fF capacitor): on
+       the short bench with the real rowdec and replica rrwl had led rwl15 by up to 10 ps, and now lags it by 15 ps
+       or more; the short bench and unit_rowdec start the dummy cells at 1, as the macro holds them, and unit_rowdec's
+       wordlines carry kit gates in place of capacitors twice their load (doc/notes/rowdec-r2-lead.md)
      - project row rule_r2 on read_4sigma's runs, every corner, both modes (CI)
    * - model/stack_sigma.tcl stops at ff, 1.98 V (the fit's Vread outside the swept drain range)
      - low

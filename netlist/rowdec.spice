@@ -9,7 +9,7 @@
 * and write gates and the same wire. Their bitlines are tied so that no current flows once the first write has set
 * them to 1: rbl to vss, wbl to vdd, wblb to vss. With both write bitlines at vdd, every write's ww_far pulse drew
 * about 1.9 mA through the 16 cells' 0 sides (doc/notes/dummy-row-write-current.md).
-* rrwl also carries the replica's Nr rcells and 17.4 fF more than a row's wire, so that it lags a real RWL's far end
+* rrwl also carries the replica's Nr rcells and 12 read gates more than a row, so that it lags a real RWL's far end
 * (R2) at every corner: with the wire alone it led rwl15 by up to 10 ps on the short bench (doc/notes/rowdec-r2-lead.md,
 * row rule_r2). ctl holds the
 * precharge off until rrwl is low (R3) and the write drivers on until ww_far is low (R7). The wire capacitance is lumped
@@ -93,8 +93,11 @@ XMNDA dn1 vdd dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' 
 XMNDB dn2 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 cdp0 dp0 vss 7f
 Xwd dp0 vss rd wr rrwl ww_far vdd vss wldrv
-* rrwl: the row's wire, 18.6 fF, and 17.4 fF for rule R2's lag
-crrwl rrwl vss 36f
+crrwl rrwl vss 18.6f
+* rule R2's lag: 12 read gates more (0.78/0.35 each) as one device, channel on vss. With the wire alone rrwl led rwl15
+* by up to 10 ps on the short bench; 12 gates give the least lag, at ff in FAST, about 15 ps. Being the rows' own
+* read gates, they follow the rows' load over the corners.
+XMLAG vss rrwl vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=9.36 nf=1 ad='9.36*0.29' as='9.36*0.29' pd='2*(9.36+0.29)' ps='2*(9.36+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 cwwf ww_far vss 18.6f
 Xdc0 vdd vss vss ww_far rrwl dq0 dqb0 vdd vss bitcell
 Xdc1 vdd vss vss ww_far rrwl dq1 dqb1 vdd vss bitcell
