@@ -157,23 +157,23 @@ foreach x {0.28 2.235} {
 }
 save rstack
 
-# ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch,
-# line 0 at y = -1.1), within the column's pitch. A chain is a list of contact nets and gates {net L W flavour}; a
-# contact net that starts with a dot is the shared node of two series devices and gets no contact, and one that ends
-# with ! is a drain cut to what the rules need, its contact beside the gate. nfet chains end at
-# xn, pfet chains start at xp, with their gate contacts in the gap between; every contact and gate has an m1 line to
-# its net's metal2 track, and the tracks run over the devices.
+# ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch, line 0
+# at y = -1.5, the write driver's strip from line -2), within the column's pitch. A chain is a list of contact nets
+# and gates {net L W flavour}; a contact net that starts with a dot is the shared node of two series devices and gets
+# no contact, and one that ends with ! is a drain cut to what the rules need, its contact beside the gate. nfet chains
+# end at xn, pfet chains start at xp, with their gate contacts in the gap between; every contact and gate has an m1
+# line to its net's metal2 track, and the tracks run over the devices.
 set xn 1.2
 set xp 2.6
 set tracks {
     rbl 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  mb 1.48  sb 1.48  wen_c 1.88  sn 1.88  m 1.88  s 1.88
-    pre_c_n 2.28  saed 2.7  wbl 2.795  pre_c 3.195  saebr 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
+    pre_c_n 2.28  foot 2.28  saed 2.7  wbl 2.795  pre_c 3.195  saebr 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
     mf 1.9  sf 1.9
 }
 
 # nets whose nfet and pfet contacts face each other on one line: a straight m1 across, no track
 set local {mf sf}
-proc liney {k} { expr {-1.1 - 0.4 * $k} }
+proc liney {k} { expr {-1.5 - 0.4 * $k} }
 
 # where: n or p, then l or r
 proc geom {where} {
@@ -315,11 +315,14 @@ newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
 save blpre
 
-# ---- wdrv: both pull-down stacks on one strip sharing vss, data inverter below
+# ---- wdrv: two data fingers a side over a shared wen_c foot, on one strip from line -2
+# The items are ordered so that each wbl or wblb line, which crosses the gap to its far track, faces an empty pfet line
+# or blpre's contact of the same net. The data inverter's nfet shares the sense inverter's vss contact on line 14.
 set wdrv_chains {
-    nl 0 {wbl {db 0.15 0.84 ""} .x0 {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} .x1 {d 0.15 0.84 ""} wblb}
-    nl 10 {db {d 0.15 0.42 ""} vss}
-    pr 10 {db {d 0.15 0.42 ""} vdd}
+    nl -2 {foot {db 0.15 0.84 ""} wbl {db 0.15 0.84 ""} foot {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} foot
+           {d 0.15 0.84 ""} wblb {d 0.15 0.84 ""} foot}
+    nl 12 {db {d 0.15 0.42 ""} vss}
+    pr 10 {vdd {d 0.15 0.42 ""} db}
 }
 newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {BAUM write driver: while wen_c is high, pulls wbl low for d = 0 and wblb low for d = 1; the other bitline keeps
-its precharged vdd. Two stacked NMOS a side, wen_c at the bottom; off while wen_c is low. d must be settled before
-wen_c rises, or the side of the old data loses charge.} -600 -500 0 0 0.3 0.3 {}
+its precharged vdd. A data nfet a side over a foot of wen_c nfets that both sides share; off while wen_c is low. d must
+be settled before wen_c rises, or the side of the old data loses charge.} -600 -500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -100 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -600 -70 0 0 {name=p2 lab=wen_c}
 C {devices/iopin.sym} -600 -40 0 0 {name=p3 lab=wbl}
@@ -24,25 +24,38 @@ C {devices/lab_pin.sym} -180 -230 0 1 {name=l_MNI_t lab=db}
 C {devices/lab_pin.sym} -180 -200 0 1 {name=l_MNI_b lab=vss}
 C {devices/lab_pin.sym} -180 -170 0 1 {name=l_MNI_s lab=vss}
 T {data inverter: minimum; d is settled before wen_c rises} -140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MND0 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l_MND0_g lab=db}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l_MND0_t lab=wbl}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l_MND0_b lab=vss}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l_MND0_s lab=x0}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNE0 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l_MNE0_g lab=wen_c}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l_MNE0_t lab=x0}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l_MNE0_b lab=vss}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l_MNE0_s lab=vss}
-T {MND0, MNE0: 0.84/0.15 each: the stack pulls wbl (16 PG junctions and 8.3 fF of wire) to 0.1 vdd within its budget (0.5 ns, LOW snfp 0 C): not yet measured there; unit_column prints it as t_write_ns} 260 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MND1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l_MND1_g lab=d}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l_MND1_t lab=wblb}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l_MND1_b lab=vss}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l_MND1_s lab=x1}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNE1 L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l_MNE1_g lab=wen_c}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l_MNE1_t lab=x1}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l_MNE1_b lab=vss}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l_MNE1_s lab=vss}
-T {MND1, MNE1: 0.84/0.15 each: as MND0, MNE0, for wblb} 260 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MND0a L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l_MND0a_g lab=db}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l_MND0a_t lab=wbl}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l_MND0a_b lab=vss}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l_MND0a_s lab=foot}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MND0b L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l_MND0b_g lab=db}
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l_MND0b_t lab=wbl}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l_MND0b_b lab=vss}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l_MND0b_s lab=foot}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MND1a L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=l_MND1a_g lab=d}
+C {devices/lab_pin.sym} 520 -330 0 1 {name=l_MND1a_t lab=wblb}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l_MND1a_b lab=vss}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l_MND1a_s lab=foot}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MND1b L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l_MND1b_g lab=d}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l_MND1b_t lab=wblb}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l_MND1b_b lab=vss}
+C {devices/lab_pin.sym} 520 -170 0 1 {name=l_MND1b_s lab=foot}
+T {MND0a/b, MND1a/b: two 0.84/0.15 fingers a side, so that wbl sinks a full-strength cell's pass gate at a level
+below the weakest cell's flip point at snfp, 1.25 V (write_margin); one finger a side in series with its own wen_c
+nfet held 0.07 to 0.20 V there and missed} 640 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MNEa L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 -50 0 0 {name=l_MNEa_g lab=wen_c}
+C {devices/lab_pin.sym} 220 -80 0 1 {name=l_MNEa_t lab=foot}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=l_MNEa_b lab=vss}
+C {devices/lab_pin.sym} 220 -20 0 1 {name=l_MNEa_s lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MNEb L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 50 0 0 {name=l_MNEb_g lab=wen_c}
+C {devices/lab_pin.sym} 220 20 0 1 {name=l_MNEb_t lab=foot}
+C {devices/lab_pin.sym} 220 50 0 1 {name=l_MNEb_b lab=vss}
+C {devices/lab_pin.sym} 220 80 0 1 {name=l_MNEb_s lab=vss}
+T {MNEa/b: 0.84/0.15 each; the foot is shared, because only one side's data nfet conducts at a time, so each
+side sinks through both fingers} 260 -30 0 0 0.2 0.2 {}
