@@ -42,7 +42,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | blpre, wdrv, sense | xschem/*.sch | PMOS precharge; plain write driver; skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
 | predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
-| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 342.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
+| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 344.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
 | column_sch, shortbench, slice, column_loads | netlist/*.spice | the mismatch benches' schematic column, the short bench around one column (the macro's own ctl, rowdec and replica), the model bench's read path with the sequencer, and the other 15 columns as gate loads for both |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
@@ -136,7 +136,7 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26),
 |---|---|---|
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
 | C_rbl, read bitline load by charge | 23.1 fF FAST, 22.9 fF LOW (budget 20 fF, listed after three attempts) | unit_replica, tt, column extracted (2026-12-26) |
-| bitcell and column area | 14.34 um2 (architecture: 15 um2), 342.1 um2 (4.845 by 70.615 um) | layout/column.tcl, signoff's column.area_um2 |
+| bitcell and column area | 14.34 um2 (architecture: 15 um2), 344.1 um2 (4.845 by 71.015 um) | layout/column.tcl, signoff's column.area_um2 |
 | standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
 | crossings of the ranges | every block bench met at seven crossings but one listed miss | `make crossings` (doc/notes/crossings.md) |
 

@@ -248,11 +248,11 @@ the clock stopped. The bitcell's pull-ups and the write path's line drivers are 
 | item | area | source |
 |---|---|---|
 | bitcell | 14.34 um2 (4.845 by 2.96 um) | drawn |
-| column (16 bitcells, precharge, write driver, sense) | 342.13 um2 (4.845 by 70.615 um) | drawn, bounding box of the GDS |
+| column (16 bitcells, precharge, write driver, sense) | 344.07 um2 (4.845 by 71.015 um) | drawn, bounding box of the GDS |
 | macro | not drawn | |
 
 The row decoder, the replica, the control and the sequencer are not drawn, so the macro has no area yet. The 16 columns
-side by side would take 77.5 by 70.6 um (5,474 um2) before those blocks are added.
+side by side would take 77.5 by 71.0 um (5,505 um2) before those blocks are added.
 
 ## Curves
 
