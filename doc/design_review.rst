@@ -152,8 +152,11 @@ The review of the first cut, the plan of the later parts and the register file
      - read_energy unmet (signoff/pending)
    * - RV5 no row holds writability under mismatch
      - high
-     - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V
-     - write_margin unmet at snfp, 1.25 V (signoff/pending, doc/notes/write-margin-snfp.md); write_release met
+     - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V; it
+       first missed at snfp, 1.25 V (-0.019), and the write driver now has two data fingers a side over a shared
+       foot of two wen_c nfets, drawn in the column (doc/notes/write-margin-snfp.md)
+     - write_margin (CI): 0.027 at the least (`signoff sim -j 2 signoff/baum.toml write_margin`, schematic,
+       2026-12-26); write_release met
    * - RV6 the review table called the CI budget covered
      - low
      - DR10 and RV1 stay open until a CI run shows the budget met
