@@ -8,6 +8,9 @@ source [file join $root meas delay.tcl]
 
 namespace eval model {
     variable modes {fast {flag 1 period 10 supply vdd deck access_fast} low {flag 0 period 20 supply vlow deck access_low}}
+    # Standby window, in periods after the schedule's last cycle. The unpreset cells of column 0 come out of their
+    # metastable start only about 135 ns after the schedule at ss in LOW, so 8 periods (160 ns) are waited there.
+    variable standby {settle 8 span 1}
 }
 
 proc model::env {name} {
@@ -47,8 +50,7 @@ proc model::slice_deck {mode} {
     set m [dict get $modes $mode]
     set sup [dict get $m supply]
     set period [dict get $m period]
-    set cycles [llength [levels [patterns::schedule access] [dict get $m flag]]]
-    set stop [expr {($cycles + 1) * $period}]
+    set stop [expr {[standby_window $mode end] + 1}]
 
     set deck [header "model bench: read path of column 0 with the sequencer, $mode mode"]
     append deck ".include [file join $root netlist slice.spice]\n"
@@ -61,8 +63,22 @@ proc model::slice_deck {mode} {
     append deck "+ q0 vdd vcol vddc 0 baum_slice\n"
 
     # the access stimulus; only column 0 is here, so only its cell is preset
-    foreach line [split [stimulus access $period [dict get $m flag]] \n] {
+    set stim [stimulus access $period [dict get $m flag]]
+
+    # The closing idle clock is stopped and the clock stays low to the end, so that the core settles to its
+    # standby current. An idle and a stopped cycle differ in clk alone, and pwl takes its level from stimulus.
+    set ops [lmap op [patterns::schedule access] { expr {[lindex $op 0] eq "I" ? {S 0 0} : $op} }]
+    set timeline {}
+    set k 0
+    foreach row [levels $ops [dict get $m flag]] {
+        lappend timeline [list [expr {$k * $period}] $period $row]
+        incr k
+    }
+    set clock "Vclk_s clk_s 0 [pwl [points $timeline clk]]"
+
+    foreach line [split $stim \n] {
         if {[string match .ic* $line] && ![string match {*xdut.xcore.xc0.*} $line]} { continue }
+        if {[string match {Vclk_s *} $line]} { set line $clock }
         append deck $line\n
     }
 
@@ -73,6 +89,17 @@ proc model::slice_deck {mode} {
     return $deck
 }
 
+# Start or end (ns) of the standby window of the slice deck in mode.
+proc model::standby_window {mode which} {
+    variable modes
+    variable standby
+    set period [dict get $modes $mode period]
+    set cycles [llength [levels [patterns::schedule access] [dict get $modes $mode flag]]]
+    set start [expr {($cycles + [dict get $standby settle]) * $period}]
+    if {$which eq "start"} { return $start }
+    return [expr {$start + [dict get $standby span] * $period}]
+}
+
 # Mean of column name over [from, to], by the trapezoid rule.
 proc model::mean {table name from to} {
     set sum 0.0
@@ -81,18 +108,39 @@ proc model::mean {table name from to} {
     foreach t [dict get $table time] v [delay::column $table $name] {
         if {$t <= $from} { continue }
         if {$t >= $to} { break }
-        set sum [expr {$sum + ($v + $v0) / 2 * ($t - $t0)}]
+        set sum [expr {$sum + ($v + $v0) / 2.0 * ($t - $t0)}]
         set t0 $t
         set v0 $v
     }
     set v [delay::at $table $name $to]
-    set sum [expr {$sum + ($v + $v0) / 2 * ($to - $t0)}]
+    set sum [expr {$sum + ($v + $v0) / 2.0 * ($to - $t0)}]
     return [expr {$sum / ($to - $from)}]
 }
 
-# Supply current of the whole core: the periphery's and 16 columns' (A, drawn from the supply).
-proc model::core_current {table from to} {
-    return [expr {-([mean $table i(vdd) $from $to] + 16 * [mean $table i(vcol) $from $to])}]
+# Mean of column name over the time points inside [from, to], by the trapezoid rule. While the core is quiet the
+# supply currents ring from step to step (trapezoidal integration) by some uA; the steps' own trapezoids cancel that
+# ringing exactly, but an end interpolated inside a step does not.
+proc model::sample_mean {table name from to} {
+    set times [dict get $table time]
+    foreach t [list $from $to] {
+        if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "time $t s lies outside the run" }
+    }
+    set sum 0.0
+    set t0 {}
+    foreach t $times v [delay::column $table $name] {
+        if {$t < $from} { continue }
+        if {$t > $to} { break }
+        if {$t0 ne ""} { set sum [expr {$sum + ($v + $v0) / 2.0 * ($t - $t0)}] } else { set first $t }
+        set t0 $t
+        set v0 $v
+    }
+    if {$t0 eq "" || $t0 == $first} { error "fewer than two time points between $from and $to s" }
+    return [expr {$sum / ($t0 - $first)}]
+}
+
+# Supply current of the whole core: the periphery's and 16 columns' (A, drawn from the supply), by the mean named.
+proc model::core_current {table from to {average mean}} {
+    return [expr {-([$average $table i(vdd) $from $to] + 16 * [$average $table i(vcol) $from $to])}]
 }
 
 # The model's parameters of one mode from its block run: stages (ns), energies (pJ) and standby current (uA).
@@ -116,8 +164,18 @@ proc model::parameters {table mode} {
     set rdone_fall [delay::cross $table v(xdut.rdone) [expr {$vs / 2}] fall $rd_fall [expr {5.5 * $period}]]
     dict set p t_restore [expr {($rdone_fall - $rd_fall) * 1e9}]
 
-    # leakage on the idle clock (cycle 7 to the end), then each access's charge less that leakage
-    set leak [core_current $table [expr {7.5 * $period}] [expr {8.9 * $period}]]
+    # leakage with the clock stopped and the core settled, then each access's charge less that leakage
+    set from [expr {[standby_window $mode start] * 1e-9}]
+    set to [expr {[standby_window $mode end] * 1e-9}]
+    set middle [expr {($from + $to) / 2}]
+    set leak [core_current $table $from $to sample_mean]
+    set early [core_current $table $from $middle sample_mean]
+    set late [core_current $table $middle $to sample_mean]
+    # A window whose halves differ by more than a fifth of its mean was still settling.
+    if {abs($early - $late) > 0.2 * abs($leak)} {
+        error [format "the core current had not settled in the standby window of %s mode (%.4g uA, then %.4g uA)" \
+            $mode [expr {$early * 1e6}] [expr {$late * 1e6}]]
+    }
     dict set p i_standby [expr {$leak * 1e6}]
     foreach {name cycle} {e_write 3 e_read 4} {
         set i [core_current $table [expr {($cycle + 0.5) * $period}] [expr {($cycle + 1.5) * $period}]]
@@ -164,14 +222,25 @@ proc model::icarus {dir mode} {
         -o $exe [file join $root benches model_access.sv] [file join $root model baum_model.sv] \
         [file join $root rtl baum_seq.sv] 2>@1
     set text [exec sh -c "cd '$dir' && vvp -n '$exe'"]
-    set f [open [file join $dir model_$mode.log] w]
-    puts $f $text
-    close $f
-    if {![regexp {baum_model: 0 misuse events} $text]} { error "the model reported misuse in $mode mode (model_$mode.log)" }
+    write_file [file join $dir model_$mode.log] $text\n
+    return [log_access $text $mode]
+}
+
+# The worst access (ns) in the model's log of the access schedule in mode. A misuse, a read without its q change, or
+# a change to a word other than the schedule's fails.
+proc model::log_access {text mode} {
+    variable modes
+    set period [dict get $modes $mode period]
+    if {![regexp -line {^baum_model: \d+ misuse events$} $text]} { error "the model's log in $mode mode has no count of misuse events" }
+    if {![regexp -line {^baum_model: 0 misuse events$} $text] || [regexp -line {^baum_model: .*q goes to X} $text]} {
+        error "the model reported misuse in $mode mode (model_$mode.log)"
+    }
 
     set changes {}
     foreach line [split $text \n] {
-        if {[regexp {^q (\S+) (\S+)$} $line -> t word]} { lappend changes $t $word }
+        if {![regexp {^q (\S+) (\S+)$} $line -> t word]} { continue }
+        if {![string is double -strict $t] || ![regexp {^[0-9a-fA-F]{4}$} $word]} { error "model: garbled q change '$line'" }
+        lappend changes $t $word
     }
     set worst -Inf
     foreach read [lrange [patterns::reads access] 1 end] {
@@ -213,6 +282,12 @@ proc model::rewrite {source} {
     return $deck
 }
 
+proc model::write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
 proc model::main {} {
     global root
     variable modes
@@ -222,23 +297,17 @@ proc model::main {} {
 
     foreach mode {fast low} {
         set deck [file join $dir slice_$mode.sp]
-        set f [open $deck w]
-        puts -nonewline $f [slice_deck $mode]
-        close $f
+        write_file $deck [slice_deck $mode]
         spice $deck
         dict set params $mode [parameters [delay::parse [file join $dir slice_$mode.txt]] $mode]
     }
-    set f [open [file join $dir model_params.svh] w]
-    puts -nonewline $f [params_svh $params]
-    close $f
+    write_file [file join $dir model_params.svh] [params_svh $params]
     schedule_file [file join $dir schedule.txt]
 
     foreach mode {fast low} {
         set model_ns [icarus $dir $mode]
         set deck [file join $dir macro_$mode.sp]
-        set f [open $deck w]
-        puts -nonewline $f [rewrite [file join $root benches [dict get $modes $mode deck].sp]]
-        close $f
+        write_file $deck [rewrite [file join $root benches [dict get $modes $mode deck].sp]]
         spice $deck
         set macro [delay::measure [delay::parse [file join $dir access.txt]] access \
             [expr {[dict get $modes $mode period] * 1e-9}]]
