@@ -181,9 +181,10 @@ and nothing is kept between runs:
 
 1. Runs the read path in each mode through signoff's header and netlists (netlist/slice.spice: the sequencer, ctl,
    rowdec and replica around the drawn column's extraction, the other 15 columns as gate loads, the column on a supply
-   of its own), with the access bench's stimulus and pins.
+   of its own), with the access bench's stimulus and pins, its closing idle clock stopped.
 2. Measures the stages with meas/delay.tcl on q0, the energy of the write and of the read in which q rises (the
-   periphery's charge plus 16 times the column's, less leakage), and the standby current on the idle clock.
+   periphery's charge plus 16 times the column's, less leakage), and the standby current with the clock stopped, 8
+   periods after the schedule.
 3. Writes the model's parameters for the corner, runs the model in Icarus on the access schedule
    (benches/model_access.sv), and runs the macro's own access decks (benches/access_fast.sp and access_low.sp at the
    corner's temperature, the column extracted).

@@ -149,10 +149,13 @@ corner's own supply and temperature; energies less leakage, with the sequencer l
 | fnsp | FAST | 0.60 ns | 0.68 ns | 1.49 ns | 0.16 ns | 0.71 ns | 4.63 pJ | 1.87 pJ | 0.150 uA |
 | fnsp | LOW | 1.35 ns | 1.49 ns | 2.93 ns | 0.33 ns | 1.61 ns | 2.72 pJ | 1.07 pJ | 0.072 uA |
 
-The standby figure is the read path's current over the idle clock that follows the last read. At ss in LOW mode it
-had not settled there: the same deck run on to 600 ns gives a column current that peaks at 0.14 uA about 120 ns after
-the read and falls to 2 nA by 590 ns (a copy of that corner's slice deck from the CI run of d781b2c with a longer transient, 2026-12-26). The
-leakage row, with the clock stopped, is the figure to use for standby.
+The standby column is the read path's current over the idle clock that followed the last read, as the bench took it
+in that run. At ss in LOW mode the other 15 cells of the column had not yet left their metastable start there
+(doc/notes/model-standby-window.md). The bench now stops the clock after the last read and takes the current over one
+period, 8 periods after the schedule. `signoff sim -j 1 signoff/baum.toml model --corner ss` and `--corner tt`
+(2026-12-26, model, column extracted) give 0.0167 uA in FAST and 0.0092 uA in LOW at ss, and 0.0196 uA and 0.0099 uA
+at tt, and the energies move by 0.03 pJ at most with it. The leakage row, with the clock stopped and every word
+written, is the figure to use for standby.
 
 ## Results
 
