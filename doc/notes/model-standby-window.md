@@ -29,6 +29,11 @@ The current still falls slowly after the window. The node that moves most then i
 in FAST 17 nA over 160 to 170 ns and 6.8 nA at 500 ns. Both lie far below the whole macro's leakage row, which stays
 the figure to use for standby.
 
+The longer slice runs cost about 15 s of CPU time a corner, some 4 % of the bench's 5.7 to 7.3 minutes. The ss slice
+decks of the bench's runs before and after, run alternately twice by plain ngspice on one core (2026-12-26), took 13 s
+more in FAST (111 and 119 s before, 125 and 131 s after) and 2.5 s more in LOW (119 and 122 s before, 123 and 122 s
+after), where the stopped clock saves the idle cycle's steps.
+
 Presetting all 16 cells of column 0 would remove the wait, but the slice would then no longer start as the macro's
 access decks do, and those leave 240 cells metastable as well. That choice is left to the lead.
 
@@ -47,3 +52,7 @@ access decks do, and those leave 240 cells metastable as well. That choice is le
 | tt | e_read_fast_pj, e_write_fast_pj | 5.833, 2.787 | 5.834, 2.789 |
 | tt | e_read_low_pj, e_write_low_pj | 2.993, 1.184 | 2.995, 1.185 |
 | tt | fast_err_pct, low_err_pct | 0.275, 0.129 | 0.275, 0.129 |
+
+The same bench after the change at ff, snfp and fnsp (2026-12-26) gives i_standby_fast_ua 0.0837, 0.0170 and 0.0311,
+i_standby_low_ua 0.0410, 0.00937 and 0.0179, and fast_err_pct and low_err_pct at most 0.79 %, so every window passed
+its check.
