@@ -12,7 +12,9 @@ Vdrv vdrv 0 {vdd}
 * trtol = 3 (ngspice's default is 7): at the default, one 0.2 ns step crossed rdone's and sae's rise in a tt run, and
 * the latch of column 1 missed a 1 that its bitline had read (word 4, 504 of 512 bits). trtol = 1 mended it; 3 reads
 * every bit at every corner for a third less time (doc/notes/pattern-latch-step.md). The step bound stays at 0.2 ns.
-.options trtol=3
+* bypass = 1 skips a device's evaluation while its terminals stand still, about a sixth less time; it read every bit at
+* every corner and moved no q edge by more than 48 ps (doc/notes/ci-budget.md).
+.options trtol=3 bypass=1
 .tran 0.2n 670n
 .include q_wrdata.spice
 .end

@@ -175,8 +175,15 @@ machine (edges: the q edges at half the supply against the copy as it stands, ov
 | vntol = 1e-4 | 100 ns | 111 s | 4,509 | |
 
 Bypass saves a sixth of the time and a longer bound up to a tenth of the iterations (its time was lost in the shared
-machine's noise). None of them is kept yet. Together they would cut a whole-macro run by about a quarter, and each
-must first read every bit of the pattern rows at every corner, which is as long as a CI run.
+machine's noise). Together they would cut a whole-macro run by about a quarter, and each must first read every bit of
+the pattern rows at every corner.
+
+**Kept: bypass = 1 on pattern_fast and pattern_low.** `signoff sim -j 3 signoff/baum.toml pattern_low pattern_fast`
+with bypass in both decks (2026-12-26, on commit 0261fc9, the column as drawn before the write driver's second data
+finger, extracted) read 512 of 512 bits in all 15 runs: five corners in FAST, and five in LOW at the corner's supply
+and at 1.2 V. The runs took 10.6 to 13.1 minutes with four to six runs on the machine, against 11.9 to 13.8 minutes in
+the CI run of 3d24b53 at six. The other options stay out, and bypass stays off the access, energy and mode-change
+benches, whose figures are times and charges.
 
 **Out of reach as the benches stand.** The locked rows alone (pattern_fast and pattern_low with the stretch supply,
 access_fast and access_low, standby and energy) took about 254 of the 404 core-minutes of the CI run of 3d24b53 (access_ff_races, a project row, left out), about 277 at
