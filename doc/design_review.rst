@@ -69,7 +69,7 @@ The design review of the plan
      - medium
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
-       address_fast (doc/notes/ci-budget.md)
+       address_fast, bypass on both pattern benches (doc/notes/ci-budget.md)
      - open: the CI run of 3d24b53 took 71 minutes and 404 core-minutes at six runs at a time (about 439 at the
        budget's speed) against 200, the locked rows alone about 277 at the budget's speed; five simulator options
        measured on copies would save about a quarter at most (doc/notes/ci-budget.md); the README's bench table;
