@@ -70,8 +70,8 @@ The design review of the plan
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast, bypass on both pattern benches (doc/notes/ci-budget.md)
-     - open: the CI run of 3d24b53 took 71 minutes and 404 core-minutes at six runs at a time (about 439 at the
-       budget's speed) against 200, the locked rows alone about 277 at the budget's speed; five simulator options
+     - open: the CI run of d1b71fb took 70 minutes and 398 core-minutes at six runs at a time (about 433 at the
+       budget's speed) against 200, the locked rows alone about 253 at the budget's speed; five simulator options
        measured on copies would save about a quarter at most (doc/notes/ci-budget.md); the README's bench table;
        ci_budget in signoff/pending
    * - DR11 the enable line's decode stage
@@ -81,7 +81,7 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy (3.08 pJ, CI run of 3d24b53) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
+     - read_energy (3.07 pJ, CI run of d1b71fb) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
 The second review of the plan

@@ -39,7 +39,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | block | source | what it is |
 |---|---|---|
 | bitcell | xschem/bitcell.sch | 6T core of minimum devices + read stack RPG 0.78/0.35, RPD 0.56/1.0 (the model's pick) |
-| blpre, wdrv, sense | xschem/*.sch | PMOS precharge; plain write driver; skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
+| blpre, wdrv, sense | xschem/*.sch | PMOS precharge; write driver (two data nfets a side over a shared wen_c foot); skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
 | predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
 | column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 344.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
@@ -52,14 +52,12 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit 3d24b53, with an empty HOME, on
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d1b71fb, with an empty HOME, on
 2026-12-26, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`,
-`signoff/caplow.toml` and `signoff/column.toml` (CI time 4284 s, 71.4 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
-(every failure on `signoff/pending`: read_energy, write_margin and two entries of fault_tap_inverted; the faults
-fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS
-(DRC, LVS, extraction, column_rw and the layout fault). The commits after 3d24b53 change documents,
-`signoff/pending` and the sizing script's plotting, which `make sizing` and `make curves-sigma` use outside CI (one
-proc for the two plots' gnuplot run, both plots and the tcltest suites run again after it).
+`signoff/caplow.toml` and `signoff/column.toml` (CI time 4215 s, 70.3 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
+(every failure on `signoff/pending`: read_energy and two entries of fault_tap_inverted; the faults fault_read_stack,
+fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS,
+extraction, column_rw and the layout fault). The commits after d1b71fb change documents only.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
@@ -76,15 +74,15 @@ figure.
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3808 | ns | ss temp=70 vdd=1.62 | 2.6949 | 4.3808 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.26 | ns | ss temp=0 vlow=1.25 | 5.0953 | 11.26 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.26 | ns | ss temp=0 vlow=1.25 | 5.0953 | 11.26 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3909 | ns | ss temp=70 vdd=1.62 | 2.7047 | 4.3909 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.291 | ns | ss temp=0 vlow=1.25 | 5.0997 | 11.291 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.291 | ns | ss temp=0 vlow=1.25 | 5.0997 | 11.291 | missed on the schematic (stretch) | column extracted |
 | read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
 | hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
-| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.13606 | uA | ff vlow=1.35 | 0.13606 | 0.13606 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0761 | pJ | tt vlow=1.3 | 3.0761 | 3.0761 | missed on the schematic | column extracted |
-| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.27471 | % | tt | 0.058415 | 0.27471 | met on the schematic | model against the transistors (column extracted) |
-| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.7849 | % | snfp | 0.017232 | 0.7849 | met on the schematic | model against the transistors (column extracted) |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.18892 | uA | ff vlow=1.35 | 0.18892 | 0.18892 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0747 | pJ | tt vlow=1.3 | 3.0747 | 3.0747 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.31228 | % | ff | 0.14348 | 0.31228 | met on the schematic | model against the transistors (column extracted) |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.8451 | % | snfp | 0.062427 | 0.8451 | met on the schematic | model against the transistors (column extracted) |
 | logic_bench | self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model around the sequencer's RTL |
 | logic_reset | reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | synthesised netlist, kit cell models |
 | logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed design |
@@ -92,22 +90,22 @@ figure.
 | logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met | routed design, OpenRCX parasitics |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8607 | ns | ff temp=0 vdd=1.98 | 1.8607 | 1.8607 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8691 | ns | ff temp=0 vdd=1.98 | 1.8691 | 1.8691 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
 | corners_ss | ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met | kit devices |
 | corners_ff | ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met | kit devices |
 | model_vs_mc | worst error of the read-stack model's sigma(Iread)/Iread against 200-sample Monte Carlo, in % of the Monte Carlo figure: the bitcell's stack and the sweep's sizes either side of it in (W/L)_PD/(W/L)_PG (0.20, 0.30) at 20 uA, kit devices | at most 10 | 6.22 | % | tt vlow=1.3 sample 1 | 3.957 | 6.22 | met on the schematic | model and schematic Monte Carlo (kit devices) |
-| rule_r2 | rrwl (the dummy row's read wordline, on which the replica hangs) crossing half the supply after rwl15, on the read of the 4-sigma cell, both modes | at least 0 | 12.04 | ps | ff fast=1 | 12.04 | 101.63 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| rule_r2 | rrwl (the dummy row's read wordline, on which the replica hangs) crossing half the supply after rwl15, on the read of the 4-sigma cell, both modes | at least 0 | 15.04 | ps | ff fast=1 | 15.04 | 87.17 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_fast | FAST mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=1 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_low | LOW mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | -0.019219 |  | snfp vdd=1.25 sample 5 | -0.019219 | 0.30463 | missed on the schematic | schematic |
+| write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | 0.027262 |  | snfp vdd=1.25 sample 11 | 0.027262 | 0.36291 | met on the schematic | schematic |
 | write_release | a cell 3 sigma weak for writing (both write pass gates weak, both pull-ups strong) in row 15 of the schematic column column_sch, written 0 and read, written 1 and read, both modes; reads right, of 2 | at least 2 | 2 | bits | fnsp fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20468 | ns | ff fast=1 | 0.20468 | 0.72302 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| model_replica_fast | FAST mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.15961 | ns | ff | 0.15961 | 0.53184 | met on the schematic | model from a block run (column extracted) |
-| model_replica_low | LOW mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.38511 | ns | ff | 0.38511 | 1.4366 | met on the schematic | model from a block run (column extracted) |
+| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20469 | ns | ff fast=1 | 0.20469 | 0.72304 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| model_replica_fast | FAST mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.15834 | ns | ff | 0.15834 | 0.5297 | met on the schematic | model from a block run (column extracted) |
+| model_replica_low | LOW mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.38279 | ns | ff | 0.38279 | 1.4324 | met on the schematic | model from a block run (column extracted) |
 
 `signoff/column.toml`:
 
@@ -120,25 +118,26 @@ figure.
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | read_4sigma_low_caplow | LOW mode at ss, snfp and fnsp with res and cap low: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | ss_caplow fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.9788 | % | snfp_caplow | 5.9788 | 13.827 | met on the schematic | column extracted |
-| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8057 | % | snfp_caplow | 5.8057 | 14.732 | met on the schematic | column extracted |
+| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.6927 | % | snfp_caplow | 5.6927 | 13.478 | met on the schematic | column extracted |
+| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.521 | % | snfp_caplow | 5.521 | 14.378 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.08 pJ on the drawn column against 2 pJ,
-after three attempts), write_margin (snfp, 1.25 V: -0.019 of the supply in 6 of 20 samples), and the planted fault
-fault_tap_inverted's entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the
-same patch fails replica_rule_low in caplow). The stretch row access_low_8ns is missed (11.26 ns); pattern_low_1v2 is
-met at all five corners. C_rbl (23.1 fF against 20 fF, after three attempts) and CI's budget are listed there too. Rule R2 (the
-dummy row's wordline never ahead of rwl15) now has a row of its own, rule_r2, met at every corner.
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.07 pJ on the drawn column against 2 pJ,
+after three attempts) and the planted fault fault_tap_inverted's entries on read_4sigma_low and on the model's replica
+margin model_replica_low (listed misses; the same patch fails replica_rule_low in caplow). The stretch row
+access_low_8ns is missed (11.29 ns); pattern_low_1v2 is met at all five corners. C_rbl (23.1 fF against 20 fF, after
+three attempts) and CI's budget are listed there too. write_margin is met since the write driver got two data fingers
+a side (doc/notes/write-margin-snfp.md), and rule_r2 holds with 15 ps at the least, its load now the rows' own read
+gates (doc/notes/rowdec-r2-lead.md).
 
 Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26), not from the CI run:
 
 | figure | value | run |
 |---|---|---|
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
-| C_rbl, read bitline load by charge | 23.1 fF FAST, 22.9 fF LOW (budget 20 fF, listed after three attempts) | unit_replica, tt, column extracted (2026-12-26) |
+| C_rbl, read bitline load by charge | 23.15 fF FAST, 22.92 fF LOW (budget 20 fF, listed after three attempts; 23.1 and 22.9 fF before the write driver's longer strip) | unit_replica, tt, column extracted (2026-12-26) |
 | bitcell and column area | 14.34 um2 (architecture: 15 um2), 344.1 um2 (4.845 by 71.015 um) | layout/column.tcl, signoff's column.area_um2 |
 | standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
-| crossings of the ranges | every block bench met at seven crossings but one listed miss | `make crossings` (doc/notes/crossings.md) |
+| crossings of the ranges | every block bench met at seven crossings; unit_column at x_ss_hot after its fixed sae edge moved to 8.3 ns | `make crossings` (doc/notes/crossings.md) |
 
 ![sigma/I against the size ratio](doc/stack_sigma.png)
 
@@ -191,17 +190,17 @@ and nothing is kept between runs:
 4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
    access times beside them.
 
-In the CI run of 3d24b53 the model was within 0.78 % of the macro at every corner (the macro's access decks at the
+In the CI run of d1b71fb the model was within 0.85 % of the macro at every corner (the macro's access decks at the
 corner's own temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was
 positive at every corner:
 
 | corner | FAST model, ns | FAST macro, ns | error | LOW model, ns | LOW macro, ns | error | replica margin FAST, LOW, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 2.733 | 2.726 | 0.27 % | 6.370 | 6.362 | 0.13 % | 0.28, 0.72 |
-| ss | 4.338 | 4.333 | 0.11 % | 11.307 | 11.260 | 0.42 % | 0.53, 1.44 |
-| ff | 2.000 | 1.997 | 0.16 % | 4.191 | 4.183 | 0.20 % | 0.16, 0.39 |
-| snfp | 3.343 | 3.345 | 0.06 % | 7.293 | 7.236 | 0.78 % | 0.39, 0.92 |
-| fnsp | 3.642 | 3.639 | 0.09 % | 7.715 | 7.714 | 0.02 % | 0.50, 1.13 |
+| tt | 2.747 | 2.739 | 0.29 % | 6.386 | 6.390 | 0.06 % | 0.28, 0.72 |
+| ss | 4.339 | 4.349 | 0.22 % | 11.300 | 11.291 | 0.08 % | 0.53, 1.43 |
+| ff | 2.013 | 2.007 | 0.31 % | 4.214 | 4.194 | 0.48 % | 0.16, 0.38 |
+| snfp | 3.354 | 3.364 | 0.30 % | 7.308 | 7.247 | 0.85 % | 0.39, 0.91 |
+| fnsp | 3.657 | 3.652 | 0.14 % | 7.740 | 7.726 | 0.18 % | 0.50, 1.13 |
 
 The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
 alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
@@ -255,45 +254,45 @@ CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the sp
 cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
 run's time is its run folder's deck or command to its last write, six runs at a time on 8 cores with nothing else
 running, and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than
-that are not seen). DR10 stays open: the run took 404 core-minutes and 71 minutes here. This machine ran the first
+that are not seen). DR10 stays open: the run took 398 core-minutes and 70 minutes here. This machine ran the first
 cut's own pattern_fast deck (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`, alone,
-2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 439 core-minutes at the
-budget's speed, against 200. The CI run of 98114fb took 467 core-minutes on a slower machine, about 407 at the budget's
-speed by a pattern_fast run of a later commit there (doc/notes/ci-budget.md). The parts added since (the model bench,
-the replica margin and its fault, model_vs_mc, the logic's benches) take 49 core-minutes here. On 2 cores the run
-would take about three and a half hours. The pattern and mode-change runs take 234 of the 404 core-minutes. Levers kept
-and dropped are in doc/notes/ci-budget.md.
+2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 433 core-minutes at the
+budget's speed, against 200. The locked rows alone (pattern, access, standby and energy) took about 233 core-minutes,
+about 253 at the budget's speed, so the budget is out of reach while a whole-macro step costs what it does
+(doc/notes/ci-budget.md). The pattern and mode-change runs take 218 of the 398 core-minutes; the pattern benches
+took 167 with bypass, against 192 in the run of 3d24b53. On 2 cores the run would take about three and a half hours. Levers
+kept and dropped are in doc/notes/ci-budget.md.
 
-| bench | runs | longest run, min | all runs, core-min | CI of 98114fb, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+| bench | runs | longest run, min | all runs, core-min | CI of 3d24b53, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V) | 10 | 13.2 | 126.4 | 170.7 | 94.9 | 3.1 |
-| pattern_fast (5 corners; trtol = 3) | 5 | 13.8 | 65.4 | 86.5 | 37.0 | 3.1 |
-| mode_change (5 corners; trtol = 1) | 5 | 10.7 | 42.1 | 55.6 | 34.8 | 3.1 |
-| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 7.5 | 34.7 |  |  | 3.1 |
-| access_low (5 corners, 0 and 70 C) | 10 | 3.3 | 28.7 | 37.7 | 46.1 | 3.1 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 2.6 | 24.1 | 33.0 | 87.4 | 3.1 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 2.1 | 18.8 | 22.2 |  | 0.70 |
-| standby | 1 | 9.7 | 9.7 | 12.5 | 7.5 | 3.1 |
-| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 7.7 | 10.7 |  | 0.71 |
-| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.9 | 7.9 |  |  | 0.45 |
-| address_fast (tt; trtol = 3) | 1 | 6.9 | 6.9 | 8.8 | 4.0 | 3.1 |
-| replica_margin (5 corners) | 5 | 1.0 | 4.6 |  |  | 0.45 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.5 | 2.7 |  | 0.71 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.8 | 3.5 | 2.7 |  | 0.71 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.8 | 4.6 | 3.1 | 0.03 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.0 | 2.9 | 3.9 |  | 0.45 |
-| caplow: unit_replica (3 corners) | 3 | 1.0 | 2.8 | 4.2 |  | 0.45 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 2.5 | 3.6 |  | 0.13 |
-| energy | 1 | 2.2 | 2.2 | 2.8 | 13.6 | 3.1 |
-| write_release (fnsp, ff, both modes) | 4 | 0.6 | 1.8 | 2.4 |  | 0.70 |
-| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.0 |  |  | 1.2 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.1 | 1.7 |  | 0.71 |
-| seq_flow (the stock flow on two threads, three timing runs) | 1 | 0.8 | 0.8 |  |  | not sampled |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.7 | 0.9 | 0.7 | 0.03 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V; bypass) | 10 | 11.3 | 109.9 | 126.4 | 94.9 | 3.1 |
+| pattern_fast (5 corners; trtol = 3, bypass) | 5 | 12.1 | 57.3 | 65.4 | 37.0 | 3.1 |
+| mode_change (5 corners; trtol = 1) | 5 | 12.6 | 50.4 | 42.1 | 34.8 | 3.1 |
+| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 8.3 | 37.9 | 34.7 |  | 3.1 |
+| access_low (5 corners, 0 and 70 C) | 10 | 3.2 | 28.6 | 28.7 | 46.1 | 3.1 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.1 | 27.0 | 24.1 | 87.4 | 3.1 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 2.2 | 18.2 | 18.8 |  | 0.71 |
+| standby | 1 | 10.2 | 10.2 | 9.7 | 7.5 | 3.1 |
+| address_fast (tt; trtol = 3) | 1 | 7.9 | 7.9 | 6.9 | 4.0 | 3.1 |
+| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.8 | 7.4 | 7.9 |  | 0.46 |
+| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.4 | 6.5 | 7.7 |  | 0.71 |
+| replica_margin (5 corners) | 5 | 1.3 | 5.9 | 4.6 |  | 0.45 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 4.5 | 3.8 | 3.1 | 0.03 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.2 | 3.7 | 2.9 |  | 0.46 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.5 | 2.5 |  | 0.13 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.9 | 3.5 | 3.5 |  | 0.71 |
+| caplow: unit_replica (3 corners) | 3 | 1.1 | 3.3 | 2.8 |  | 0.45 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.2 | 3.5 |  | 0.71 |
+| write_release (fnsp, ff, both modes) | 4 | 0.7 | 2.3 | 1.8 |  | 0.70 |
+| energy | 1 | 2.1 | 2.1 | 2.2 | 13.6 | 3.1 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.5 | 1.3 | 1.1 |  | 0.71 |
+| seq_flow (the stock flow on two threads, three timing runs) | 1 | 1.2 | 1.2 | 0.8 |  | not sampled |
+| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.0 | 1.0 |  | 1.2 |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.8 | 0.7 | 0.7 | 0.03 |
 | corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
-| seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | | | not seen |
+| seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | 0.0 | | not seen |
 | builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
-| all of CI | | | 404 | 467 | about 330 | |
+| all of CI | | | 398 | 404 | about 330 | |
 
 ## Sign-off
 

@@ -14,7 +14,7 @@ the schematic at that size agrees with the model's sigma(Iread)/Iread.
 
 Reads are self-timed. A replica bitline with two replica cells, whose load a MIM tap raises in LOW mode, fires `rdone`
 late enough for a cell 4 sigma weak in read current, and `rdone` ends the read. Each of the 16 columns holds 16
-bitcells, a PMOS precharge, a plain write driver and a skewed-inverter sense with an edge-triggered output latch. A
+bitcells, a PMOS precharge, a write driver and a skewed-inverter sense with an edge-triggered output latch. A
 NAND-NOR row decoder drives the read and write wordlines, and a sequencer synthesised to the kit's standard cells
 registers the inputs and orders precharge, wordline and sense.
 

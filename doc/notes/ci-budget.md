@@ -190,3 +190,11 @@ access_fast and access_low, standby and energy) took about 254 of the 404 core-m
 the budget's speed. That is more than 200 before any project row runs. The bench lengths follow the architecture (64
 cycles of 10 and 20 ns for the pattern rows), and the netlist is the macro's own, so the budget needs a whole-macro step
 at half its present cost, which no simulator option measured here gives. DR10 stays open with this analysis.
+
+## The CI run of d1b71fb
+
+With bypass on both pattern benches, the CI run of d1b71fb (2026-12-26, six runs at a time) took 70 minutes and 398
+core-minutes, about 433 at the budget's speed (README, bench run times). The pattern benches took 167 core-minutes
+against 192 in the run of 3d24b53, while mode_change, unchanged, took 50 against 42. Six runs side by side move a
+run's time by that much, so the pattern benches' saving is not measured to better than a few percent there. The locked
+rows took about 233 core-minutes, about 253 at the budget's speed.
