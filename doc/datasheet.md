@@ -133,60 +133,57 @@ bench measured there (table below). The model bench runs the read path (the sequ
 one drawn column, with the other 15 columns as loads) at the corner, sets the model's parameters from it, and holds the
 model's access to the macro's own access at that corner in both modes.
 
-The parameter sets of the CI run of 3d24b53 (model, from the read path's block run with the column extracted, at each
+The parameter sets of the CI run of d1b71fb (model, from the read path's block run with the column extracted, at each
 corner's own supply and temperature; energies less leakage, with the sequencer left out):
 
 | corner | mode | clk to rd | rd to far RWL | RWL to rdone | rdone to sae | sae to q | read energy | write energy | standby |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | FAST | 0.47 ns | 0.54 ns | 1.06 ns | 0.12 ns | 0.54 ns | 5.83 pJ | 2.79 pJ | 0.107 uA |
-| tt | LOW | 1.14 ns | 1.34 ns | 2.31 ns | 0.28 ns | 1.29 ns | 2.99 pJ | 1.18 pJ | 0.053 uA |
-| ss | FAST | 0.78 ns | 0.85 ns | 1.63 ns | 0.18 ns | 0.90 ns | 4.71 pJ | 1.90 pJ | 0.114 uA |
-| ss | LOW | 2.43 ns | 2.36 ns | 3.83 ns | 0.45 ns | 2.24 ns | 2.78 pJ | 1.16 pJ | 1.037 uA |
-| ff | FAST | 0.37 ns | 0.39 ns | 0.77 ns | 0.09 ns | 0.37 ns | 7.17 pJ | 3.01 pJ | 0.187 uA |
-| ff | LOW | 0.72 ns | 0.91 ns | 1.56 ns | 0.19 ns | 0.81 ns | 3.24 pJ | 1.32 pJ | 0.087 uA |
-| snfp | FAST | 0.56 ns | 0.69 ns | 1.29 ns | 0.14 ns | 0.66 ns | 4.78 pJ | 1.94 pJ | 0.107 uA |
-| snfp | LOW | 1.25 ns | 1.60 ns | 2.69 ns | 0.32 ns | 1.43 ns | 2.82 pJ | 1.22 pJ | 0.052 uA |
-| fnsp | FAST | 0.60 ns | 0.68 ns | 1.49 ns | 0.16 ns | 0.71 ns | 4.63 pJ | 1.87 pJ | 0.150 uA |
-| fnsp | LOW | 1.35 ns | 1.49 ns | 2.93 ns | 0.33 ns | 1.61 ns | 2.72 pJ | 1.07 pJ | 0.072 uA |
+| tt | FAST | 0.47 ns | 0.54 ns | 1.07 ns | 0.12 ns | 0.55 ns | 5.86 pJ | 3.00 pJ | 0.037 uA |
+| tt | LOW | 1.14 ns | 1.35 ns | 2.33 ns | 0.28 ns | 1.29 ns | 3.01 pJ | 1.30 pJ | 0.019 uA |
+| ss | FAST | 0.78 ns | 0.85 ns | 1.65 ns | 0.18 ns | 0.88 ns | 4.72 pJ | 2.06 pJ | 0.034 uA |
+| ss | LOW | 2.43 ns | 2.36 ns | 3.81 ns | 0.46 ns | 2.24 ns | 2.80 pJ | 1.27 pJ | 0.018 uA |
+| ff | FAST | 0.37 ns | 0.39 ns | 0.78 ns | 0.09 ns | 0.37 ns | 7.23 pJ | 3.27 pJ | 0.096 uA |
+| ff | LOW | 0.72 ns | 0.90 ns | 1.58 ns | 0.19 ns | 0.81 ns | 3.25 pJ | 1.44 pJ | 0.048 uA |
+| snfp | FAST | 0.56 ns | 0.69 ns | 1.31 ns | 0.14 ns | 0.65 ns | 4.81 pJ | 2.12 pJ | 0.036 uA |
+| snfp | LOW | 1.25 ns | 1.60 ns | 2.71 ns | 0.31 ns | 1.43 ns | 2.84 pJ | 1.51 pJ | 0.019 uA |
+| fnsp | FAST | 0.60 ns | 0.68 ns | 1.51 ns | 0.16 ns | 0.71 ns | 4.64 pJ | 2.02 pJ | 0.045 uA |
+| fnsp | LOW | 1.35 ns | 1.49 ns | 2.96 ns | 0.33 ns | 1.60 ns | 2.74 pJ | 1.16 pJ | 0.025 uA |
 
-The standby column is the read path's current over the idle clock that followed the last read, as the bench took it
-in that run. At ss in LOW mode the other 15 cells of the column had not yet left their metastable start there
-(doc/notes/model-standby-window.md). The bench now stops the clock after the last read and takes the current over one
-period, 8 periods after the schedule. `signoff sim -j 1 signoff/baum.toml model --corner ss` and `--corner tt`
-(2026-12-26, model, column extracted) give 0.0167 uA in FAST and 0.0092 uA in LOW at ss, and 0.0196 uA and 0.0099 uA
-at tt, and the energies move by 0.03 pJ at most with it. The leakage row, with the clock stopped and every word
-written, is the figure to use for standby.
+The standby column is the read path's current with the clock stopped after the last read, over one period that
+begins 8 periods after the schedule, when the column's unwritten cells have left their metastable start
+(doc/notes/model-standby-window.md). The leakage row, with the clock stopped and every word written, is the figure to
+use for standby.
 
 ## Results
 
-The table gives the figures of the CI run of 3d24b53 (2026-12-26), `signoff run` on every configuration. The limits
+The table gives the figures of the CI run of d1b71fb (2026-12-26), `signoff run` on every configuration. The limits
 are the specification's. "Extracted column" means the drawn column's extraction inside the macro or the short
 testbench, with every other block as its schematic.
 
 | figure | condition | limit | result | worst at | netlist |
 |---|---|---|---|---|---|
-| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.38 ns | ss, 70 C | extracted column |
-| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.26 ns | ss, 0 C | extracted column |
-| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.26 ns, missed | ss, 0 C | extracted column |
-| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.86 ns | ff | extracted column |
-| model access time against the transistors, FAST | every corner | within 10 % | 0.27 % | tt | model against the extracted column |
-| model access time against the transistors, LOW | every corner | within 10 % | 0.78 % | snfp | model against the extracted column |
+| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.39 ns | ss, 70 C | extracted column |
+| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.29 ns | ss, 0 C | extracted column |
+| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.29 ns, missed | ss, 0 C | extracted column |
+| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.87 ns | ff | extracted column |
+| model access time against the transistors, FAST | every corner | within 10 % | 0.31 % | ff | model against the extracted column |
+| model access time against the transistors, LOW | every corner | within 10 % | 0.85 % | snfp | model against the extracted column |
 | read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.85 % | tt | schematic Monte Carlo |
 | read-stack model against Monte Carlo | tt, 1.3 V, the pick and two neighbours, 2 sets of 200 samples | within 10 % | 6.2 % | tt, the pick | model and schematic Monte Carlo |
 | hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 333.7 mV | fnsp, 0 C | schematic |
-| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.136 uA | ff | extracted column |
-| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.08 pJ, missed | tt | extracted column |
+| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.189 uA | ff | extracted column |
+| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.07 pJ, missed | tt | extracted column |
 | checkerboard and inverse, FAST | every corner | 512 of 512 bits | 512 | | extracted column |
 | checkerboard and inverse, LOW | every corner | 512 of 512 bits | 512 | | extracted column |
 | checkerboard and inverse, LOW at 1.2 V, stretch | every corner | 512 of 512 bits | 512 | | extracted column |
 | every word its own address, FAST | tt | 256 of 256 bits | 256 | | extracted column |
 | mode change with data held | every corner | 80 of 80 bits | 80 | | extracted column |
 | read of a cell 4 sigma weak in read current | both modes, every corner | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
-| the model's replica margin, FAST and LOW | every corner | above 0 ns | 0.16 ns, 0.39 ns | ff | model from a block run, extracted column |
-| rule R2: the replica's wordline after the farthest real one | both modes, every corner | after it | 12 ps | ff, FAST | schematic column, extracted read-bitline wire |
+| the model's replica margin, FAST and LOW | every corner | above 0 ns | 0.16 ns, 0.38 ns | ff | model from a block run, extracted column |
+| rule R2: the replica's wordline after the farthest real one | both modes, every corner | after it | 15 ps | ff, FAST | schematic column, extracted read-bitline wire |
 | write of a cell 3 sigma weak for writing | fnsp and ff, both modes | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
-| write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | -0.019, missed | snfp, 1.25 V | schematic |
-| replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.98 %, 5.81 % | snfp | extracted column |
+| write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | 0.027 | snfp, 1.25 V | schematic |
+| replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.69 %, 5.52 % | snfp | extracted column |
 | the drawn column alone, checkerboard and inverse | every corner, 1.25 V LOW and 1.98 V FAST | 32 of 32 bits | 32 | | extracted column |
 | sequencer: self-checking testbench around the model | both modes | no failure | 0 failures | | model around the RTL |
 | sequencer: unknown outputs after reset | from power-up X | none | 0 | | synthesised netlist |
@@ -197,10 +194,8 @@ testbench, with every other block as its schematic.
 The drawn column is free of DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
 netgen.
 
-Two rows miss their limits and stand open, and so does one stretch row. The read energy is about 1 pJ over its limit
-after three attempts, as the next section explains. The write margin misses at snfp, 1.25 V, in 6 of 20 samples, by a
-bound that takes the cell at full strength, while the testbench that writes a cell 3 sigma weak for writing through
-the real driver reads it back right. The LOW access stretch of 8 ns is missed by 3.3 ns. A later input stage that
+One row misses its limit and stands open, and so does one stretch row. The read energy is about 1 pJ over its limit
+after three attempts, as the next section explains. The LOW access stretch of 8 ns is missed by 3.3 ns. A later input stage that
 decodes the address while the clock is low is planned for it.
 
 ## Energy and leakage
@@ -217,7 +212,7 @@ only, at a 20 ns period.
 
 These are the `make curve-energy` runs of 2026-12-26 (column extracted). They were made before the dummy row's
 write-bitline change (doc/notes/dummy-row-write-current.md) and the extra load on the replica's wordline for rule R2
-(doc/notes/rowdec-r2-lead.md). The CI run of 3d24b53, after both, gives 3.08 pJ at 1.3 V against 3.01 pJ here. The energy follows the square of the supply, with about 1.79 pF switched in a read.
+(doc/notes/rowdec-r2-lead.md). The CI run of d1b71fb, after both and with the rows' own read gates as that load, gives 3.07 pJ at 1.3 V against 3.01 pJ here. The energy follows the square of the supply, with about 1.79 pF switched in a read.
 
 The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
 path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At
@@ -225,8 +220,8 @@ tt they are:
 
 | mode and supply | read | write |
 |---|---|---|
-| FAST, 1.8 V | 5.83 pJ | 2.79 pJ |
-| LOW, 1.3 V | 2.99 pJ | 1.18 pJ |
+| FAST, 1.8 V | 5.86 pJ | 3.00 pJ |
+| LOW, 1.3 V | 3.01 pJ | 1.30 pJ |
 
 The block run's LOW read, 2.99 pJ, lies within 3 % of the energy testbench's 3.08 pJ on the whole macro.
 
