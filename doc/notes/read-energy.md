@@ -129,3 +129,10 @@ and rbl on metal3 came out no lower in a trial extraction, so the restore charge
 drawing. A read bitline with limited swing (a sense that trips on a small drop, with rdone ending the read wordlines
 early) or a sense clocked only in the selected columns' share of the load would be a change of architecture, not
 made here. The row stays on signoff/pending with the best figure.
+
+**Checked: the unwritten words do not bias the figure.** The energy bench writes only words 0 and 15, so the other 224
+cells start from the operating point, where many sit between 0 and 1 and draw crowbar current until they fall to a
+side. Copies of the bench at tt, 1.3 V from the CI run of 3d24b53 (plain ngspice as signoff runs it, 2026-12-26, column
+extracted), with those cells started at 0 or at 1 by .ic, gave 3.072 and 3.067 pJ against 3.076 pJ as it stands, and
+every phase's charge within 10 fC. The cells have settled long before the measured read at 110 ns, so the bench
+keeps its start.
