@@ -103,9 +103,9 @@ farthest word (row 15), with every bit toggling in both directions. At the slowe
 |---|---|---|---|---|
 | clk to rd (flops, clock buffer) | 0.73 ns | 1.0 ns | 2.44 ns | 2.8 ns |
 | rd to rwl15 (wordline enable, predecoder, driver) | 0.87 ns | 1.0 ns | 2.47 ns | 2.6 ns |
-| rwl15 to rdone (replica bitline, detector) | 1.74 ns | 1.1 ns | 3.49 ns | 2.6 ns |
+| rwl15 to rdone (replica bitline, detector) | 1.80 ns | 1.1 ns | 3.70 ns | 2.6 ns |
 | rdone to sae to q | 0.94 ns | 0.8 ns | 2.52 ns | 2.0 ns |
-| read access (worst edge) | 4.33 ns | 3.9 ns (limit 5 ns) | 11.09 ns | 10.0 ns (limit 12 ns) |
+| read access (worst edge) | 4.39 ns | 3.9 ns (limit 5 ns) | 11.29 ns | 10.0 ns (limit 12 ns) |
 
 The budget is that of the BAUM architecture, section 5. The replica stage and the output stage run over their budgets
 in both modes, and the first two stages give some of it back. The replica's fixed MIM load was grown to keep the replica
@@ -206,13 +206,12 @@ only, at a 20 ns period.
 
 | supply | read energy, tt, 27 C |
 |---|---|
-| 1.25 V | 2.80 pJ |
-| 1.30 V | 3.01 pJ |
-| 1.35 V | 3.26 pJ |
+| 1.25 V | 2.85 pJ |
+| 1.30 V | 3.07 pJ |
+| 1.35 V | 3.30 pJ |
 
-These are the `make curve-energy` runs of 2026-12-26 (column extracted). They were made before the dummy row's
-write-bitline change (doc/notes/dummy-row-write-current.md) and the extra load on the replica's wordline for rule R2
-(doc/notes/rowdec-r2-lead.md). The CI run of d1b71fb, after both and with the rows' own read gates as that load, gives 3.07 pJ at 1.3 V against 3.01 pJ here. The energy follows the square of the supply, with about 1.79 pF switched in a read.
+These are the `make curve-energy` runs of 2026-12-26 on commit e7f252e (column extracted), which give the CI run's
+3.07 pJ at 1.3 V. The energy follows the square of the supply, with about 1.82 pF switched in a read.
 
 The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
 path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At
