@@ -286,3 +286,13 @@ Findings of the project's own runs
      - low
      - the bench's sae edge from 8.0 to 8.3 ns, inside the read wordline's window (doc/notes/crossings.md)
      - unit_column at x_ss_hot and tt, 2 bits in both modes (`make crossings` configuration, 2026-12-26, outside CI)
+   * - the model's standby current at ss in LOW (1.04 uA) was the column's unwritten cells leaving their metastable
+       start, not leakage
+     - low
+     - the model bench stops the clock after the schedule and takes the current over one period 8 periods later, and
+       fails if that window has not settled (doc/notes/model-standby-window.md)
+     - the model bench's i_standby figures at every corner (CI)
+   * - read_4sigma's short bench left the dummy row's cells at 0 or metastable, where the macro holds them at 1
+     - medium
+     - the bench and unit_rowdec start them at 1 by .ic (doc/notes/rowdec-r2-lead.md)
+     - rule_r2 on read_4sigma's runs (CI)
