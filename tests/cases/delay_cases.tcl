@@ -11,31 +11,7 @@ set vdd 1.8
 set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae)}
 for {set b 0} {$b < 16} {incr b} { lappend names v(q$b) }
 
-# A pulse that rises through half supply at up and falls through it at down (ns), edges of length edge.
-proc pulse {up down {edge 0.1}} {
-    set h [expr {$edge / 2.0}]
-    return [list [expr {$up - $h}] 0 [expr {$up + $h}] $::vdd [expr {$down - $h}] $::vdd [expr {$down + $h}] 0]
-}
-
-# A step through half supply at t (ns), from level from to the other rail, over edge ns.
-proc step {t from {edge 0.2}} {
-    set h [expr {$edge / 2.0}]
-    set to [expr {$from == 0 ? $::vdd : 0}]
-    return [list [expr {$t - $h}] $from [expr {$t + $h}] $to]
-}
-
-# Value of a piecewise-linear list {t v t v ...} at t; flat outside it.
-proc pwl_at {points t} {
-    set t0 [lindex $points 0]
-    set v0 [lindex $points 1]
-    if {$t <= $t0} { return $v0 }
-    foreach {t1 v1} [lrange $points 2 end] {
-        if {$t <= $t1} { return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}] }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $v0
-}
+source [file join $here pwl.tcl]
 
 # The clean run: every edge where the header says.
 proc base {} {

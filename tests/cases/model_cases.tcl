@@ -12,45 +12,7 @@ set here [file dirname [file normalize [info script]]]
 set vdd 1.8
 set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae) v(q0) i(vdd) i(vcol)}
 
-# A pulse from base to base + height whose edges, each edge ns long, are centred on up and down (ns), so that its
-# area is height times (down - up).
-proc pulse {up down {height 1.8} {base 0} {edge 0.1}} {
-    set h [expr {$edge / 2.0}]
-    set top [expr {$base + $height}]
-    return [list [expr {$up - $h}] $base [expr {$up + $h}] $top [expr {$down - $h}] $top [expr {$down + $h}] $base]
-}
-
-# A step through half supply at t (ns), from level from to the other rail, over 0.2 ns.
-proc step {t from} {
-    set to [expr {$from == 0 ? $::vdd : 0}]
-    return [list [expr {$t - 0.1}] $from [expr {$t + 0.1}] $to]
-}
-
-# Value of a piecewise-linear list {t v t v ...} at t; flat outside it.
-proc pwl_at {points t} {
-    set t0 [lindex $points 0]
-    set v0 [lindex $points 1]
-    if {$t <= $t0} { return $v0 }
-    foreach {t1 v1} [lrange $points 2 end] {
-        if {$t <= $t1} { return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}] }
-        set t0 $t1
-        set v0 $v1
-    }
-    return $v0
-}
-
-# Sum of piecewise-linear lists, on the union of their breakpoints.
-proc pwl_sum {args} {
-    set times {}
-    foreach points $args { foreach {t v} $points { lappend times $t } }
-    set out {}
-    foreach t [lsort -real -unique $times] {
-        set v 0.0
-        foreach points $args { set v [expr {$v + [pwl_at $points $t]}] }
-        lappend out $t $v
-    }
-    return $out
-}
+source [file join $here pwl.tcl]
 
 proc base {} {
     set s [dict create]
