@@ -35,7 +35,7 @@ more in FAST (111 and 119 s before, 125 and 131 s after) and 2.5 s more in LOW (
 after), where the stopped clock saves the idle cycle's steps.
 
 Presetting all 16 cells of column 0 would remove the wait, but the slice would then no longer start as the macro's
-access decks do, and those leave 240 cells metastable as well. That choice is left to the lead.
+access decks do, which leave 240 cells metastable as well, so the slice keeps their start.
 
 **Result:** `signoff sim -j 1 signoff/baum.toml model --corner ss` and `--corner tt`, before and after, 2026-12-26
 (model, column extracted). The stages do not change.
