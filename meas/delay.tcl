@@ -53,7 +53,7 @@ proc delay::at {table name t} {
     set v0 [lindex $values $lo]
     set v1 [lindex $values $hi]
     if {$t1 == $t0} { return $v1 }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
 }
 
 # The first time in [from, to] at which column name crosses level in direction dir (rise or fall), by linear

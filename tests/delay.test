@@ -25,6 +25,10 @@ test delay-1.2 {one column's bit alone: q0's two edges, and q3's late rise elsew
     list $e [dict exists $f t_q3_rise_ns] [format %.4f [dict get $f t_access_ns]]
 } -result {{{4 0 rise} {6 0 fall}} 0 2.6000}
 
+test delay-1.3 {interpolation of a table of whole numbers is not cut by integer division} -body {
+    delay::at [dict create time {0 4} v(x) {0 3}] v(x) 1
+} -result 0.75
+
 test delay-2.0 {a ramp of 1.8 V/ns from 47 ns crosses half supply at 47.5 ns: 2.5 ns} -body {
     figure delay_ramp.txt t_q0_rise_ns
 } -result 2.5000
