@@ -58,8 +58,10 @@ Every figure below comes from one CI run: `bash .ci/run` in a clean clone of com
 (every failure on `signoff/pending`: read_energy and two entries of fault_tap_inverted; the faults fault_read_stack,
 fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS,
 extraction, column_rw and the layout fault). The commits after d1b71fb change documents, the datasheet's curves
-(`make curve-access` and `make curve-energy`, outside CI) and the tests' case generators, which now share one file of
-piecewise-linear procs and write byte-identical tables (`make tcltest`: 186 of 186 cases pass after it).
+(`make curve-access` and `make curve-energy`, outside CI), the tests' case generators, which now share one file of
+piecewise-linear procs and write byte-identical tables, and meas/delay.tcl's interpolation, now in floating point,
+which gives the same figures on ngspice's tables, whose values are never whole numbers (`make tcltest`: 187 of 187
+cases pass after both).
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
