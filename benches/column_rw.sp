@@ -19,10 +19,10 @@ Vmode mode_s 0 'fast==1 ? sup : 0'
 xh rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q0 vdd vdrv 0 shortbench
++ pre_c_n pre_c wen_c sae saeb d q0 vdd vdrv 0 shortbench
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q0 vdd 0 column
++ pre_c_n pre_c wen_c sae saeb d q0 vdd 0 column
 .include ../netlist/shortbench.spice
 
 .control

@@ -72,10 +72,10 @@ Vd d_s 0 0
 xh rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd vdrv 0 shortbench
++ pre_c_n pre_c wen_c sae saeb d q vdd vdrv 0 shortbench
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd 0 column_sch
++ pre_c_n pre_c wen_c sae saeb d q vdd 0 column_sch
 .include ../netlist/shortbench.spice
 .include ../netlist/column_sch.spice
 
@@ -98,8 +98,7 @@ xdc dcw dcw dcrbl dcwwl dcrwl dcq dcqb vdd 0 bitcell
 + v(xcol.q10)='(1-data)*sup' v(xcol.qb10)='data*sup' v(xcol.q11)='(1-data)*sup' v(xcol.qb11)='data*sup'
 + v(xcol.q12)='(1-data)*sup' v(xcol.qb12)='data*sup' v(xcol.q13)='(1-data)*sup' v(xcol.qb13)='data*sup'
 + v(xcol.q14)='(1-data)*sup' v(xcol.qb14)='data*sup'
-+ v(xcol.xsa.m)=0 v(xcol.xsa.mb)='sup' v(xcol.xsa.mf)=0
-+ v(xcol.xsa.s)='(1-data)*sup' v(xcol.xsa.sb)='data*sup' v(xcol.xsa.sf)='(1-data)*sup' v(q)='data*sup'
++ v(xcol.xsa.x)='(1-data)*sup' v(xcol.xsa.y)='data*sup' v(q)='data*sup'
 
 * ---- the dummy row as in the macro after the first write: every cell holds 1
 .ic v(xh.xrow.dq0)='sup' v(xh.xrow.dqb0)=0 v(xh.xrow.dq1)='sup' v(xh.xrow.dqb1)=0 v(xh.xrow.dq2)='sup' v(xh.xrow.dqb2)=0 v(xh.xrow.dq3)='sup' v(xh.xrow.dqb3)=0

@@ -30,7 +30,7 @@ Vdrv vdrv 0 'sup'
 * ---- the column
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd 0 column
++ pre_c_n pre_c wen_c sae saeb d q vdd 0 column
 .include ../netlist/column.spice
 
 * ---- q load: a kit inv_1 input and 10 fF of wire
@@ -113,7 +113,7 @@ iinj xcol.rbl 0 PWL(0 0 '0.6n*ts' 0 '0.6n*ts+1p' 'iinj' '1.1n*ts' 'iinj' '1.1n*t
 + v(xcol.q6)='sup' v(xcol.qb6)=0 v(xcol.q7)='sup' v(xcol.qb7)=0 v(xcol.q8)='sup' v(xcol.qb8)=0
 + v(xcol.q9)='sup' v(xcol.qb9)=0 v(xcol.q10)='sup' v(xcol.qb10)=0 v(xcol.q11)='sup' v(xcol.qb11)=0
 + v(xcol.q12)='sup' v(xcol.qb12)=0 v(xcol.q13)='sup' v(xcol.qb13)=0 v(xcol.q14)='sup' v(xcol.qb14)=0
-+ v(xcol.xsa.m)=0 v(xcol.xsa.mb)='sup' v(xcol.xsa.mf)=0 v(xcol.xsa.s)='sup' v(xcol.xsa.sb)=0 v(xcol.xsa.sf)='sup'
++ v(xcol.xsa.x)='sup' v(xcol.xsa.y)=0
 + v(q)=0
 
 .control

@@ -37,7 +37,7 @@ xrep rrwl tap pre_c_n rdone vdd 0 replica
 .include ../netlist/replica.spice
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd 0 column
++ pre_c_n pre_c wen_c sae saeb d q vdd 0 column
 .include ../netlist/column.spice
 
 * ---- loads: rdone into an inv_1 and 10 fF; q as the benches load it
@@ -119,7 +119,7 @@ icol xcol.rbl 0 PWL(0 0 '19.2n*ts' 0 '19.2n*ts+1p' 'icol' '20.2n*ts' 'icol' '20.
 + v(xcol.q6)=0 v(xcol.qb6)='sup' v(xcol.q7)=0 v(xcol.qb7)='sup' v(xcol.q8)=0 v(xcol.qb8)='sup'
 + v(xcol.q9)=0 v(xcol.qb9)='sup' v(xcol.q10)=0 v(xcol.qb10)='sup' v(xcol.q11)=0 v(xcol.qb11)='sup'
 + v(xcol.q12)=0 v(xcol.qb12)='sup' v(xcol.q13)=0 v(xcol.qb13)='sup' v(xcol.q14)=0 v(xcol.qb14)='sup'
-+ v(xcol.xsa.m)=0 v(xcol.xsa.mb)='sup' v(xcol.xsa.mf)=0 v(xcol.xsa.s)='sup' v(xcol.xsa.sb)=0 v(xcol.xsa.sf)='sup'
++ v(xcol.xsa.x)='sup' v(xcol.xsa.y)=0
 + v(q)=0
 
 .control

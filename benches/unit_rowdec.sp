@@ -24,7 +24,7 @@ Xb_rd rd_s 0 0 vdrv vdrv rd sky130_fd_sc_hd__buf_2
 Xb_wr wr_s 0 0 vdrv vdrv wr sky130_fd_sc_hd__buf_2
 Xb_rdone z_s 0 0 vdrv vdrv rdone sky130_fd_sc_hd__buf_2
 Xb_mode m_s 0 0 vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
-Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n wen_c sae tap vdd 0 ctl
+Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd 0 ctl
 Xrow aq0 aq1 aq2 aq3 wl_en rd wr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

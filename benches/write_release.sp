@@ -39,10 +39,10 @@ Vmode mode_s 0 'fast==1 ? sup : 0'
 xh rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd vdrv 0 shortbench
++ pre_c_n pre_c wen_c sae saeb d q vdd vdrv 0 shortbench
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd 0 column_sch
++ pre_c_n pre_c wen_c sae saeb d q vdd 0 column_sch
 .include ../netlist/shortbench.spice
 .include ../netlist/column_sch.spice
 
@@ -53,8 +53,7 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + v(xcol.q6)=0 v(xcol.qb6)='sup' v(xcol.q7)=0 v(xcol.qb7)='sup' v(xcol.q8)=0 v(xcol.qb8)='sup'
 + v(xcol.q9)=0 v(xcol.qb9)='sup' v(xcol.q10)=0 v(xcol.qb10)='sup' v(xcol.q11)=0 v(xcol.qb11)='sup'
 + v(xcol.q12)=0 v(xcol.qb12)='sup' v(xcol.q13)=0 v(xcol.qb13)='sup' v(xcol.q14)=0 v(xcol.qb14)='sup'
-+ v(xcol.xsa.m)=0 v(xcol.xsa.mb)='sup' v(xcol.xsa.mf)=0
-+ v(xcol.xsa.s)=0 v(xcol.xsa.sb)='sup' v(xcol.xsa.sf)=0 v(q)='sup'
++ v(xcol.xsa.x)=0 v(xcol.xsa.y)='sup' v(q)='sup'
 
 .control
 set num_threads=1

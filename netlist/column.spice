@@ -1,12 +1,5 @@
-* BAUM column: 16 bitcells on one read bitline (rbl) and one write pair (wbl, wblb), with the precharge (blpre),
-* the write driver (wdrv) and the read sense with its edge-triggered output latch (sense).
-* Ports: rwl0-15 wwl0-15 pre_c_n wen_c sae d q vdd vss (BAUM architecture, section 3).
-* Probes: the cell of row R stores on nets qR and qbR of this subcircuit, so an instance xcK of the column
-* is probed and started as v(xcK.qR), v(xcK.qbR) (.ic too); bitlines xcK.rbl, xcK.wbl, xcK.wblb; the sense
-* inverter's output xcK.xsa.sn, the latch's master and slave nodes xcK.xsa.m and xcK.xsa.s.
-* Row 0 sits next to the periphery (blpre, wdrv, sense), row 15 at the far end.
-* Drawn by layout/column.tcl: the benches get its extracted netlist, which carries the wiring, so no wire loads here.
-.subckt column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n wen_c sae d q vdd vss
+* BAUM column: 16 bitcells on rbl and the write pair, precharge, write driver and sense; row 0 sits next to the periphery.
+.subckt column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n pre_c wen_c sae saeb d q vdd vss
 xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
 xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
 xb2 wbl wblb rbl wwl2 rwl2 q2 qb2 vdd vss bitcell
@@ -28,5 +21,5 @@ xpre rbl wbl wblb pre_c_n wen_c vdd blpre
 * write driver
 xwd d wen_c wbl wblb vdd vss wdrv
 * read sense and output latch
-xsa rbl pre_c_n sae q vdd vss sense
+xsa rbl sae saeb pre_c q vdd vss sense
 .ends column

@@ -1,9 +1,9 @@
-* BAUM: the other 15 columns as gate loads on the lines that they share with one column (the short benches and the
-* model bench). Hand-written. Each load is one kit device as wide as the 15 columns' gates on that line together,
-* channel tied to its rail, so that its gate capacitance follows the kit's model over the whole swing.
+* BAUM: the other 15 columns as gate loads on the lines that they share with one column
+* Each load is one kit device as wide as the 15 columns' gates on that line together, its channel tied to its rail, so
+* that its gate capacitance follows the kit's model over the whole swing.
 .subckt column_loads rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae vdd vss
++ pre_c_n pre_c wen_c sae saeb vdd vss
 * Read wordlines: 15 RPG gates, 0.78/0.35 each
 xlr0 vss rwl0 vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=11.7 ad='11.7*0.29' as='11.7*0.29' pd='2*(11.7+0.29)' ps='2*(11.7+0.29)'
 xlr1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=11.7 ad='11.7*0.29' as='11.7*0.29' pd='2*(11.7+0.29)' ps='2*(11.7+0.29)'
@@ -38,18 +38,22 @@ xlw12 vss wwl12 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as=
 xlw13 vss wwl13 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
 xlw14 vss wwl14 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
 xlw15 vss wwl15 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
-* pre_c_n: 15 rbl precharge pfets 0.42/0.15 and 15 senses' pre_c inverters (pfet 0.42/0.18, nfet 0.42/0.15)
+* pre_c_n: 15 rbl precharge pfets 0.42/0.15
 xlpp vdd pre_c_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
-xlpi vdd pre_c_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
-xlpn vss pre_c_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
+* pre_c: 15 sense headers 1.26/0.18
+xlph vdd pre_c vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=18.9 ad='18.9*0.29' as='18.9*0.29' pd='2*(18.9+0.29)' ps='2*(18.9+0.29)'
 * wen_c: 30 write-bitline precharge pfets 0.42/0.15 and 30 write-driver enable nfets 0.84/0.15
 xlwp vdd wen_c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
 xlwn vss wen_c vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.2 ad='25.2*0.29' as='25.2*0.29' pd='2*(25.2+0.29)' ps='2*(25.2+0.29)'
-* sae: 15 senses' clock inverters (pfet 0.42/0.18, nfet 0.42/0.15)
+* sae and saeb: in each of 15 latches one nfet 0.42/0.15 and one pfet 0.42/0.18 on each line
 xlsp vdd sae vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
 xlsn vss sae vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
-* The three column-wide lines run past 16 columns, 93 um at 0.2 fF/um (estimate, as the wordlines in rowdec).
+xlbp vdd saeb vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
+xlbn vss saeb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
+* column-wide lines: 93 um at 0.2 fF/um each, an estimate as for the wordlines in rowdec
 cwpre pre_c_n vss 18.6f
+cwprc pre_c vss 18.6f
 cwwen wen_c vss 18.6f
 cwsae sae vss 18.6f
+cwsaeb saeb vss 18.6f
 .ends column_loads

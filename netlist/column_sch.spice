@@ -6,7 +6,7 @@
 * extraction (signoff extract signoff/column.toml column, couplings counted whole), so that rbl here carries what rbl
 * carries there.
 .subckt column_sch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n wen_c sae d q vdd vss
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n pre_c wen_c sae saeb d q vdd vss
 + rbl_wire=10.1f
 xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
 xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
@@ -26,7 +26,7 @@ xb14 wbl wblb rbl wwl14 rwl14 q14 qb14 vdd vss bitcell
 xb15 wbl wblb rbl wwl15 rwl15 q15 qb15 vdd vss bitcell
 xpre rbl wbl wblb pre_c_n wen_c vdd blpre
 xwd d wen_c wbl wblb vdd vss wdrv
-xsa rbl pre_c_n sae q vdd vss sense
+xsa rbl sae saeb pre_c q vdd vss sense
 cwrbl rbl vss {rbl_wire}
 cwwbl wbl vss 8.3f
 cwwblb wblb vss 8.3f

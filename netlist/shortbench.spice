@@ -24,7 +24,7 @@
 .subckt shortbench rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae d q vdd vdrv vss
++ pre_c_n pre_c wen_c sae saeb d q vdd vdrv vss
 
 * sequencer outputs
 xbrd rd_s vss vss vdrv vdrv rd sky130_fd_sc_hd__buf_2
@@ -37,7 +37,7 @@ xbmode mode_s vss vss vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
 xbd d_s vss vss vdrv vdrv d sky130_fd_sc_hd__buf_2
 
 * the macro's drivers
-xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n wen_c sae tap vdd vss ctl
+xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd vss ctl
 xrow aq0 aq1 aq2 aq3 wl_en rd wr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -55,5 +55,5 @@ cq q vss 10f
 * the other 15 columns
 xloads rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae vdd vss column_loads
++ pre_c_n pre_c wen_c sae saeb vdd vss column_loads
 .ends shortbench

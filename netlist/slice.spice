@@ -7,7 +7,7 @@
 .include column_loads.spice
 
 .subckt core_slice aq0 aq1 aq2 aq3 rd wr mode_q dq0 q0 rdone vdd vcol vss
-Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n wen_c sae tap vdd vss ctl
+Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd vss ctl
 Xrow aq0 aq1 aq2 aq3 wl_en rd wr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -15,10 +15,10 @@ Xrow aq0 aq1 aq2 aq3 wl_en rd wr
 Xrep rrwl tap pre_c_n rdone vdd vss replica
 Xc0 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae dq0 q0 vcol vss column
++ pre_c_n pre_c wen_c sae saeb dq0 q0 vcol vss column
 Xloads rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pre_c_n wen_c sae vdd vss column_loads
++ pre_c_n pre_c wen_c sae saeb vdd vss column_loads
 .ends core_slice
 
 .subckt baum_slice clk rst_n ce we mode a0 a1 a2 a3
