@@ -7,7 +7,8 @@
 * Loads for the row-wide lines (other 15 columns and the row's wire, estimates):
 *   rwl: 15 RPG gates (0.78/0.35, about 3 fF each) + 93 um of wire (18.6 fF)         -> 64 fF
 *   wwl: 30 PG gates (0.42/0.15, about 0.7 fF each) + 18.6 fF                        -> 40 fF
-*   sae: 15 senses' clock inverters (about 1.3 fF each) + 18.6 fF                     -> 38 fF
+*   sae, saeb: 15 latches' clocked-inverter gates (about 1.5 fF each) + 18.6 fF      -> 41 fF
+*   pre_c: 15 sense headers (1.26/0.18, about 2.4 fF each) + 18.6 fF                  -> 55 fF
 *   pre_c_n: 15 rbl precharge gates (0.84/0.15, about 1.6 fF each) + 18.6 fF          -> 43 fF
 *   wen_c: 15 x (2 precharge gates + 2 driver gates, about 4.4 fF) + 18.6 fF           -> 85 fF
 * Figures (suffix _fast from vdd, _low from vlow): c_rbl_ff (charge method: a 0.5*ts ns current step into rbl with
@@ -59,9 +60,13 @@ xbpre pre_in 0 0 vdrv vdrv pre_c_n sky130_fd_sc_hd__buf_2
 xbwen wen_in 0 0 vdrv vdrv wen_c sky130_fd_sc_hd__buf_2
 xbd d_in 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
+xbsaeb sae_in 0 0 vdrv vdrv saeb sky130_fd_sc_hd__inv_2
+xbprc pre_in 0 0 vdrv vdrv pre_c sky130_fd_sc_hd__inv_2
 cpre pre_c_n 0 43f
 cwen wen_c 0 85f
-csae sae 0 38f
+csae sae 0 41f
+csaeb saeb 0 41f
+cprc pre_c 0 55f
 
 * row 15's wordlines: buf_2 -> buf_4, with the rest of the row
 xbr1 rwl_in 0 0 vdrv vdrv rwl_b sky130_fd_sc_hd__buf_2

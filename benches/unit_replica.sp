@@ -54,11 +54,13 @@ vmode mode_in 0 'low==1 ? 0 : sup'
 vwl wl_in 0 PWL(0 0 '1.2n*ts' 0 '1.2n*ts+tr' 'sup' '3.4n*ts' 'sup' '3.4n*ts+tr' 0
 + '11.2n*ts' 0 '11.2n*ts+tr' 'sup' '13.4n*ts' 'sup' '13.4n*ts+tr' 0)
 vlo lo_in 0 0
+vhi hi_in 0 'sup'
 
 xbpre pre_in 0 0 vdrv vdrv pre_c_n sky130_fd_sc_hd__buf_2
+xbprc pre_c_n 0 0 vdrv vdrv pre_c sky130_fd_sc_hd__inv_2
 xbmode mode_in 0 0 vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
 xblo lo_in 0 0 vdrv vdrv lo sky130_fd_sc_hd__buf_2
-xctl lo lo lo lo lo mode_q ctl_wl_en ctl_pre_c_n ctl_wen_c ctl_sae tap vdd 0 ctl
+xctl lo lo lo lo lo mode_q ctl_wl_en ctl_pre_c_n ctl_pre_c ctl_wen_c ctl_sae ctl_saeb tap vdd 0 ctl
 * pre_c_n: 15 more columns' precharge gates and the row's wire (unit_column's 43 fF); tap: its wire from ctl
 cpre pre_c_n 0 43f
 ctap tap 0 5f
@@ -75,6 +77,7 @@ crwl rwl15 0 64f
 * the column's other inputs, held low by kit buffers
 xlwen lo_in 0 0 vdrv vdrv wen_c sky130_fd_sc_hd__buf_2
 xlsae lo_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
+xhsaeb hi_in 0 0 vdrv vdrv saeb sky130_fd_sc_hd__buf_2
 xld lo_in 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 xlr0 lo_in 0 0 vdrv vdrv rwl0 sky130_fd_sc_hd__buf_2
 xlr1 lo_in 0 0 vdrv vdrv rwl1 sky130_fd_sc_hd__buf_2
