@@ -137,8 +137,8 @@ proc typeout::ctl {} {
     set r_gp  "pulse NAND2 pfet, parallel; pfet at L = 0.18 for standby leakage"
     set r_gn  "pulse NAND2 series nfet, twice minimum; its fall on rdone is sae's rising edge"
     set r_sd  "sae driver: 16 latches' clocked-inverter gates (two 0.42 um devices each, about 1.5 fF) and 93 um of wire, about 45 fF"
-    set r_sb1 "saeb's first inverter, minimum: saeb lags sae by this one gate"
-    set r_sbd "saeb driver: as the sae driver, for the complementary gates"
+    set r_hp  "saeb's NAND2 pfet, parallel: saeb's rise ends the pulse, off the access path; pfet at L = 0.18 for standby leakage"
+    set r_hn  "saeb's NAND2 series nfet: drives the saeb line (about 45 fF) itself, so saeb falls one gate after rdone, ahead of sae"
     set r_t   "tap driver: the replica's MIM-switch gates (about 3 fF); slow is fine, tap moves only on idle clocks; pfet at L = 0.18 for standby leakage"
     set devs [list \
         [list MPD p 0.42 0.18 rdone_b rdone vdd vdd $r_di] [list MND n 0.42 0.15 rdone_b rdone vss vss $r_di] \
@@ -157,17 +157,17 @@ proc typeout::ctl {} {
         [list MNW1 n 0.42 0.15 wc_x wr vss vss $r_nn] [list MNW2 n 1.68 0.15 wc_x ww_far vss vss $r_wfn] \
         [list MPWI ph 6.3 0.15 wen_c wc_x vdd vdd $r_w] [list MNWI n 2.1 0.15 wen_c wc_x vss vss $r_w] \
         [list MPL1 p 0.42 0.18 d1 rdone vdd vdd $r_d1] [list MNL1 n 0.42 0.15 d1 rdone vss vss $r_d1]]
-    foreach k {2 3 4 5} {
+    foreach k {2 3} {
         set in d[expr {$k - 1}]
-        set out [expr {$k == 5 ? "rdly_b" : "d$k"}]
+        set out [expr {$k == 3 ? "rdly_b" : "d$k"}]
         lappend devs [list MPL$k p 0.42 0.5 $out $in vdd vdd $r_dl] [list MNL$k n 0.42 0.5 $out $in vss vss $r_dl]
     }
     lappend devs \
         [list MPG1 p 1.26 0.18 sa_x rdone vdd vdd $r_gp] [list MPG2 p 1.26 0.18 sa_x rdly_b vdd vdd $r_gp] \
         [list MNG1 n 1.68 0.15 sa_x rdone g1 vss $r_gn] [list MNG2 n 1.68 0.15 g1 rdly_b vss vss $r_gn] \
         [list MPSI p 3.78 0.18 sae sa_x vdd vdd $r_sd] [list MNSI n 1.26 0.15 sae sa_x vss vss $r_sd] \
-        [list MPB1 p 1.26 0.18 sb_x sa_x vdd vdd $r_sb1] [list MNB1 n 0.84 0.15 sb_x sa_x vss vss $r_sb1] \
-        [list MPBI p 3.78 0.18 saeb sb_x vdd vdd $r_sbd] [list MNBI n 1.26 0.15 saeb sb_x vss vss $r_sbd] \
+        [list MPH1 p 1.26 0.18 saeb rdone vdd vdd $r_hp] [list MPH2 p 1.26 0.18 saeb rdly_b vdd vdd $r_hp] \
+        [list MNH1 n 2.52 0.15 saeb rdone h1 vss $r_hn] [list MNH2 n 2.52 0.15 h1 rdly_b vss vss $r_hn] \
         [list MPT p 0.84 0.18 tap mode_q vdd vdd $r_t] [list MNT n 0.42 0.15 tap mode_q vss vss $r_t]
     return [cell $title $ports $devs]
 }
@@ -181,7 +181,8 @@ proc typeout::sense {} {
     set r_h   "header, on only while the precharge is off: it cuts the lvt pull-up's leakage in standby (193 nA at ff, 70 C, 1.35 V); wide, so that its drop is small against MPS near the trip"
     set r_ps  "lvt pull-up on rbl: a low VT sets the trip at 0.53 to 0.61 vdd; minimum W keeps the gate load on rbl small"
     set r_ns  "long, weak pull-down: lifts the trip and sets its mismatch with MPS (sigma_trip 9 mV at tt, 1.25 V, 100 samples)"
-    set r_ip  "clocked input inverter pfet, minimum: drives x, two small gates and the q driver"
+    set r_ip  "clocked input inverter pfet, twice minimum: x rises through two pfets in series into the loop and the q driver's gates, q's falling edge"
+    set r_ipc "clocked input inverter pfet on saeb, as MPA1 but at L = 0.18: it is the stack's off device in standby"
     set r_in  "clocked input inverter nfet, minimum"
     set r_lp  "loop inverter, minimum: x to y, which only feeds the hold inverter"
     set r_fp  "hold inverter, minimum: it is off while sae is high, so the input never fights it"
@@ -190,7 +191,7 @@ proc typeout::sense {} {
     set devs [list \
         [list MPH p 1.26 0.18 hv pre_c vdd vdd $r_h] \
         [list MPS pl 0.42 0.35 sn rbl hv vdd $r_ps] [list MNS n 0.42 1 sn rbl vss vss $r_ns] \
-        [list MPA1 p 0.42 0.18 xa sn vdd vdd $r_ip] [list MPA2 p 0.42 0.18 x saeb xa vdd $r_ip] \
+        [list MPA1 p 0.84 0.15 xa sn vdd vdd $r_ip] [list MPA2 p 0.84 0.18 x saeb xa vdd $r_ipc] \
         [list MNA2 n 0.42 0.15 x sae xb vss $r_in] [list MNA1 n 0.42 0.15 xb sn vss vss $r_in] \
         [list MPL p 0.42 0.18 y x vdd vdd $r_lp] [list MNL n 0.42 0.15 y x vss vss $r_lp] \
         [list MPF1 p 0.42 0.18 fa y vdd vdd $r_fp] [list MPF2 p 0.42 0.18 x sae fa vdd $r_fp] \
