@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 .PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing curves-sigma crossings \
-        curve-access curve-energy clean
+        curve-access curve-energy energy-split clean
 all: netlists synth layout
 
 tools:
@@ -77,9 +77,9 @@ rtlcheck: synth
 tcltest:
 	tclsh tests/all.tcl
 
-# The main job: the pattern in both modes at typical.
+# The main job: the pattern in both modes at typical. Four whole-macro runs, as many at once as JOBS allows.
 sim: netlists synth
-	signoff sim signoff/baum.toml pattern_fast pattern_low access_fast access_low --corner tt
+	signoff sim -j $(JOBS) signoff/baum.toml pattern_fast pattern_low access_fast access_low --corner tt
 
 # The read-stack sizing sweep (model), with its plot, at the read current the bitcell was sized for.
 IREAD_UA := 20
@@ -125,6 +125,12 @@ curve-access: netlists synth layout
 
 curve-energy: netlists synth layout
 	tclsh meas/curves.tcl energy -j $(CURVE_JOBS)
+
+# The read charge by block (outside CI): the energy bench through signoff at tt and 1.3 V, then a copy of its deck with
+# every block on a supply of its own in plain ngspice. Two whole-macro runs, one after the other; the table goes to
+# build/energy-split/table.md.
+energy-split: netlists synth layout
+	tclsh meas/esplit.tcl --corner tt --at vlow=1.3 build/energy-split
 
 clean:
 	rm -rf build
