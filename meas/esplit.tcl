@@ -3,6 +3,18 @@
 #
 #   tclsh meas/esplit.tcl [--base RUN] [--corner tt] [--at vlow=1.3] [--tolerance FC] [OUT]
 
+namespace eval esplit {}
+
+# A table written with comment lines, as a flat list
+proc esplit::entries {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} { continue }
+        lappend out {*}$line
+    }
+    return $out
+}
+
 namespace eval esplit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/baum.toml
@@ -23,15 +35,20 @@ namespace eval esplit {
 
     # Nets of the extracted column and the block that drives each (glob, first match wins). A device on vdd goes with
     # the net its channel drives, a capacitor between vdd and a net with that net, and whatever no entry places goes
-    # to rest. The sense's entries (xsa_*) are today's sense: the skewed inverter with its header and the
-    # edge-triggered latch. A redesigned sense brings nets of its own, which must be entered here, or its devices land
-    # in rest (table.md lists them). The sequencer drives d from vddc, so d's wiring to vdd belongs to no block on vdd.
-    variable nets {
+    # to rest, which table.md then lists.
+    variable nets [entries {
+        # bitlines, write driver, bitcells
         rbl         blpre
         wbl         wpre
         wblb        wpre
         xwd_db      wdrv
         xwd_foot    wdrv
+        q[0-9]*     bitcell
+        qb[0-9]*    bitcell
+        xb*_rx      bitcell
+
+        # Today's sense, the skewed inverter with its header and the edge-triggered latch. A redesigned sense brings
+        # nets of its own, which go here, or its devices land in rest.
         xsa_hv      sense_skew
         xsa_sn      sense_skew
         xsa_pre_c   sense_pre_c
@@ -44,17 +61,18 @@ namespace eval esplit {
         xsa_sb      sense_latch
         xsa_sf      sense_latch
         q           sense_q
-        q[0-9]*     bitcell
-        qb[0-9]*    bitcell
-        xb*_rx      bitcell
+
+        # lines that other blocks drive into the column
         pre_c_n     ctl
         sae         ctl
         wen_c       ctl
         rwl[0-9]*   rowdec
         wwl[0-9]*   rowdec
+
+        # The sequencer drives d from vddc, so d's wiring to vdd belongs to no block on vdd.
         d           rest
         vss         rest
-    }
+    }]
 
     variable labels {
         blpre       "read bitline precharge (blpre)"
@@ -257,8 +275,11 @@ proc esplit::rewire {lines} {
             }
             lassign [place $kind $nodes] block net
             if {$block eq ""} {
-                set what [expr {$kind eq "inst" ? "[lindex $words 0] (an instance of $model) of $column" : "net $net of $column"}]
-                dict incr unplaced $what
+                if {$kind eq "inst"} {
+                    dict incr unplaced "[lindex $words 0] (an instance of $model) of $column"
+                } else {
+                    dict incr unplaced "net $net of $column"
+                }
                 set block rest
             }
             dict incr placed $block
@@ -391,7 +412,9 @@ proc esplit::integrals {path blocks} {
         foreach {phase from to} $phases {
             set name split_${b}_$phase
             set hits [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s+from=" $text]
-            if {[llength $hits] != 2} { error "the log $path has [expr {[llength $hits] / 2}] measures $name (wanted one)" }
+            if {[llength $hits] != 2} {
+                error "the log $path has [expr {[llength $hits] / 2}] measures $name (wanted one)"
+            }
             set value [lindex $hits 1]
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "not a number '$value' for $name in $path"
@@ -432,8 +455,8 @@ proc esplit::check {rows q_read_pc tolerance} {
     set total [lindex $rows end end]
     set unsplit [expr {1e3 * $q_read_pc}]
     if {abs($total - $unsplit) > $tolerance} {
-        error [format "the blocks sum to %.1f fC over the read, the unsplit run's q_read to %.1f fC (more than %g fC apart)" \
-            $total $unsplit $tolerance]
+        set message "the blocks sum to %.1f fC over the read, the unsplit run's q_read to %.1f fC"
+        error [format "$message (more than %g fC apart)" $total $unsplit $tolerance]
     }
     return [expr {$total - $unsplit}]
 }
@@ -527,8 +550,9 @@ proc esplit::copy {run split} {
     set blocks [lsort [lsearch -all -inline -not -exact [dict keys $placed] rest]]
     set unplaced [dict merge [dict get $cells unplaced] [dict get $deck unplaced]]
     set unmatched {}
+    set matched [concat [dict get $cells matched] [dict get $deck matched]]
     foreach {sub pattern b} $instances {
-        if {"$sub $pattern" ni [concat [dict get $cells matched] [dict get $deck matched]]} { lappend unmatched "$pattern of $sub" }
+        if {"$sub $pattern" ni $matched} { lappend unmatched "$pattern of $sub" }
     }
 
     file delete -force $split
@@ -577,7 +601,9 @@ proc esplit::main {argv} {
             default { set out $option }
         }
     }
-    if {![string is double -strict $tolerance] || $tolerance <= 0} { error "tolerance '$tolerance' is not a charge in fC" }
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        error "tolerance '$tolerance' is not a charge in fC"
+    }
     cd $root
     file mkdir $out
     set tablefile [file join $out table.md]
@@ -615,9 +641,9 @@ proc esplit::main {argv} {
         [format %.4f [dict get $unsplit e_read_pj]] and q_read_pc [format %.4f [dict get $unsplit q_read_pc]]. A copy\
         of its deck and cells in $split, with each block's vdd on a source of its own at the bench's supply, was run\
         in plain ngspice on one thread." ""
-    lappend text "The table gives the charge drawn from vdd in fC over the bench's phases. The column's groups are summed\
-        over its [dict get $copy columns] instances. The blocks sum to [format %+.1f $off] fC from the unsplit run's\
-        q_read (at most [format %g $tolerance] fC allowed)." ""
+    lappend text "The table gives the charge drawn from vdd in fC over the bench's phases. The column's groups are\
+        summed over its [dict get $copy columns] instances. The blocks sum to [format %+.1f $off] fC from the unsplit\
+        run's q_read (at most [format %g $tolerance] fC allowed)." ""
     lappend text $markdown ""
     if {[dict size [dict get $copy unplaced]]} {
         set what [lmap {key count} [dict get $copy unplaced] { string cat "$key ($count)" }]

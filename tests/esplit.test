@@ -6,7 +6,16 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. meas esplit.tcl]
 proc case {name} { file join $::here cases $name }
 
-# The tests hold a table of their own, so that a new sense in the script's table does not change them.
+test esplit-0.0 {every block of the script's own tables has a label in table.md} -body {
+    set blocks [lsort -unique [concat [dict values $esplit::nets] [lmap {sub pattern b} $esplit::instances { set b }]]]
+    lmap b $blocks { expr {[dict exists $esplit::labels $b] ? [continue] : $b} }
+} -result {}
+
+test esplit-0.1 {a table's comment lines and blank lines are dropped} -body {
+    esplit::entries "  # bitlines\n  rbl blpre\n\n  # lines from ctl\n  pre_c_n ctl\n"
+} -result {rbl blpre pre_c_n ctl}
+
+# The other tests hold a table of their own, so that a new sense in the script's table does not change them.
 set esplit::nets {
     rbl         blpre
     xsa_hv      sense_skew
