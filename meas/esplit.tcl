@@ -47,24 +47,22 @@ namespace eval esplit {
         qb[0-9]*    bitcell
         xb*_rx      bitcell
 
-        # Today's sense, the skewed inverter with its header and the edge-triggered latch. A redesigned sense brings
-        # nets of its own, which go here, or its devices land in rest.
+        # sense: skewed inverter with its header, the level latch's input and hold stages, and the q driver
         xsa_hv      sense_skew
         xsa_sn      sense_skew
-        xsa_pre_c   sense_pre_c
-        xsa_saeb    sense_clock
-        xsa_saed    sense_clock
-        xsa_m       sense_latch
-        xsa_mb      sense_latch
-        xsa_mf      sense_latch
-        xsa_s       sense_latch
-        xsa_sb      sense_latch
-        xsa_sf      sense_latch
+        xsa_x       sense_latch
+        xsa_xa      sense_latch
+        xsa_xb      sense_latch
+        xsa_y       sense_latch
+        xsa_fa      sense_latch
+        xsa_fb      sense_latch
         q           sense_q
 
         # lines that other blocks drive into the column
         pre_c_n     ctl
+        pre_c       ctl
         sae         ctl
+        saeb        ctl
         wen_c       ctl
         rwl[0-9]*   rowdec
         wwl[0-9]*   rowdec
@@ -79,9 +77,7 @@ namespace eval esplit {
         wpre        "write bitline precharge (blpre)"
         wdrv        "write driver"
         sense_skew  "sense: skewed inverter and header"
-        sense_pre_c "sense: pre_c inverter"
-        sense_clock "sense: clock inverters (saeb, saed)"
-        sense_latch "sense: latch (master and slave)"
+        sense_latch "sense: level latch"
         sense_q     "sense: q driver, into the bench's q loads"
         bitcell     "bitcells"
         ctl         "ctl, with the columns' wiring from vdd to its lines"

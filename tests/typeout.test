@@ -1,5 +1,4 @@
-# The committed logic leaf schematics (predec, wldrv, ctl) equal what xschem/typeout.tcl types out now, and the tables
-# hold what the BAUM architecture asks of them (section 2, rules R1 and R7; section 3, ports).
+# Tests of the typed-out leaf schematics against their generator and the architecture's ports and rules
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -21,7 +20,27 @@ test typeout-2.0 {port order of ctl is the one that the core instantiates} -body
         if {[regexp {^C \{devices/(i|o|io)pin.sym\} .* lab=(\S+)\}$} $l -> dir name]} { lappend names $name }
     }
     set names
-} -result {rd wr rdone wl_far ww_far mode_q wl_en pre_c_n wen_c sae tap vdd vss}
+} -result {rd wr rdone wl_far ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd vss}
+
+test typeout-2.1 {port order of sense is the one that the column instantiates} -body {
+    set names {}
+    foreach l [split [typeout::sense] \n] {
+        if {[regexp {^C \{devices/(i|o|io)pin.sym\} .* lab=(\S+)\}$} $l -> dir name]} { lappend names $name }
+    }
+    set names
+} -result {rbl sae saeb pre_c q vdd vss}
+
+test typeout-4.1 {R4: the sense's latch takes sae and saeb from outside and holds no clock inverter} -body {
+    set gates {}
+    foreach l [split [typeout::sense] \n] {
+        if {[regexp {^C \{devices/lab_pin.sym\} \S+ \S+ 0 0 \{name=l\d+g lab=(\S+)\}$} $l -> g]} { lappend gates $g }
+    }
+    set outs {}
+    foreach l [split [typeout::sense] \n] {
+        if {[regexp {name=l\d+[ts] lab=(sae|saeb)\}$} $l -> n]} { lappend outs $n }
+    }
+    list [expr {"sae" in $gates}] [expr {"saeb" in $gates}] $outs
+} -result {1 1 {}}
 
 test typeout-3.0 {every device has junction areas and perimeters and a size reason} -body {
     set bad {}
