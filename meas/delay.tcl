@@ -13,7 +13,10 @@ namespace eval delay {
         rwl    v(xdut.xcore.rwl15)
         rdone  v(xdut.rdone)
         sae    v(xdut.xcore.sae)
+        latch  v(xdut.xcore.xc0.xsa.y)
     }
+    # The drawn column's extraction is flat, so signoff names a node inside its sense xsa_y in place of xsa.y.
+    variable flat {v(xdut.xcore.xc0.xsa.y) v(xdut.xcore.xc0.xsa_y)}
     # A read's edges are looked for from 0.3 T after its cycle starts (0.2 T ahead of its clock edge) to 0.3 T into
     # the next cycle, so that the previous read's late edges are never taken for this one's.
     variable window_start 0.3
@@ -33,6 +36,10 @@ proc delay::parse {path} {
 }
 
 proc delay::column {table name} {
+    variable flat
+    if {![dict exists $table $name] && [dict exists $flat $name] && [dict exists $table [dict get $flat $name]]} {
+        set name [dict get $flat $name]
+    }
     if {![dict exists $table $name]} { error "the file has no column $name (it has: [dict keys $table])" }
     return [dict get $table $name]
 }
@@ -114,9 +121,10 @@ proc delay::edges {schedule {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
 }
 
 # Every figure of the reads of schedule at period T (seconds), as an ordered dict of name to value: each q edge's
-# clock-to-data delay (ns), the worst edge (t_access_ns), the stages of the first read with a rising q, and sae's
-# pulse (its lowest peak over supply, its narrowest width at half supply) over every measured read. A bench with
-# fewer q pins (the model bench's one column) names its bits.
+# clock-to-data delay (ns), the worst edge (t_access_ns), the stages of the first read with a rising q, sae's pulse
+# (its lowest peak over supply, its narrowest width at half supply) over every measured read, and the latch's capture
+# time in the first bit's column with the pulse's width over it. A bench with fewer q pins (the model bench's one
+# column) names its bits.
 proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     variable probes
     variable window_start
@@ -167,10 +175,14 @@ proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 1
         dict set figures t_sae_q_ns [expr {($tq - $stage_time(sae)) * 1e9}]
     }
 
-    # sae pulse of every measured read
+    # sae pulse of every measured read, and the time column 0's latch takes to capture it: from sae's rise to the
+    # latch's y node (q's level) crossing half supply, when its hold stage can keep the read word
     set sae [dict get $probes sae]
+    set latch [dict get $probes latch]
     set peak Inf
     set width Inf
+    set capture -Inf
+    set ratio Inf
     foreach c $cycles {
         set p [expr {[peak $table $sae $from($c) $to($c)] / $vs($c)}]
         set up [cross $table $sae $half($c) rise $tclk($c) $to($c)]
@@ -178,9 +190,17 @@ proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 1
         set w [expr {($down - $up) * 1e9}]
         if {$p < $peak} { set peak $p }
         if {$w < $width} { set width $w }
+        set e [lsearch -inline -regexp $edges "^$c [lindex $bits 0] "]
+        if {$e eq ""} { continue }
+        set k [expr {([cross $table $latch $half($c) [lindex $e 2] $up $to($c)] - $up) * 1e9}]
+        if {$k > $capture} { set capture $k }
+        if {$w / $k < $ratio} { set ratio [expr {$w / $k}] }
     }
+    if {$capture == -Inf} { error "no read of the schedule moves bit [lindex $bits 0], whose latch is probed" }
     dict set figures sae_peak_rel $peak
     dict set figures sae_width_ns $width
+    dict set figures t_capture_ns $capture
+    dict set figures sae_capture_ratio $ratio
     return $figures
 }
 

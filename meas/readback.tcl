@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Read-back check of a BAUM macro bench: samples the q pins at the end of every read of the schedule and compares them
-# with the word that the schedule last wrote there. Prints bits_ok (bits read right) and bits_total.
+# with the word that the schedule last wrote there. Prints bits_ok (bits read right) and bits_total, and q_still_rel
+# where the schedule reads the word that q already holds.
 #
 #   tclsh meas/readback.tcl PATTERN PERIOD_NS FILE [BITS]
 #
@@ -60,6 +61,41 @@ proc readback::count {pattern period parsed {nbits 16}} {
     return [list $ok $total]
 }
 
+# The largest move of any q bit, over the supply, while a read returns the word that q already holds (a read whose
+# word equals the read before it): from that read's clock edge to its sample time. "" if the schedule has none.
+proc readback::still {pattern period parsed {nbits 16}} {
+    variable before_edge
+    lassign $parsed head rows
+    set vcol [lsearch -exact $head v(vdd)]
+    set worst ""
+    set previous ""
+    foreach read [patterns::reads $pattern] {
+        lassign $read cycle addr word
+        if {$word ne $previous} {
+            set previous $word
+            continue
+        }
+        set from [expr {($cycle + 0.5) * $period}]
+        set to [expr {($cycle + 1.5) * $period - $before_edge}]
+        set vsup [at $rows $vcol $from]
+        if {$vsup <= 0} { error "the supply is $vsup V at $from s" }
+        for {set b 0} {$b < $nbits} {incr b} {
+            set col [lsearch -exact $head v(q$b)]
+            set rail [expr {(($word >> $b) & 1) ? $vsup : 0.0}]
+            set values [list [at $rows $col $from] [at $rows $col $to]]
+            foreach row $rows {
+                set t [lindex $row 0]
+                if {$t > $from && $t < $to} { lappend values [lindex $row $col] }
+            }
+            foreach v $values {
+                set move [expr {abs($v - $rail) / $vsup}]
+                if {$worst eq "" || $move > $worst} { set worst $move }
+            }
+        }
+    }
+    return $worst
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "readback.tcl"} {
     lassign $argv pattern period path nbits
     if {$nbits eq ""} { set nbits 16 }
@@ -67,10 +103,15 @@ if {[info exists argv0] && [file tail $argv0] eq "readback.tcl"} {
         || ![string is integer -strict $nbits] || $nbits < 1 || $nbits > 16} {
         puts stderr "usage: readback.tcl PATTERN PERIOD_NS FILE \[BITS 1-16\]"; exit 2
     }
-    if {[catch {readback::count $pattern [expr {$period * 1e-9}] [readback::parse $path $nbits] $nbits} result]} {
+    set period [expr {$period * 1e-9}]
+    if {[catch {
+        set parsed [readback::parse $path $nbits]
+        lassign [readback::count $pattern $period $parsed $nbits] ok total
+        set still [readback::still $pattern $period $parsed $nbits]
+    } result]} {
         puts stderr "readback: $result"; exit 1
     }
-    lassign $result ok total
     puts "bits_ok = $ok"
     puts "bits_total = $total"
+    if {$still ne ""} { puts [format "q_still_rel = %.6g" $still] }
 }

@@ -83,15 +83,22 @@ test readback-3.0 {the script prints bits_ok and bits_total, and exits 1 on a ba
 bits_total = 48} 1}
 
 # One-column files (the short bench: bit 0 only), typed out here for the checker schedule at 20 ns: q0 sits at each
-# read's expected level from that read's sae to the next, and vdd at 1.25 V. flip: a list of read indexes to get wrong.
-proc column_file {name {flip {}} {header {time v(vdd) v(q0)}}} {
+# read's expected level from that read's sae to just past the next clock edge, and vdd at 1.25 V. flip: a list of read
+# indexes to get wrong.
+# dips: {fraction_of_T volts ...} put into q0 within cycle 50, the read that returns the word q already holds.
+proc column_file {name {flip {}} {header {time v(vdd) v(q0)}} {dips {}}} {
     set period 20e-9
     set rows [list "0 1.25 0"]
     set k 0
     foreach read [patterns::reads checker] {
         lassign $read cycle addr word
         set v [expr {($word & 1) ^ ($k in $flip) ? 1.25 : 0.0}]
-        foreach dt {0.9 1.45} { lappend rows "[expr {($cycle + $dt) * $period}] 1.25 $v" }
+        if {$cycle == 50 && $dips ne ""} {
+            lappend rows "[expr {50.55 * $period}] 1.25 $v"
+            foreach {f dip} $dips { lappend rows "[expr {(50 + $f) * $period}] 1.25 [expr {$v - $dip}]" }
+            lappend rows "[expr {50.85 * $period}] 1.25 $v"
+        }
+        foreach dt {0.9 1.55} { lappend rows "[expr {($cycle + $dt) * $period}] 1.25 $v" }
         incr k
     }
     lappend rows "[expr {67 * $period}] 1.25 0"
@@ -127,6 +134,32 @@ test readback-4.5 {the script takes BITS; 0, 17 and a word are refused} -body {
     foreach b {0 17 one} { lappend codes [catch {exec tclsh [file join $here .. meas readback.tcl] checker 20 $path $b}] }
     list $ok $codes
 } -result {{bits_ok = 32
-bits_total = 32} {1 1 1}}
+bits_total = 32
+q_still_rel = 0} {1 1 1}}
+
+test readback-5.0 {the checker schedule reads the word that q holds once: word 0 of the inverse after word 15} -body {
+    set r [patterns::reads checker]
+    list [lindex $r 15] [lindex $r 16]
+} -result {{33 15 21845} {50 0 21845}}
+
+test readback-5.1 {q standing still through that read moves 0} -body {
+    readback::still checker 20e-9 [readback::parse [column_file col_still.txt] 1] 1
+} -result 0.0
+
+test readback-5.2 {dips of 0.25 and 0.5 V on a 1.25 V q give 0.4, in either order} -body {
+    set a [readback::still checker 20e-9 [readback::parse [column_file col_dip_a.txt {} {time v(vdd) v(q0)} {0.6 0.25 0.7 0.5}] 1] 1]
+    set b [readback::still checker 20e-9 [readback::parse [column_file col_dip_b.txt {} {time v(vdd) v(q0)} {0.6 0.5 0.7 0.25}] 1] 1]
+    list [format %.3f $a] [format %.3f $b]
+} -result {0.400 0.400}
+
+test readback-5.3 {the access schedule has no such read: no figure} -body {
+    readback::still access 10e-9 [readback::parse [case readback_access_good.txt]]
+} -result {}
+
+test readback-5.4 {the script prints q_still_rel for the checker schedule} -body {
+    exec tclsh [file join $here .. meas readback.tcl] checker 20 [column_file col_cli_dip.txt {} {time v(vdd) v(q0)} {0.7 0.125}] 1
+} -result {bits_ok = 32
+bits_total = 32
+q_still_rel = 0.1}
 
 cleanupTests
