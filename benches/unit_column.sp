@@ -8,7 +8,7 @@
 *   rwl: 15 RPG gates (0.78/0.35, about 3 fF each) + 93 um of wire (18.6 fF)         -> 64 fF
 *   wwl: 30 PG gates (0.42/0.15, about 0.7 fF each) + 18.6 fF                        -> 40 fF
 *   sae, saeb: 15 latches' clocked-inverter gates (about 1.5 fF each) + 18.6 fF      -> 41 fF
-*   pre_c: 15 sense headers (1.26/0.18, about 2.4 fF each) + 18.6 fF                  -> 55 fF
+*   pre_c: 15 sense headers (0.42/0.18, about 0.8 fF each) + 18.6 fF                  -> 31 fF
 *   pre_c_n: 15 rbl precharge gates (0.84/0.15, about 1.6 fF each) + 18.6 fF          -> 43 fF
 *   wen_c: 15 x (2 precharge gates + 2 driver gates, about 4.4 fF) + 18.6 fF           -> 85 fF
 * Figures (suffix _fast from vdd, _low from vlow): c_rbl_ff (charge method: a 0.5*ts ns current step into rbl with
@@ -66,7 +66,7 @@ cpre pre_c_n 0 43f
 cwen wen_c 0 85f
 csae sae 0 41f
 csaeb saeb 0 41f
-cprc pre_c 0 55f
+cprc pre_c 0 31f
 
 * row 15's wordlines: buf_2 -> buf_4, with the rest of the row
 xbr1 rwl_in 0 0 vdrv vdrv rwl_b sky130_fd_sc_hd__buf_2

@@ -47,12 +47,12 @@ C {devices/lab_pin.sym} 220 20 0 1 {name=l_MNB2_t lab=rdone}
 C {devices/lab_pin.sym} 220 50 0 1 {name=l_MNB2_b lab=vss}
 C {devices/lab_pin.sym} 220 80 0 1 {name=l_MNB2_s lab=vss}
 T {buffer stage 2: 1.9/0.18 pfet, 0.84/0.15 nfet, for rdone's wire to ctl and the sequencer (about 10 fF)} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -450 0 0 {name=MPH L=0.18 W=1.26 nf=1 mult=1 ad="'1.26*0.29'" as="'1.26*0.29'" pd="'2*(1.26+0.29)'" ps="'2*(1.26+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -450 0 0 {name=MPH L=0.18 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l_MPH_g lab=pre_c}
 C {devices/lab_pin.sym} -180 -480 0 1 {name=l_MPH_t lab=vdd}
 C {devices/lab_pin.sym} -180 -450 0 1 {name=l_MPH_b lab=vdd}
 C {devices/lab_pin.sym} -180 -420 0 1 {name=l_MPH_s lab=hv}
-T {MPH: pfet_01v8 1.26/0.18, header of the skewed inverter, on only while the precharge is off (pre_c low): in standby it cuts the lvt pull-up's leakage (193 nA at ff 70 C, 1.35 V); wide, so that its drop is small against MPS near the trip} -140 -470 0 0 0.2 0.2 {}
+T {MPH: pfet_01v8 0.42/0.18, header of the skewed inverter, equal to the sense's: on only while the precharge is off (pre_c low), it cuts the lvt pull-up's leakage (193 nA at ff 70 C, 1.35 V)} -140 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -300 0 0 {name=MPI L=0.18 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1020 -300 0 0 {name=l_MPI_g lab=pre_c_n}
 C {devices/lab_pin.sym} -980 -330 0 1 {name=l_MPI_t lab=vdd}

@@ -39,3 +39,10 @@ inverters of the delay line left the pulse five to seven times the capture time,
 
 Same scratch runs, schematic column without wire. rdone to q was 0.94 ns (FAST, ss, 70 C) and 2.52 ns (LOW, ss, 0 C)
 with the edge-triggered latch on the drawn column; the figures of the drawn column are in the access rows.
+
+## The header's size
+
+The header was 1.26/0.18. On pre_c it now switches on every read in all 16 columns, so it went down to 0.42/0.18 in
+the sense and in rdet alike (the two must stay equal). The trip at 1.3 V moves by 6 to 13 mV, 1 % or less, at tt, ss,
+ff, snfp and fnsp, and the inverter's gain rises slightly (DC sweeps of the skewed inverter alone with each header,
+kit models, 27 C, 2026-12-26). pre_c's load falls by about 22 fF, about 28 fC a read.
