@@ -1,9 +1,9 @@
 * BAUM: the other 15 columns as gate loads on the lines that they share with one column
-* Each load is one kit device as wide as the 15 columns' gates on that line together, its channel tied to its rail, so
-* that its gate capacitance follows the kit's model over the whole swing.
 .subckt column_loads rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + pre_c_n pre_c wen_c sae saeb vdd vss
+* One kit device a line, as wide as the 15 columns' gates together and its channel on its rail, so that its
+* gate capacitance follows the kit's model over the whole swing.
 * Read wordlines: 15 RPG gates, 0.78/0.35 each
 xlr0 vss rwl0 vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=11.7 ad='11.7*0.29' as='11.7*0.29' pd='2*(11.7+0.29)' ps='2*(11.7+0.29)'
 xlr1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 l=0.35 w=11.7 ad='11.7*0.29' as='11.7*0.29' pd='2*(11.7+0.29)' ps='2*(11.7+0.29)'

@@ -1,14 +1,11 @@
-* BAUM core: ctl + rowdec (with its dummy row) + 16 columns + replica, everything on vdd (BAUM architecture, section 3).
-* Hand-written. Nets: aq0-3, rd, wr, mode_q and dq0-15 come from the sequencer; rdone goes back to it; q0-15 are pins.
-* The dummy row's far ends: rrwl (its read wordline, which the replica hangs on and ctl watches as wl_far, rules R2, R3)
-* and ww_far (its write wordline copy, which ctl watches before releasing the write drivers, rule R7 and the second
-* review's case 1). Wire loads sit in the blocks that own the wires (rowdec: wordlines; column: bitlines).
+* BAUM core: ctl, rowdec, replica and 16 columns on vdd
 .include rowdec.spice
 .include replica.spice
 .subckt core aq0 aq1 aq2 aq3 rd wr mode_q
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + rdone vdd vss
+* rrwl and ww_far are the dummy row's far ends, which ctl watches (R2, R3, R7)
 Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd vss ctl
 Xrow aq0 aq1 aq2 aq3 wl_en rd wr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15

@@ -1,14 +1,4 @@
-* BAUM short bench: the macro's own ctl, rowdec and replica around one column, which the deck places itself.
-* Hand-written. The deck instantiates the column (the listed `column`, or `column_sch` where a device is shifted by
-* name) on this subcircuit's wordline, control, d and q nets, and drives the stimulus nodes *_s with PWL sources.
-*
-* The sequencer is left out: its outputs rd, wr, aq0-3, mode_q and the column's data bit d come from kit buf_2 cells
-* on the driver supply vdrv, as the bench pins do. rd is then a fixed pulse instead of being cleared on rdone, so the
-* deck must hold it past rdone at its slowest corner; a read whose rd falls first never raises sae and reads wrong.
-* A pulse longer than the macro's also leaves the precharge less time before the next read, which is the harder case.
-*
-* Probes: rdone, rrwl (the dummy row's read wordline, wl_far), ww_far, wl_en, tap, and inside the replica xrep.rrbl
-* and xrep.xtap.plate; the devices of rdet and of the two replica cells as m.<this>.xrep.xdet.xmns..., xrep.xr0...
+* BAUM short bench: the macro's own ctl, rowdec and replica around one column
 .include rowdec.spice
 .include replica.spice
 .include column_loads.spice
@@ -21,12 +11,15 @@
 .include ../build/bitcell.spice
 .include ../build/blpre.spice
 
+* the deck places the column on these nets and drives the *_s nodes
 .subckt shortbench rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + pre_c_n pre_c wen_c sae saeb d q vdd vdrv vss
 
-* sequencer outputs
+* sequencer outputs, from kit buffers on vdrv
+* rd is a fixed pulse here and is not cleared on rdone: the deck must hold it past rdone at its slowest corner, or
+* sae never rises and the read fails.
 xbrd rd_s vss vss vdrv vdrv rd sky130_fd_sc_hd__buf_2
 xbwr wr_s vss vss vdrv vdrv wr sky130_fd_sc_hd__buf_2
 xba0 a0_s vss vss vdrv vdrv aq0 sky130_fd_sc_hd__buf_2

@@ -1,11 +1,9 @@
-* BAUM read path for the model bench: the sequencer, ctl, rowdec and replica around column 0, with the other 15 columns
-* as gate loads. Hand-written. Instance and net names follow baum and core (xcore.xc0, xcore.rwl15, xcore.sae, rd,
-* rdone), so the access stimulus's .ic and the delay script's probes apply unchanged. The column sits on a supply of
-* its own (vcol), so that a bench can take one column's share of the energy apart from the periphery's.
+* BAUM read path for the model bench: column 0 with the macro's periphery, named as in baum
 .include rowdec.spice
 .include replica.spice
 .include column_loads.spice
 
+* column 0 on a supply of its own (vcol), for its share of the energy
 .subckt core_slice aq0 aq1 aq2 aq3 rd wr mode_q dq0 q0 rdone vdd vcol vss
 Xctl rd wr rdone rrwl ww_far mode_q wl_en pre_c_n pre_c wen_c sae saeb tap vdd vss ctl
 Xrow aq0 aq1 aq2 aq3 wl_en rd wr
@@ -29,5 +27,6 @@ Xseq clk rst_n ce we mode a0 a1 a2 a3
 + rd wr mode_q aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + vddc vss baum_seq
+* xcore as in baum, so that the access stimulus's .ic and the delay script's probes apply
 Xcore aq0 aq1 aq2 aq3 rd wr mode_q dq0 q0 rdone vdd vcol vss core_slice
 .ends baum_slice
