@@ -1,10 +1,6 @@
 * column_rw: the column written and read back on the short bench, a checkerboard into its 16 rows, then the inverse
-* The listed column (its extracted netlist once it is drawn) sits in netlist/shortbench.spice, driven by the macro's
-* own ctl, rowdec and replica and loaded with the other 15 columns' gates. The mode follows the supply {vdd}: LOW
-* (20 ns cycle, tap on) below 1.5 V, FAST (10 ns) above. The stimulus is the sequencer's outputs for the checker
-* schedule (benches/stim/column_rw.spice); q is written to q.txt and the period to period_ns.txt for
-* meas/readback.tcl, which prints bits_ok (of 32).
 .param sup={vdd}
+* LOW (20 ns cycle, tap on) below 1.5 V, FAST (10 ns) above
 .param fast='sup > 1.5 ? 1 : 0'
 .param per='fast==1 ? 10n : 20n'
 .param tr=150p
@@ -14,6 +10,7 @@
 Vsup vdd 0 'sup'
 Vdrv vdrv 0 'sup'
 Vmode mode_s 0 'fast==1 ? sup : 0'
+* the sequencer's outputs for the checker schedule
 .include stim/column_rw.spice
 
 xh rd_s wr_s a0_s a1_s a2_s a3_s mode_s d_s
@@ -28,10 +25,10 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 .control
 set num_threads=1
 save v(vdd) v(q0)
-* The step bound is the pattern benches' 0.2 ns; the stop time is kept off the cycle grid, since a run stopped exactly
-* on it can end in "timestep too small" (doc/notes/tran-last-step.md).
+* The stop time is kept off the cycle grid, because a run stopped exactly on it can end in "timestep too small".
 let x = tstop_c + 37.3e-12
 tran 0.2n $&x
+* q and the period for meas/readback.tcl
 set wr_singlescale
 set wr_vecnames
 wrdata q.txt v(vdd) v(q0)

@@ -1,9 +1,4 @@
-* corners: saturation current of a standard nfet_01v8 and pfet_01v8 (W = 1 um, L = 0.15 um, |VGS| = |VDS| = vdd) at
-* the corner, each against its value at tt (design review DR6: the kit's section "sf" makes the NMOS fast and the PMOS
-* slow, so the corner snfp must take "fs" and fnsp "sf"; this bench shows which device each corner makes slow or fast).
-* The rows run it at 1.8 V and 27 C at every corner, so that only the process moves.
-* idn_tt and idp_tt are this bench's own figures at tt, 1.8 V, 27 C (signoff sim signoff/baum.toml corners --corner tt,
-* schematic, 2026-12-25); the tt row holds the bench to them.
+* corners: saturation current of an nfet_01v8 and a pfet_01v8 at the corner against tt
 Vdn dn 0 {vdd}
 Vgn gn 0 {vdd}
 XMN dn gn 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -12,8 +7,10 @@ Vgp gp 0 0
 Vdp dp 0 0
 XMP dp gp sp sp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 .control
+* this bench's own figures at tt, 1.8 V, 27 C (signoff sim signoff/baum.toml corners --corner tt, schematic, 2026-12-25)
 let idn_tt = 501.05
 let idp_tt = 200.75
+* |VGS| = |VDS| = vdd; the rows run at 1.8 V and 27 C, so that only the process moves (DR6)
 op
 let idn_ua = -i(Vdn) * 1e6
 let idp_ua = i(Vdp) * 1e6

@@ -1,21 +1,15 @@
-* energy: read energy of a 16-bit word of the whole BAUM macro, sequencer excluded (its kit cells are on vddc).
-* LOW mode (T = 20 ns) from the corner's {vlow}: word 0 holds all zeros and word 15 all ones; word 0 is read (every q
-* to 0), then word 15 (every bitline discharges and every q rises: the measured read), then two idle clocks.
-* e_read_pj is vlow times the vdd charge over the read's cycle (from 0.5 ns before its clock edge), less the leakage
-* charge of a cycle (mean i(vdd) over the idle cycles). The charge of each phase of the read is printed beside it:
-* decode (clock to the far-end RWL of row 15), bitlines (RWL to rdone), sense (rdone to the last q) and restore (the
-* rest of the cycle: wordline off, precharge).
+* energy: read energy of a 16-bit word of the whole BAUM macro in LOW mode, sequencer excluded
 .include ../netlist/baum.spice
 .include pins.spice
+* word 0 (all zeros) is read, then word 15 (all ones), the measured is read, then two idle clocks
 .include stim/energy.spice
 Vdd  vdd  0 {vlow}
 Vddc vddc 0 {vlow}
 Vdrv vdrv 0 {vlow}
 .save v(vdd) i(Vdd) v(clk) v(xdut.rdone) v(xdut.xcore.rwl15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* trtol = 1 (ngspice's default is 7) lets truncation-error control place the steps on the read's edges, in place of a
-* small step bound; the bound stays at 0.2 ns, with which no run of full steps ends a hair short of a clock edge or
-* the stop time (doc/notes/tran-last-step.md, doc/notes/ci-budget.md).
+* trtol = 1 (ngspice's default is 7) places the steps on the read's edges in place of a small step bound. The bound
+* stays at 0.2 ns, with which no run of full steps ends a hair short of a clock edge or the stop time.
 .options trtol=1
 .tran 0.2n 180n
 .control
@@ -37,6 +31,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tq = tq$b
   end
 end
+* e_read_pj: vlow times the read cycle's charge less a cycle's leakage
+* phases: decode (to rwl15's far end), bitlines (to rdone), sense (to the last q), restore (the rest)
 meas tran ileak avg i(Vdd) from=$&l0 to=$&l1
 meas tran qall integ i(Vdd) from=$&t0 to=$&t1
 meas tran qdec integ i(Vdd) from=$&t0 to=$&twl

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# The model bench: block runs at signoff's corner give the timed model's stages and energies, the model runs the
-# access schedule in Icarus, and the macro's own access decks run at the same corner; the model's error is printed.
+# The model bench: the timed model's stages from block runs, against the macro's access runs at one corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches stim.tcl]

@@ -1,6 +1,4 @@
-// The model's run of a macro bench's schedule: the same cycles as the deck's stimulus (reset in cycle 0, the mode set
-// on the idle clock of cycle 1, accesses from cycle 2; inputs change at the cycle's start, clk rises half a period
-// later), and every change of q printed as "q TIME_NS WORD" for the model bench.
+// The timed model's run of a macro bench's schedule, in the deck's cycles
 `timescale 1ns / 1ps
 
 module model_access #(
@@ -30,6 +28,7 @@ module model_access #(
     forever #(PERIOD_NS / 2) clk = ~clk;
   end
 
+  // every change of q, for the model bench
   always @(q) $display("q %.4f %h", $realtime, q);
 
   initial begin

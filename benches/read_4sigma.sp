@@ -1,16 +1,4 @@
 * read_4sigma: a cell 4 sigma weak in Iread in the farthest row, read on the short bench in one mode
-* The cell is row 15 of the schematic column column_sch, whose rbl carries that subcircuit's rbl_wire. Two reads
-* back to back in each of two runs: data = 1 (row 15 stores the 1 that must discharge rbl, rows 0-14 store 0, the
-* slow read) and data = 0 (row 15 stores 0, rows 0-14 store 1 and leak). The first read is row 14, which stores the
-* other value, so that q must move on the second read, which is the one judged.
-*
-* Parameters: fast (1 FAST from vdd, 10 ns cycle; 0 LOW from vlow, 20 ns), worst (1: sense, rdet and the two replica
-* cells at their 3-sigma worst too; 0: left to the run's mismatch samples, for read_4sigma_mc), both (1: both data
-* runs; 0: the data = 1 run alone, the slow read).
-* Figures: bits_ok (second reads right, of 2, or of 1 with both = 0), first_ok (first reads right, likewise),
-* margin_ns (rbl crossing the sense trip to sae at 50 %, second read of data 1), t_rdone_ns (rrwl 50 % to rdone
-* 50 %, same read), r2_lag_ps (rrwl 50 % after rwl15 50 %, same read: rule R2), iread_ratio (the weak stack's DC Iread over the nominal stack's, rwl and rbl at the supply, q high)
-* beside iread_lin (1 - 4 s, with s from 1-sigma steps of each device at the same bias).
 .param fast=1
 .param worst=1
 .param both=1
@@ -26,12 +14,8 @@
 * largest time step: LOW's edges are twice as slow
 .csparam tstep_c='fast==1 ? 20p : 40p'
 
-* ---- Weak-cell shifts. The kit's nfet_01v8 subcircuit passes its VTH shift to the BSIM4 instance inside as
-* delvto (corner shift plus mismatch draw, times size factors), so the bench alters that instance parameter by name.
-* sigma_VTH from the kit's Pelgrom coefficient and size factors: RPG 0.78/0.35 11.6 mV, RPD 0.56/1.0 7.3 mV.
-* model/stack_sigma.tcl at every corner and mode supply (ff at 1.98 V excepted, whose fit fails) gives A/B of 0.97
-* to 1.12; the most likely 4-sigma point then lies at RPG +39.0 to +40.4 mV and RPD +14.3 to +15.8 mV. One point
-* serves every corner: its length is exactly 4 sigma, and its loss in Iread is within 0.1 % of 4 s at each.
+* ---- weak-cell shifts on delvto of the kit's BSIM4 instance
+* one 4-sigma point serves every corner, within 0.1 % of 4 s in Iread at each; 1-sigma steps for the DC check
 .param dvt_pg=0.0396
 .param dvt_pd=0.0152
 .param sig_pg=0.0116
@@ -44,12 +28,10 @@
 .csparam c_sig_pg=sig_pg
 .csparam c_sig_pd=sig_pd
 .csparam c_worst=worst
+* both = 0 runs the slow read (data = 1) alone
 .csparam c_both=both
-* Sense, rdet and replica at 3 sigma (worst = 1). The trip's sensitivities at tt (DC, 1.25 and 1.8 V) are 0.60 and
-* 0.56 to the long nfet's VTH (sigma 9.6 mV) and 0.27 and 0.25 to the lvt pfet's (sigma 28.4 mV), so sigma_trip is
-* 8.9 to 9.6 mV and its most likely 3-sigma point moves the nfet by 17.3 mV and the pfet by 68 mV: both towards a
-* lower trip in the sense (later) and a higher one in rdet (earlier). A positive delvto strengthens a pfet.
-* Each replica cell moves by 3/sqrt(2) of the weak cell's unit shift the other way (their mean current 3 sigma high).
+* sense, rdet and replica at 3 sigma with worst = 1: the trip's most likely point, later in the sense and earlier in
+* rdet, and the replica cells 3/sqrt(2) unit shifts strong. Note that a positive delvto strengthens a pfet.
 .csparam c_trip_n=0.0173
 .csparam c_trip_p=0.068
 .csparam c_rep_pg=-0.0210

@@ -1,6 +1,6 @@
 * read_stack: read current of one bitcell's read stack, q high, rwl and rbl at the LOW supply (DC)
-* The 6T core is held by .ic-free forcing: q is driven to vlow and qb to 0 through the cell's own ports.
 Vs   vdd 0 {vlow}
+* the 6T core forced through the cell's own ports, q high
 Vq   q   0 {vlow}
 Vqb  qb  0 0
 Vrwl rwl 0 {vlow}

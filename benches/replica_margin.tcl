@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
-# The model's replica margin: in each mode, rdone against the time at which a cell 4 sigma weak in Iread brings its
-# read bitline to the sense's trip, from the replica's and the column's own block run (unit_replica) at signoff's
-# corner. No whole-macro run, so that a planted fault aimed here reruns only the block run.
+# The model's replica margin: rdone against a 4-sigma weak cell's trip, from unit_replica's run
 
+# Only the block run, so that a fault aimed here reruns nothing larger
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval margin {

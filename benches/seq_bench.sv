@@ -1,6 +1,4 @@
-// Self-checking bench of the sequencer inside the timed model. A scoreboard keeps its own copy of the array and, for
-// every read, the word and the time at which q must change (the clock edge plus the model's stages in the present
-// mode); any other change of q, a wrong word or a late or early edge is a failure. The bench prints "failures = N".
+// Self-checking bench of the sequencer inside the timed model; prints "failures = N"
 `timescale 1ns / 1ps
 
 module seq_bench;
@@ -66,7 +64,7 @@ module seq_bench;
     misuse_case("FAST mode at a LOW supply", 1, 0, 1, 2);
   endtask
 
-  // scoreboard
+  // scoreboard: its own copy of the array, and for every read the word and the time at which q must change
   int failures = 0, checked = 0, issued = 0;
   logic [15:0] array[16];
   real expect_time[$];

@@ -1,7 +1,4 @@
-* standby: leakage of the whole BAUM macro with the clock stopped, sequencer excluded (its kit cells are on vddc).
-* LOW mode (T = 20 ns) from the corner's {vlow}: every word is written all zeros, then all ones, then the checkerboard;
-* after each fill the clock stops for three cycles, and the mean i(vdd) over the last two of them is that fill's
-* leakage. i_leak_ua is the worst of the three. The row takes ff, 70 C, 1.35 V.
+* standby: leakage of the whole BAUM macro with the clock stopped in LOW mode, sequencer excluded
 .include ../netlist/baum.spice
 .include pins.spice
 .include stim/standby.spice
@@ -13,6 +10,7 @@ Vdrv vdrv 0 {vlow}
 .control
 run
 let per = 20n
+* leakage of each fill (zeros, ones, checkerboard) over the last two of three stopped cycles; i_leak_ua is the worst
 * fill f: writes in cycles 2 + 19 f to 17 + 19 f, the clock stopped in cycles 18 + 19 f to 20 + 19 f
 let a0 = 19 * per
 let b0 = 21 * per

@@ -1,24 +1,4 @@
-* unit_column: one BAUM column (netlist/column.spice) written and read in FAST mode (from vdd) and then in LOW mode
-* (from vlow): C_rbl by charge, write 1 into row 15 and read it (q rises), write 0 and read it (q falls).
-* Drivers: every control input of the column comes from a kit sky130_fd_sc_hd__buf_2 fed by a PWL with 150 ps edges
-* on its own supply (vdrv); the wordlines of row 15 come from an ideal-edge PWL through a kit buffer chain
-* (buf_2 then buf_4, about a wordline driver's strength), loaded with the other 15 columns of the row; the other
-* wordlines are held low by kit buffers. q drives a kit inv_1 input and 10 fF of wire.
-* Loads for the row-wide lines (other 15 columns and the row's wire, estimates):
-*   rwl: 15 RPG gates (0.78/0.35, about 3 fF each) + 93 um of wire (18.6 fF)         -> 64 fF
-*   wwl: 30 PG gates (0.42/0.15, about 0.7 fF each) + 18.6 fF                        -> 40 fF
-*   sae, saeb: 15 latches' clocked-inverter gates (about 1.5 fF each) + 18.6 fF      -> 41 fF
-*   pre_c: 15 sense headers (1.26/0.18, about 2.4 fF each) + 18.6 fF                  -> 55 fF
-*   pre_c_n: 15 rbl precharge gates (0.84/0.15, about 1.6 fF each) + 18.6 fF          -> 43 fF
-*   wen_c: 15 x (2 precharge gates + 2 driver gates, about 4.4 fF) + 18.6 fF           -> 85 fF
-* Figures (suffix _fast from vdd, _low from vlow): c_rbl_ff (charge method: a 0.5*ts ns current step into rbl with
-* the precharge and every wordline off), t_write_ns (wen_c at the column 50 % to the pulled write bitline at 0.1 supply,
-* worst of the two writes), t_flip_ns (wwl 50 % to the cell's q crossing 50 %, worst of the two writes), t_pre_ns
-* (pre_c_n 50 % fall to rbl at 0.9 supply after the read of 1; rbl_lo_v is where rbl started), t_rwl_trip_ns (rwl 50 % to
-* rbl crossing the sense inverter's output, the bitline time), t_sn_ns (that crossing to sn at 50 %), t_cq_ns (sae 50 %
-* to q 50 %, worst of both reads), t_rbl_to_q_ns = t_sn_ns + t_cq_ns (rbl crossing to q, with sae arriving as sn settles),
-* rbl_min0_v (lowest rbl while reading the stored 0 against 15 cells storing 1: R6), v_trip (rbl at the crossing),
-* q_read1_v and q_read0_v (q after each read), bits_ok (reads right, of 2).
+* unit_column: one BAUM column written and read in FAST and then in LOW mode
 .param mode=0
 .param sup='mode==1 ? vlow : vdd'
 .param ts='mode==1 ? 2 : 1'
@@ -39,9 +19,9 @@ xqload q 0 0 vdrv vdrv qn sky130_fd_sc_hd__inv_1
 cq q 0 10f
 
 * ---- control inputs: PWL (150 ps edges) -> buf_2 on vdrv
-* times in units of ts ns: C_rbl window 0.3-1.4; write 1: d 2.0, wen_c 2.5-5.5, wwl15 3.0-5.0;
-* read: pre_c_n off 6.0-9.0, rwl15 6.5-8.5, sae 8.3-9.5; write 0: d 10.5, wen_c 11.0-14.0, wwl15 11.5-13.5;
-* read: pre_c_n off 14.5-17.5, rwl15 15.0-17.0, sae 16.8-18.0.
+* times in units of ts ns: C_rbl window 0.3-1.4, write 1 (d 2.0, wen_c 2.5-5.5, wwl15 3.0-5.0),
+* read (pre_c_n off 6.0-9.0, rwl15 6.5-8.5, sae 8.3-9.5), write 0 (d 10.5, wen_c 11.0-14.0, wwl15 11.5-13.5),
+* read (pre_c_n off 14.5-17.5, rwl15 15.0-17.0, sae 16.8-18.0)
 vpre pre_in 0 PWL(0 0 '0.3n*ts' 0 '0.3n*ts+tr' 'sup' '1.4n*ts' 'sup' '1.4n*ts+tr' 0
 + '6.0n*ts' 0 '6.0n*ts+tr' 'sup' '9.0n*ts' 'sup' '9.0n*ts+tr' 0
 + '14.5n*ts' 0 '14.5n*ts+tr' 'sup' '17.5n*ts' 'sup' '17.5n*ts+tr' 0)
@@ -62,6 +42,7 @@ xbd d_in 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_2
 xbsaeb sae_in 0 0 vdrv vdrv saeb sky130_fd_sc_hd__inv_2
 xbprc pre_in 0 0 vdrv vdrv pre_c sky130_fd_sc_hd__inv_2
+* the other 15 columns' gates and the row's wire, estimates
 cpre pre_c_n 0 43f
 cwen wen_c 0 85f
 csae sae 0 41f
@@ -108,7 +89,7 @@ xlw12 lo_in 0 0 vdrv vdrv wwl12 sky130_fd_sc_hd__buf_2
 xlw13 lo_in 0 0 vdrv vdrv wwl13 sky130_fd_sc_hd__buf_2
 xlw14 lo_in 0 0 vdrv vdrv wwl14 sky130_fd_sc_hd__buf_2
 
-* ---- C_rbl by charge: a current step out of rbl while every wordline and the precharge are off (measurement only)
+* ---- C_rbl by charge: a current step out of rbl, everything off
 iinj xcol.rbl 0 PWL(0 0 '0.6n*ts' 0 '0.6n*ts+1p' 'iinj' '1.1n*ts' 'iinj' '1.1n*ts+1p' 0)
 
 * ---- known start: row 15 stores 0, rows 0-14 store 1 (the leakiest neighbours for the read of 0), latch holds q = 0

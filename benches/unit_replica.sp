@@ -1,31 +1,9 @@
-* unit_replica: the BAUM replica column (netlist/replica.spice) beside one BAUM column (netlist/column.spice), in FAST
-* mode (from vdd, 10 ns cycle, tap low) and then in LOW mode (from vlow, 20 ns cycle, tap high): the replica's load by
-* charge, two back-to-back reads, and the column's read of a stored 1 under the same wordline edge for comparison.
-* Drivers: pre_c_n comes from a kit sky130_fd_sc_hd__buf_2 fed by a PWL with 150 ps edges on its own supply (vdrv);
-* tap comes from the macro's own ctl, whose mode_q a buf_2 holds (its other inputs low, its other outputs unloaded); rrwl and the column's rwl15 each come from an ideal-edge PWL through a kit buf_2 then buf_4 (about a wordline
-* driver's strength), each loaded like a row (64 fF: 15 more RPG gates 0.78/0.35 of about 3 fF and the row's wire, as unit_column). rdone drives
-* a kit inv_1 input and 10 fF of wire (its run to ctl and the sequencer). The column's other inputs are held by kit
-* buf_2s: its other wordlines, wen_c (write bitlines precharged, drivers off), sae and d low.
-* The column's row 15 stores 1 (its cell discharges rbl), rows 0-14 store 0 (no leakage helps: the slow read).
-* Timeline, in units of ts ns (ts = 1 FAST, 2 LOW): read 1 from the idle state: precharge off 1.0, wordlines 1.2-3.4 at
-* the buffer input, precharge on 3.8; read 2 one cycle later: 11.0, 11.2-13.4, 13.8; charge window 19.0-20.4
-* (precharge off, current steps 19.2-20.2 into rrbl and rbl); stop 20.3.
-* Figures (suffix _fast from vdd, _low from vlow):
-*   c_rep_ff, c_rbl_ff: rrbl's and rbl's load by charge over the first 0.25-0.3 of the supply below it
-*   rep_ratio: c_rep / (Nr c_rbl), Nr = 2, against rep_need, the replica rule's factor at this supply with the
-*     design's s (3 % FAST, 3.5 % LOW: Monte Carlo 1.92 % at tt 1.3 V, with room for the slow corners), sigma_trip 15 mV, trip 0.6 supply, m = 0.1; rep_margin_pct = 100 (ratio/need - 1).
-*     The rule is to hold at cap = low; this bench shows the corner it is run at.
-*   t_rdone_ns, t_rdone2_ns: rrwl 50 % to rdone 50 %, first and second read; t_rdone_drift_pct = 100 (t2/t1 - 1)
-*   t_rrbl_trip_ns: rrwl 50 % to rrbl crossing rdet's inverter output; t_col_trip_ns: rwl15 50 % to rbl crossing the
-*     sense inverter's output (unit_column's t_rwl_trip_ns); trip_ratio = t_rrbl_trip / t_col_trip
-*   plate_min_v, plate_max_v: the tap plate's extremes over the reads; rrbl_pre1_v, rrbl_pre2_v: rrbl as each read starts
-*   t_pre_rep_ns: pre_c_n 50 % fall after read 1 to rrbl at 0.9 supply; rdone_ok: rdone low before each read and high
-*     after it (of 4)
+* unit_replica: the BAUM replica column beside one column, in FAST and then in LOW mode
 .param low=0
 .param sup='low==1 ? vlow : vdd'
 .param ts='low==1 ? 2 : 1'
 .param tr=150p
-* charge steps: 6 uA per volt of supply (rbl) and 4 x that times the rule's factor (rrbl), for 1 ts ns: about 0.3 supply
+* charge steps for 1 ts ns, about 0.3 of the supply: rrbl's is 4 times rbl's times the rule's factor
 .param icol='6u*sup/ts'
 .param irep='low==1 ? 29u*sup/ts : 22.5u*sup/ts'
 
@@ -47,6 +25,8 @@ xqload q 0 0 vdrv vdrv qn sky130_fd_sc_hd__inv_1
 cq q 0 10f
 
 * ---- control inputs: PWL (150 ps edges) -> buf_2 on vdrv
+* times in units of ts ns: read 1 (precharge off 1.0, wordlines 1.2-3.4, precharge on 3.8), read 2 one cycle later,
+* charge window 19.0-20.4 with the current steps 19.2-20.2, stop 20.3
 vpre pre_in 0 PWL(0 0 '1.0n*ts' 0 '1.0n*ts+tr' 'sup' '3.8n*ts' 'sup' '3.8n*ts+tr' 0
 + '11.0n*ts' 0 '11.0n*ts+tr' 'sup' '13.8n*ts' 'sup' '13.8n*ts+tr' 0
 + '19.0n*ts' 0 '19.0n*ts+tr' 'sup' '20.4n*ts' 'sup')
@@ -61,7 +41,7 @@ xbprc pre_c_n 0 0 vdrv vdrv pre_c sky130_fd_sc_hd__inv_2
 xbmode mode_in 0 0 vdrv vdrv mode_q sky130_fd_sc_hd__buf_2
 xblo lo_in 0 0 vdrv vdrv lo sky130_fd_sc_hd__buf_2
 xctl lo lo lo lo lo mode_q ctl_wl_en ctl_pre_c_n ctl_pre_c ctl_wen_c ctl_sae ctl_saeb tap vdd 0 ctl
-* pre_c_n: 15 more columns' precharge gates and the row's wire (unit_column's 43 fF); tap: its wire from ctl
+* pre_c_n: 15 more columns' precharge gates and the row's wire; tap: its wire from ctl
 cpre pre_c_n 0 43f
 ctap tap 0 5f
 
@@ -111,7 +91,7 @@ xlw13 lo_in 0 0 vdrv vdrv wwl13 sky130_fd_sc_hd__buf_2
 xlw14 lo_in 0 0 vdrv vdrv wwl14 sky130_fd_sc_hd__buf_2
 xlw15 lo_in 0 0 vdrv vdrv wwl15 sky130_fd_sc_hd__buf_2
 
-* ---- load by charge: current steps out of rrbl and rbl while the precharge and the wordlines are off (measurement only)
+* ---- load by charge: current steps out of rrbl and rbl, everything off
 irep xrep.rrbl 0 PWL(0 0 '19.2n*ts' 0 '19.2n*ts+1p' 'irep' '20.2n*ts' 'irep' '20.2n*ts+1p' 0)
 icol xcol.rbl 0 PWL(0 0 '19.2n*ts' 0 '19.2n*ts+1p' 'icol' '20.2n*ts' 'icol' '20.2n*ts+1p' 0)
 
@@ -127,6 +107,7 @@ icol xcol.rbl 0 PWL(0 0 '19.2n*ts' 0 '19.2n*ts+1p' 'icol' '20.2n*ts' 'icol' '20.
 
 .control
 set num_threads=1
+* replica rule: Nr, m and sigma_trip
 let nr = 2
 let mm = 0.1
 let sgt = 0.015
@@ -134,6 +115,7 @@ save v(xrep.rrbl) v(xrep.xtap.plate) v(xrep.xdet.dn) v(rdone) v(rrwl) v(pre_c_n)
 + v(xcol.rbl) v(xcol.xsa.sn) v(rwl15) v(vdd)
 
 * ---- FAST, from vdd
+* s of 3 % FAST and 3.5 % LOW against the Monte Carlo's 1.92 % at tt, 1.3 V, to leave room for the slow corners
 let ts = 1
 let ss = 0.03
 let tu = 1e-9*ts

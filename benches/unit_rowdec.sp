@@ -1,16 +1,7 @@
-* unit_rowdec: ctl and rowdec (with its dummy row) alone, from {vdd}: a read of row 0; a read of row 15 whose address
-* moves from 0 to 15 at the same instant as rd rises (both come from flops on one clock edge: design review DR11, the old
-* row must not pulse); then a write of row 15.
-* Drivers: rd, wr, rdone, mode_q and the address come from kit buf_2 cells fed by PWL sources with 150 ps edges on their
-* own supply vdrv. Loads: rows 0 and 15 carry their cells' gates as one kit device a line, as the short bench's column
-* loads (rwl: 16 RPG gates 0.78/0.35; wwl: 32 PG gates 0.42/0.15); ctl's outputs carry the 16 columns' gates and wire as
-* estimates (pre_c_n 45 fF, wen_c 90 fF, sae 40 fF), tap 3 fF.
-* Figures: t_wl_ns (rd 50 % to rwl15 50 %, rising, second read), t_rrwl_lag_ns (rrwl 50 % after rwl15 50 %, rule R2: must be > 0),
-* t_pre_lead_ns (pre_c_n 50 % rising before rwl15 10 % rising, R3: > 0), t_r7_ns (wen_c 50 % falling after wwl15 falls
-* to 0.1 vdd, R7: > 0), t_wwl_ns (wr 50 % to wwl15 50 %), v_rwl0_glitch (the old row 0's peak during the second read, below 0.1 vdd: DR11), v_rwl3_max (a row never
-* selected).
+* unit_rowdec: ctl and rowdec with its dummy row alone, from {vdd}
 Vdd  vdd  0 {vdd}
 Vdrv vdrv 0 {vdd}
+* reads of rows 0 and 15, the address moving with rd's second rise as both leave one clock edge (DR11), a write
 Va_s  a_s  0 pwl(0 0 8n 0 8.15n {vdd})
 Vrd_s rd_s 0 pwl(0 0 2n 0 2.15n {vdd} 5n {vdd} 5.15n 0 8n 0 8.15n {vdd} 11n {vdd} 11.15n 0)
 Vwr_s wr_s 0 pwl(0 0 14n 0 14.15n {vdd} 19n {vdd} 19.15n 0)
@@ -30,10 +21,12 @@ Xrow aq0 aq1 aq2 aq3 wl_en rd wr
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rrwl ww_far vdd 0 rowdec
 .include ../netlist/rowdec.spice
+* rows 0 and 15: their cells' gates as one kit device a line
 xgr0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=12.48 ad='12.48*0.29' as='12.48*0.29' pd='2*(12.48+0.29)' ps='2*(12.48+0.29)'
 xgr15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 l=0.35 w=12.48 ad='12.48*0.29' as='12.48*0.29' pd='2*(12.48+0.29)' ps='2*(12.48+0.29)'
 xgw0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 ad='13.44*0.29' as='13.44*0.29' pd='2*(13.44+0.29)' ps='2*(13.44+0.29)'
 xgw15 0 wwl15 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 ad='13.44*0.29' as='13.44*0.29' pd='2*(13.44+0.29)' ps='2*(13.44+0.29)'
+* ctl's outputs: 16 columns' gates and wire, estimates
 Cpc pre_c_n 0 45f
 Cwe wen_c 0 90f
 Csae sae 0 40f

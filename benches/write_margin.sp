@@ -1,20 +1,12 @@
 * write_margin: write trip of 16 bitcells, each its own mismatch draw, at the supply {vdd}
-* With wwl at the supply, one write bitline is lowered from the supply to 0 V while the other stays at the supply;
-* each cell starts holding the opposite value and flips where its stored node falls through half the supply. Eight
-* cells store 1 and are written 0 through wbl (pass gate PGL against pull-up PUL), eight store 0 and are written 1
-* through wblb (PGR against PUR). The bitline falls so that each cell stays on its stored branch until it flips (a
-* rise from 0 V would follow the written branch and find the far end of the hysteresis instead).
-* The fall is a 200 ns ramp, slow enough to be DC (about 6 mV a nanosecond, against flips of well under a nanosecond),
-* in place of a DC sweep: ngspice solves each flip's sweep point again from scratch, which loses the other cells'
-* branches and took 12 s a run with one sweep a cell.
-* The waveforms go to flip.txt, where meas/flip.tcl finds each cell's flip point and prints wtp_v (the lowest of the
-* 16, bitline volts), wtp_rel (over the supply), drive_low_v (the write driver's low level against a cell at full
-* strength) and wtp_margin_rel ((wtp_v - drive_low_v) over the supply).
 .param sup={vdd}
 Vdd vdd 0 'sup'
 Vwwl wwl 0 'sup'
 Vhi hi 0 'sup'
+* The bitline falls from the supply in 200 ns, slow enough to be DC, so that each cell stays on its stored branch
+* until it flips. A rise from 0 V would follow the written branch and find the far end of the hysteresis instead.
 Vbl bl 0 PWL(0 'sup' 1n 'sup' 201n 0)
+* eight cells written 0 through wbl (PGL against PUL), eight written 1 through wblb (PGR against PUR)
 xa0 bl hi rbl0 wwl 0 qa0 qba0 vdd 0 bitcell
 xa1 bl hi rbl1 wwl 0 qa1 qba1 vdd 0 bitcell
 xa2 bl hi rbl2 wwl 0 qa2 qba2 vdd 0 bitcell
@@ -40,8 +32,7 @@ vrbl4 rbl4 0 'sup'
 vrbl5 rbl5 0 'sup'
 vrbl6 rbl6 0 'sup'
 vrbl7 rbl7 0 'sup'
-* The write driver's own low level: wdrv with d low and wen_c at the supply, holding wbl against one more cell whose
-* node q is forced to the supply, so that its pass gate draws the most it can
+* write driver's low level: wbl held against a cell whose q is forced to the supply, its pass gate at full strength
 Vdlo dlo 0 0
 Vqf qf 0 'sup'
 xdrv dlo hi dwbl dwblb vdd 0 wdrv
@@ -62,6 +53,7 @@ set num_threads=1
 tran 0.1n 202n 0 0.5n
 set wr_singlescale
 set wr_vecnames
+* flip points for meas/flip.tcl
 wrdata flip.txt v(bl) v(vdd) v(dwbl) v(qa0) v(qa1) v(qa2) v(qa3) v(qa4) v(qa5) v(qa6) v(qa7) v(qbb0) v(qbb1) v(qbb2) v(qbb3) v(qbb4) v(qbb5) v(qbb6) v(qbb7)
 .endc
 .end

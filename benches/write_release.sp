@@ -1,11 +1,4 @@
 * write_release: a cell weak for writing, written and read back on the short bench, in one mode
-* Row 15 of the schematic column column_sch has both write pass gates 3 sigma weak and both pull-ups 3 sigma strong,
-* so it flips slowly and would flip back if the write drivers let go while its WWL is still high (design review DR1,
-* rule R7). It starts at 1, is written 0 and read, then written 1 and read.
-* Parameters: fast (1 FAST from vdd, 10 ns cycle; 0 LOW from vlow, 20 ns).
-* Figures: bits_ok (reads right, of 2), t_release_ns (the earlier of the two writes: wwl15 falling through 0.1 of
-* the supply to wen_c falling through half of it; R7 needs it positive), q15_low_v and q15_high_v (the cell's node
-* one cycle after each write).
 .param fast=1
 .param data=1
 .param sup='fast==1 ? vdd : vlow'
@@ -15,9 +8,8 @@
 .param rdw='0.45*per'
 .csparam per_c=per
 .csparam t1_c=t1
-* sigma_VTH from the kit's Pelgrom coefficients and size factors: write pass gate nfet_01v8 0.42/0.15 55.4 mV,
-* pull-up pfet_01v8_hvt 0.42/0.15 21.9 mV; each 3 sigma, the pass gates up and the pull-ups stronger (a positive
-* delvto lowers a pfet's threshold magnitude)
+* row 15 weak for writing: both pass gates 3 sigma weak and both pull-ups 3 sigma strong (DR1, R7)
+* Note that a positive delvto strengthens a pfet.
 .csparam c_pg=0.166
 .csparam c_pu=0.0657
 

@@ -1,5 +1,4 @@
 * BAUM column under its own name, so that a mismatch bench reaches one cell's devices by name
-* rbl_wire: every capacitor on rbl in the drawn column's extraction, couplings counted whole
 .subckt column_sch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n pre_c wen_c sae saeb d q vdd vss
 + rbl_wire=10.1f
@@ -23,6 +22,7 @@ xb15 wbl wblb rbl wwl15 rwl15 q15 qb15 vdd vss bitcell
 xpre rbl wbl wblb pre_c_n wen_c vdd blpre
 xwd d wen_c wbl wblb vdd vss wdrv
 xsa rbl sae saeb pre_c q vdd vss sense
+* rbl_wire: every capacitor on rbl in the drawn column's extraction, couplings counted whole
 cwrbl rbl vss {rbl_wire}
 cwwbl wbl vss 8.3f
 cwwblb wblb vss 8.3f
