@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Datasheet curves: a row's figure against supply from signoff's runs, kept as a CSV and plotted by gnuplot.
-#
-#   tclsh meas/curves.tcl access|energy [--plot-only] [-j CORES]
+# Datasheet curves: a row's figure against supply from signoff's runs, kept as a CSV and plotted by gnuplot
 
 namespace eval curves {
     variable root [file dirname [file dirname [file normalize [info script]]]]

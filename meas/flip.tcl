@@ -1,21 +1,12 @@
 #!/usr/bin/env tclsh
-# Write trip of the write_margin bench: the bitline voltage at which each cell's stored node falls through half the
-# supply while the bitline falls, and the least of them against the write driver's own low level.
-#
-#   tclsh meas/flip.tcl FILE
-#
-# FILE is the deck's `wrdata` output with wr_singlescale and wr_vecnames: a header "time v(bl) v(vdd) v(dwbl)
-# v(NODE) ...", then one row of numbers a time point. v(bl) is the falling bitline, v(dwbl) the write driver's bitline
-# held low against a full-strength cell (its level in the first row is taken), and every other column a cell's stored
-# node, which must start above 0.9 of the supply. Prints wtp_v (the least flip point, V), wtp_rel (over the supply),
-# drive_low_v and wtp_margin_rel ((wtp_v - drive_low_v) over the supply). A missing or garbled file or column, a
-# bitline that does not fall, or a node that does not start high or never flips is an error (exit 1).
+# Write trip of the write_margin bench, from its flip.txt
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 namespace eval flip {}
 
-# {head rows}: the column names and the rows of numbers, in time order.
+# {head rows} of write_margin's flip.txt: the falling bitline v(bl), the driver's bitline v(dwbl) held low against a
+# full-strength cell, and the cells' stored nodes, each starting high
 proc flip::parse {path} {
     lassign [wrdata::table $path {time v(bl) v(vdd) v(dwbl)}] head rows
     if {[llength $head] < 5} { error "the file has no stored-node column" }
@@ -42,7 +33,7 @@ proc flip::point {head rows col} {
     error "$name never falls through half the supply"
 }
 
-# dict wtp_v wtp_rel drive_low_v wtp_margin_rel over parsed data.
+# dict wtp_v wtp_rel drive_low_v wtp_margin_rel: the least flip point, and its margin over the driver's low level
 proc flip::trip {parsed} {
     lassign $parsed head rows
     set ibl [lsearch -exact $head v(bl)]

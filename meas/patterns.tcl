@@ -1,7 +1,6 @@
-# The schedules and data patterns of the BAUM macro benches, shared by the stimulus generator (benches/stim.tcl) and
-# the read-back check (meas/readback.tcl). Cycle 0 of every bench holds reset, cycle 1 is the idle clock that sets the
-# mode, and the schedule's first access is cycle 2 (BAUM architecture, section 2).
+# Schedules and data patterns of the BAUM macro benches, shared by the stimulus and the read-back check
 
+# cycle 0 holds reset and cycle 1 is the idle clock that sets the mode
 namespace eval patterns {
     variable first_cycle 2
 }

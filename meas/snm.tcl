@@ -1,35 +1,12 @@
 #!/usr/bin/env tclsh
-# Hold static noise margin of a bitcell from its butterfly: the side of the largest square nested in each lobe, the
-# smaller of the two being the cell's margin. Prints snm_mv (the smaller lobe) and snm_q0_mv, snm_q1_mv (the lobes of
-# the states q = 0 and q = 1), in mV.
-#
-#   tclsh meas/snm.tcl FILE
-#
-# FILE is benches/hold.sp's `wrdata` output: a header "v-sweep qb_of_q q_of_qb", then one row a sweep point v: qb with
-# q forced to v, and q with qb forced to v. In the plane (q, qb) the two curves are
-#   A, the right inverter:  (v, qb_of_q(v))
-#   B, the left inverter:   (q_of_qb(v), v)
-#
-# Method (Seevinck's, rotated by 45 degrees): a square nested in a lobe with sides parallel to the axes touches A and B
-# at two opposite corners, which lie on one line of slope 1, q - qb = c. Along an inverter's falling curve, c rises
-# strictly on A and falls strictly on B, so each line meets each curve once, at qA(c) and qB(c), and the square between
-# the two has the side
-#   s(c) = qA(c) - qB(c)
-# (its diagonal, measured in the frame rotated by 45 degrees, over sqrt(2)). s changes sign where the curves cross: at
-# the metastable point between the lobes, and at the two stable points. s > 0 on the lobe of the state q = 0 (lower c),
-# s < 0 on that of q = 1. Between data points the curves are straight, so s(c) is piecewise linear in c with its
-# corners at the c of the data points of either curve; the largest |s| in a lobe is taken exactly at one of them.
-#
-# A lobe whose largest square is below lobe_floor (1 mV) is no lobe: it is the nanovolt sliver beyond a stable point.
-# A butterfly without exactly one lobe of each sign (curves that do not cross three times: a failed cell, or data
-# that are no butterfly) is an error. So are a missing, empty or garbled file, a missing column, a non-number, a sweep
-# that does not rise, and a curve that does not fall (c not monotonic). Errors exit 1 with a message on stderr.
+# Hold static noise margin of a bitcell from its butterfly, by Seevinck's method turned by 45 degrees
 
+# A lobe below the floor is the nanovolt sliver beyond a stable point, not a lobe.
 namespace eval snm {
     variable lobe_floor 1e-3
 }
 
-# {v qb_of_q q_of_qb}: three lists of numbers, the sweep rising.
+# {v qb_of_q q_of_qb} from hold's butterfly.txt, the sweep rising
 proc snm::parse {path} {
     if {![file readable $path]} { error "no butterfly file $path" }
     set f [open $path]; set text [read $f]; close $f
@@ -70,7 +47,7 @@ proc snm::q_at {cs qs c} {
 # {s_q0 s_q1}: the side of the largest nested square in the lobe of q = 0 and in that of q = 1, in volts.
 proc snm::lobes {v qb_of_q q_of_qb} {
     variable lobe_floor
-    # Each curve as q against c = q - qb, c rising.
+    # each curve as q against c = q - qb, c rising
     set cA {}; set qA {}
     foreach x $v y $qb_of_q { lappend cA [expr {$x - $y}]; lappend qA $x }
     set cB {}; set qB {}
@@ -82,14 +59,14 @@ proc snm::lobes {v qb_of_q q_of_qb} {
             }
         }
     }
-    # The lines q - qb = c that meet both curves, and the corners of s(c) among them.
+    # lines that meet both curves, and the corners of s(c) among them
     set cmin [expr {max([lindex $cA 0], [lindex $cB 0])}]
     set cmax [expr {min([lindex $cA end], [lindex $cB end])}]
     if {$cmin >= $cmax} { error "the two curves share no line q - qb = c: no butterfly" }
     set cs [list $cmin $cmax]
     foreach c [concat $cA $cB] { if {$c > $cmin && $c < $cmax} { lappend cs $c } }
     set cs [lsort -real -unique $cs]
-    # Runs of one sign of s, in c order, each with its largest |s|; s = 0 ends a run.
+    # runs of one sign of s in c order, each with its largest |s|
     set runs {}; set sign 0; set peak 0.0
     foreach c $cs {
         set s [expr {[q_at $cA $qA $c] - [q_at $cB $qB $c]}]

@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
-# Wiring capacitance of chosen nets in an extracted netlist (the sum of every capacitor on the net, couplings whole).
-#
-#   tclsh meas/wirecap.tcl NETLIST NET ...
-#
-# Prints one line "NET fF" a net and then "sum fF". A net with no capacitor at all, a missing file, or a netlist
-# without capacitors is an error (exit 1), so that a renamed net can't pass as 0 fF.
+# Wiring capacitance of chosen nets in an extracted netlist, couplings counted whole
 
 namespace eval wirecap {}
 
@@ -39,7 +34,8 @@ proc wirecap::totals {path} {
     return $totals
 }
 
-# list of {net fF} for the nets asked for, then {sum fF}
+# list of {net fF} for the nets asked for, then {sum fF}; a net without a capacitor fails, so that a renamed net
+# can't pass as 0 fF
 proc wirecap::report {path nets} {
     set totals [totals $path]
     set out {}

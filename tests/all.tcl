@@ -1,5 +1,4 @@
-# Runs every tcltest file tests/*.test in this process; prints "N passed, M failed" and exits non-zero if any case
-# failed, any file could not be read or ran to an error, or no case ran.
+# Runs every tests/*.test in this process and prints "N passed, M failed"
 package require tcltest 2
 namespace import tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv

@@ -1,5 +1,4 @@
-# Tests of the read charge split (meas/esplit.tcl): the column split by net, the deck's sources and measures, the
-# logs and the table's arithmetic.
+# Tests of the read charge split (meas/esplit.tcl)
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

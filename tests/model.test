@@ -1,5 +1,4 @@
-# Tests of the model bench's own measurement (benches/model.tcl). The slice tables come from
-# tests/cases/model_cases.tcl; the model logs are hand-written.
+# Tests of the model bench's own measurement (benches/model.tcl)
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

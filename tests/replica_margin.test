@@ -1,5 +1,4 @@
-# Tests of the replica margin's parse and arithmetic (benches/replica_margin.tcl), on hand-written logs in the form
-# of unit_replica's.
+# Tests of the replica margin's parse and arithmetic, on hand-written logs in unit_replica's form
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

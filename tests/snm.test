@@ -1,27 +1,4 @@
-# Tests of the hold noise margin (meas/snm.tcl) on butterflies of known answer and on bad inputs (tests/cases/snm_*).
-#
-# The known answers come from ideal piecewise-linear inverters: f(a, b) is vdd for v <= a, 0 for v >= b, and a straight
-# line between (gain g = vdd / (b - a)). The cases sample f on a grid that holds both knees, so the file is the polyline
-# exactly. Curve A is qb = f(a1, b1)(q), curve B q = f(a2, b2)(qb). With g1 g2 > 1 the square side s(c) rises along the
-# lines q - qb = c while either curve is still on a rail and falls once both are on their slopes, so the largest square of
-# the q = 0 lobe sits at the later knee, c* = max(a1 - vdd, -b2):
-#   a1 + b2 >= vdd:  s_q0 = a1 - g2 (a1 + b2 - vdd) / (1 + g2)
-#   a1 + b2 <  vdd:  s_q0 = (g1 b1 - b2) / (1 + g1)
-# and the q = 1 lobe is the q = 0 lobe of the butterfly turned by 180 degrees: (a1, b1, a2, b2) -> vdd minus (b1, a1, b2, a2).
-#   snm_sym:        vdd 1, A = B = f(0.4, 0.6), step 0.1:            a1 + b2 = 1:  400 mV in both lobes (twice 200, and
-#                   not the diagonal, 566)
-#   snm_q0_weak:    vdd 1, A = f(0.3, 0.5), B = f(0.4, 0.6), step 0.1: q0 (2.5 - 0.6) / 6 = 316.67, q1 0.5 - 0.5 / 6 = 416.67
-#   snm_q1_weak:    vdd 1, A = f(0.5, 0.7), B = f(0.4, 0.6), step 0.1: the same butterfly turned: q0 416.67, q1 316.67
-#   snm_1v25_fine:  snm_q0_weak scaled to vdd 1.25, step 0.0625 (points on the straight parts change nothing):
-#                   q0 395.83, q1 520.83
-#   snm_slivers:    snm_sym with the rails 1 and 2 uV short at the sweep's ends, so that s changes sign beyond each
-#                   stable point by a microvolt (as in a simulated butterfly): still 400 mV
-#   snm_one_lobe:   A = f(0.4, 0.6), B a weak line q = 0.7 - 0.2 qb that never reaches 0: one crossing, a failed cell
-#   snm_low_gain:   A = B = the line 0.55 - 0.1 v (gain 0.1, as a cell at a supply below retention): one crossing at
-#                   0.5 V with wide regions either side, s = 9 c / 11, in the order '-+' of no butterfly
-#   snm_rising:     qb = q, no inverter
-#   snm_garbled (a letter O in a number), snm_nan, snm_short_row (two columns), snm_swapped_header (columns named the
-#   other way round), snm_empty, snm_two_points: refused.
+# Tests of the hold noise margin (meas/snm.tcl) on butterflies of known answer and on bad inputs
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

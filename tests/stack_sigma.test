@@ -1,5 +1,4 @@
-# Tests of the read-stack model: the coefficients of Table 1 with the body effect (the second design review's
-# case 6), the kit's mismatch formula, the fits, the replica rule and the Monte Carlo readers. No simulator runs here.
+# Tests of the read-stack model; no simulator runs here
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

@@ -1,5 +1,4 @@
-# The committed bench stimulus and pin files equal what benches/stim.tcl types out now, and its edges are where the
-# bench timing says (BAUM architecture, section 5).
+# The committed stimulus and pin files are the generator's output, and their edges follow the bench timing
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

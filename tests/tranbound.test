@@ -1,5 +1,4 @@
-# Each bench's step bound against its stimulus: a run of full steps must never end a hair short of a later stimulus
-# corner or the stop time (doc/notes/tran-last-step.md).
+# Each bench's step bound against its stimulus: no run of full steps ends a hair short of a stimulus corner
 package require tcltest 2
 namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]

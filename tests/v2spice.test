@@ -1,6 +1,4 @@
-# Tests of rtl/v2spice.tcl (Yosys gate netlist -> SPICE subcircuit of kit cells). Run: tclsh tests/v2spice.test
-# Inputs in tests/cases/v2spice_*: a small known netlist and a small kit file in the kit's format, the exact SPICE
-# expected, and broken netlists that must fail with a message.
+# Tests of rtl/v2spice.tcl on a small known netlist and kit file, and on broken netlists
 package require tcltest
 namespace import ::tcltest::*
 
