@@ -1,5 +1,4 @@
-# BAUM read stack: DC runs of each device alone at a corner, and the power-law fits of Table 1 (Venugopalan et
-# al., "SRAM Read Current Variability and its Dependence on Transistor Statistics", IEEE CICC 2013).
+# BAUM read stack: DC runs of each device alone at a corner, and their power-law fits
 
 source [file join [file dirname [file normalize [info script]]] stack_sigma.tcl]
 
@@ -59,6 +58,7 @@ proc ss::sigma_VTH {coeff w l} {
 }
 
 # ===================================================================================== fits
+# power laws of Table 1 of Venugopalan et al., IEEE CICC 2013
 proc ss::check_numbers {what args} {
     foreach list $args {
         foreach x $list {

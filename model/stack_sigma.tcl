@@ -1,8 +1,8 @@
-# BAUM read-stack variability: Venugopalan et al., "SRAM Read Current Variability and its Dependence on Transistor
-# Statistics", IEEE CICC 2013, Table 1 and eq. (1), with the pass gate's body effect (design review DR5).
+# BAUM read-stack variability after Venugopalan et al., with the pass gate's body effect (DR5)
 
 namespace eval ss {}
 
+# Venugopalan et al., "SRAM Read Current Variability and its Dependence on Transistor Statistics", IEEE CICC 2013
 # Table 1: Iread through the pass gate (saturation, source at Vread)
 proc ss::Iread_PG {K alpha_sat VTH_sat VDD Vread} {
     set Vov [expr {$VDD - $VTH_sat - $Vread}]

@@ -1,17 +1,7 @@
-// BAUM sequencer: registers address, data and mode, and makes the read one-shot rd and the write pulse wr.
-// Synthesised by Yosys to sky130_fd_sc_hd (rtl/synth.tcl) and simulated as the kit's transistors on vddc.
-// BAUM architecture, section 2 (pins, operation, rules R1 to R7) and section 3 (block table).
-//
-// - aq0-3: address, taken at clk rise on every access (ce = 1); held on idle clocks, so rowdec's inputs stay still.
-// - dq0-15: write data, taken at clk rise on a write (ce = 1, we = 1).
-// - mode_q: taken from mode only on a clock with ce = 0 (the supply changes only with the clock stopped, and mode is
-//   set on an idle clock before the first access); reset puts LOW (0), whose timing is safe at a FAST supply.
-// - rd: the read one-shot, set at clk rise by ce & !we and cleared asynchronously by rdone (the replica's
-//   self-timing) or by reset; a read is over when rdone rises, however long the clock's cycle is.
-// - wr: high for the clock's high phase of a write (R5), made glitch-free by a clock-gating latch: the write
-//   enable is held in a latch that is transparent while clk is low and closed while clk is high, and wr = clk AND
-//   that latch, so wr can only change with clk. Never a bare AND of a flop's output and clk.
-// - rst_n: asynchronous, active low; every output is known while it is low (rd, wr, aq, dq, mode_q all 0).
+// The BAUM sequencer registers address, data and mode at the clock's rise and makes the read one-shot rd and the
+// write pulse wr. rd is set by a read and cleared asynchronously by rdone from the replica, so a read ends when the
+// array is done, however long the cycle is. wr is the clock's high phase of a write and can change only with clk.
+// mode is taken only on an idle clock (ce = 0), and reset puts LOW, whose timing is safe at a FAST supply.
 module baum_seq (
     input  logic clk,
     input  logic rst_n,
@@ -31,7 +21,7 @@ module baum_seq (
   logic [15:0] d_r;
   logic        wen_l;   // write enable, held by the clock-gating latch
 
-  // Address and data registers, mode register.
+  // address, data and mode registers, all 0 in reset
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       a_r    <= 4'b0;
@@ -40,17 +30,18 @@ module baum_seq (
     end else begin
       if (ce)       a_r    <= {a3, a2, a1, a0};
       if (ce && we) d_r    <= {d15, d14, d13, d12, d11, d10, d9, d8, d7, d6, d5, d4, d3, d2, d1, d0};
-      if (!ce)      mode_q <= mode;
+      if (!ce)      mode_q <= mode;  // the supply moves only with the clock stopped
     end
 
-  // Read one-shot: its flop's asynchronous clear is low while reset is on or rdone is high.
+  // read one-shot, cleared by reset or rdone
   logic rd_clr_n;
   assign rd_clr_n = rst_n & ~rdone;
   always_ff @(posedge clk or negedge rd_clr_n)
     if (!rd_clr_n) rd <= 1'b0;
     else           rd <= ce & ~we;
 
-  // Write pulse: clock-gating latch, transparent while clk is low, reset to 0.
+  // Write pulse: a clock-gating latch, transparent while clk is low. Never a bare AND of a flop's output and clk,
+  // which can glitch.
   always_latch
     if (!rst_n)    wen_l = 1'b0;
     else if (!clk) wen_l = ce & we;

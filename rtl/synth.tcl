@@ -1,7 +1,4 @@
-# Synthesis of the BAUM sequencer (rtl/baum_seq.sv) to sky130_fd_sc_hd, typical Liberty.
-# Run in build/ by the Makefile: yosys -q -c ../rtl/synth.tcl -l baum_seq.synth.log; writes baum_seq.synth.v there.
-# The low-power (lpflow) cells are kept out: they are isolation and retention cells for power domains, which the
-# sequencer does not have (left free, abc maps an AND onto an isolation buffer).
+# Synthesis of the BAUM sequencer to sky130_fd_sc_hd at the typical Liberty, run in build/ by the Makefile
 yosys -import
 
 if {[info exists ::env(PDK_ROOT)]} { set pdk $::env(PDK_ROOT) } else { set pdk /opt/pdk }
@@ -14,6 +11,8 @@ read_liberty -lib $lib
 read_slang $src
 hierarchy -check -top baum_seq
 synth -top baum_seq -flatten
+# Keep the lpflow isolation and retention cells out: the sequencer has no power domains, and abc maps an AND onto an
+# isolation buffer when they are free.
 dfflibmap -liberty $lib -dont_use *lpflow*
 abc -liberty $lib -dont_use *lpflow*
 setundef -zero

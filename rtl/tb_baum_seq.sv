@@ -1,8 +1,4 @@
-// Quick self-checking Icarus bench of rtl/baum_seq.sv (the block's own check; the locked logic rows are elsewhere).
-//   iverilog -g2012 -o /tmp/tb_baum_seq rtl/tb_baum_seq.sv rtl/baum_seq.sv && vvp /tmp/tb_baum_seq
-// It also runs on the gate netlist: build/baum_seq.synth.v with the kit's verilog/primitives.v and
-// verilog/sky130_fd_sc_hd.v, -DFUNCTIONAL -DUNIT_DELAY=#0.01.
-// Prints "tb_baum_seq: PASS" or each failure and "tb_baum_seq: FAIL n"; exits through $fatal on a failure.
+// Quick self-checking Icarus bench of the sequencer, on the RTL and on the gate netlist (make rtlcheck)
 `timescale 1ns/1ps
 module tb_baum_seq;
   logic rst_n;  // starts x, goes 0 at time 0: a falling edge for the flops' asynchronous reset

@@ -1,22 +1,13 @@
 #!/usr/bin/env tclsh
-# v2spice.tcl: a Yosys gate netlist (write_verilog -noattr -noexpr) of kit cells -> one SPICE subcircuit.
-#
-#   tclsh rtl/v2spice.tcl NETLIST.v KIT.spice > OUT.spice
-#
-# The subcircuit has the module's name and ports, in the order of the module header, then vddc and vss. Each cell
-# instance becomes X<instance> with its nets in the order of the kit's own .subckt line for that cell (read from
-# KIT.spice, continuation lines included); the kit cells' supply pins go VPWR, VPB -> vddc and VGND, VNB -> vss.
-# Only the module's subcircuit is written: the kit cells' own subcircuits are pulled in by whoever simulates it.
-#
-# It fails (message on stderr, exit 1) on anything it does not understand rather than guess: a statement it cannot
-# parse, an assign, a constant or a concatenation on a pin, a vector port, an undeclared net, a cell that is not in the
-# kit, a pin the kit cell does not have, a kit pin left out of an instance, or two names that would meet in SPICE
-# (SPICE names are case-insensitive). A pin written empty, .PIN(), gets a node of its own (an unused output).
+# v2spice.tcl: a Yosys gate netlist of kit cells -> one SPICE subcircuit, the kit cells' own left to the simulator
 
+# kit supply pins onto the subcircuit's vddc and vss, which follow the module's ports
 namespace eval v2spice {
     variable supply {VPWR vddc VPB vddc VGND vss VNB vss}
 }
 
+# Anything not understood fails rather than being guessed: an assign, a constant or concatenation on a pin, a
+# vector port, an unknown cell or pin, a kit pin left out, or two names that would meet in SPICE.
 proc v2spice::fail {msg} {
     return -code error -errorcode V2SPICE "v2spice: $msg"
 }
@@ -286,6 +277,7 @@ proc v2spice::convert {vpath kitpath} {
             if {$pin ni $kpins} { fail "cell '$cell' has no pin '$pin' (instance '$inst')" }
             if {[dict exists $supply $pin]} { fail "supply pin '$pin' written on instance '$inst'" }
         }
+        # nets in the order of the kit cell's own .subckt line; a pin written empty gets a node of its own
         set line [list $xname]
         foreach kp $kpins {
             if {[dict exists $supply $kp]} {
