@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {BAUM column precharge: PMOS pull-ups of the read bitline (gate pre_c_n, low = precharging) and of both write
-bitlines (gate wen_c, low = precharging, high while the write drivers act).} -600 -400 0 0 0.3 0.3 {}
+T {BAUM column precharge: rbl on pre_c_n, wbl and wblb on wen_c, each active low} -600 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -100 0 0 {name=p1 lab=rbl}
 C {devices/iopin.sym} -600 -70 0 0 {name=p2 lab=wbl}
 C {devices/iopin.sym} -600 -40 0 0 {name=p3 lab=wblb}
@@ -23,7 +22,7 @@ C {devices/lab_pin.sym} -120 0 0 0 {name=l_MPW_g lab=wen_c}
 C {devices/lab_pin.sym} -80 -30 0 1 {name=l_MPW_t lab=vdd}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l_MPW_b lab=vdd}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l_MPW_s lab=wbl}
-T {MPW: 0.42/0.15: restores wbl after a write as fast as rbl} -40 -20 0 0 0.2 0.2 {}
+T {MPW: 0.42/0.15: restores wbl after a write as fast as rbl; off while wen_c is high and the drivers act} -40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 200 0 0 {name=MPWB L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 200 0 0 {name=l_MPWB_g lab=wen_c}
 C {devices/lab_pin.sym} -80 170 0 1 {name=l_MPWB_t lab=vdd}

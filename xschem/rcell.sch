@@ -4,10 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {BAUM replica read cell: the bitcell's read stack with RPD's gate tied to vdd (q held high),
-so it always discharges rbl while rwl is high. RPD and RPG are the same sizes as the bitcell's,
-so the replica sees one bitcell's read current. Keep equal to xschem/bitcell.sch's read stack.} -400 -300 0 0 0.3 0.3 {}
-T {RPG: same size as the bitcell's RPG (same read current, same rbl drain junction)} 450 -40 0 0 0.2 0.2 {}
+T {BAUM replica read cell: the bitcell's read stack with q held high} -400 -300 0 0 0.3 0.3 {}
+T {RPG: same size as the bitcell's RPG (same read current, same rbl drain junction); keep the two equal} 450 -40 0 0 0.2 0.2 {}
 T {RPD: same size as the bitcell's RPD, gate at vdd as a bitcell storing q = 1} 450 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MRPD L=1 W=0.56 nf=1 mult=1 ad="'0.56*0.29'" as="'0.56*0.29'" pd="'2*(0.56+0.29)'" ps="'2*(0.56+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l25 lab=vdd}

@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {BAUM replica detector: the sense skewed inverter copied device for device (xschem/sense.sch MPS, MNS),
-so that its trip point matches the column sense, with the same header MPH (on only while the precharge is off, pre_c_n
-high) and standard pfets at L = 0.18 for standby leakage; then a two-inverter buffer. rdone rises when rrbl has fallen
-through the trip.} -600 -500 0 0 0.3 0.3 {}
+T {BAUM replica detector: rdone rises when rrbl falls through the sense's trip} -600 -500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -100 0 0 {name=p1 lab=rrbl}
 C {devices/ipin.sym} -600 -70 0 0 {name=p2 lab=pre_c_n}
 C {devices/opin.sym} -600 -40 0 0 {name=p3 lab=rdone}
@@ -24,7 +21,7 @@ C {devices/lab_pin.sym} -180 -230 0 1 {name=l_MNS_t lab=dn}
 C {devices/lab_pin.sym} -180 -200 0 1 {name=l_MNS_b lab=vss}
 C {devices/lab_pin.sym} -180 -170 0 1 {name=l_MNS_s lab=vss}
 T {MPS: pfet_01v8_lvt 0.42/0.35, source on the header MPH, equal to the sense (same trip, same load on its bitline)} -140 -320 0 0 0.2 0.2 {}
-T {MNS: nfet_01v8 0.42/1.0, equal to the sense} -140 -220 0 0 0.2 0.2 {}
+T {MNS: nfet_01v8 0.42/1.0, equal to the sense; MPS and MNS are the sense's skewed inverter device for device} -140 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPB1 L=0.18 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l_MPB1_g lab=dn}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l_MPB1_t lab=vdd}

@@ -4,15 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {BAUM replica load tap: a MIM capacitor CT from rrbl to a bottom plate. LOW mode (tap high, at full vdd): MNT grounds
-the plate, so CT loads rrbl. FAST mode (tap low): MNT is off and the plate follows rrbl; nothing is in series with rrbl
-(design review DR3). Sizing of CT: the replica rule in netlist/replica.spice.
-Ports rrbl tap pre_c_n vdd vss: pre_c_n and vdd are added to the architecture's table (rrbl tap vss), because a plate that
-floats in FAST was pushed below ground by each read (rrbl falls, the plate falls with it from wherever it was left) and
-lost charge into MNT's drain junction, so the tap loaded the next read (BAUM design review, second round, case 5).
-Fix: in FAST, MPT1 (gate tap) and MPT2 (gate pre_c_n) in series take the plate to vdd whenever rrbl is precharged, so
-plate and rrbl start every read together at vdd and the plate never goes below rrbl, which never goes below ground.
-In LOW, MPT1 is off (tap at vdd), and the series pair can't fight MNT.} -600 -500 0 0 0.3 0.3 {}
+T {BAUM replica load tap: CT loads rrbl in LOW and follows it in FAST} -600 -500 0 0 0.3 0.3 {}
+T {LOW (tap high): MNT grounds the plate. FAST (tap low): MNT is off, the plate follows rrbl and nothing is in series
+with rrbl (DR3). pre_c_n and vdd are ports beside the architecture's rrbl, tap and vss: a plate left floating in FAST
+was pushed below ground by each read and loaded the next one (second review, case 5), so MPT1 and MPT2 take it to vdd
+with rrbl while the precharge is on.} -600 -440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -100 0 0 {name=p1 lab=rrbl}
 C {devices/ipin.sym} -600 -70 0 0 {name=p2 lab=tap}
 C {devices/ipin.sym} -600 -40 0 0 {name=p3 lab=pre_c_n}

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {BAUM write driver: while wen_c is high, pulls wbl low for d = 0 and wblb low for d = 1; the other bitline keeps
-its precharged vdd. A data nfet a side over a foot of wen_c nfets that both sides share; off while wen_c is low. d must
-be settled before wen_c rises, or the side of the old data loses charge.} -600 -500 0 0 0.3 0.3 {}
+T {BAUM write driver: pulls wbl low for d = 0 and wblb low for d = 1 while wen_c is high} -600 -500 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -600 -100 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -600 -70 0 0 {name=p2 lab=wen_c}
 C {devices/iopin.sym} -600 -40 0 0 {name=p3 lab=wbl}
@@ -23,7 +21,7 @@ C {devices/lab_pin.sym} -220 -200 0 0 {name=l_MNI_g lab=d}
 C {devices/lab_pin.sym} -180 -230 0 1 {name=l_MNI_t lab=db}
 C {devices/lab_pin.sym} -180 -200 0 1 {name=l_MNI_b lab=vss}
 C {devices/lab_pin.sym} -180 -170 0 1 {name=l_MNI_s lab=vss}
-T {data inverter: minimum; d is settled before wen_c rises} -140 -260 0 0 0.2 0.2 {}
+T {data inverter: minimum; d must be settled before wen_c rises, or the old data's side loses charge} -140 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MND0a L=0.15 W=0.84 nf=1 mult=1 ad="'0.84*0.29'" as="'0.84*0.29'" pd="'2*(0.84+0.29)'" ps="'2*(0.84+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l_MND0a_g lab=db}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l_MND0a_t lab=wbl}
