@@ -1,4 +1,4 @@
-* column_rw: the column written and read back on the short bench, a checkerboard into its 16 rows, then the inverse
+* column_rw: the column written and read back on the short bench, a checkerboard and its inverse
 .param sup={vdd}
 * LOW (20 ns cycle, tap on) below 1.5 V, FAST (10 ns) above
 .param fast='sup > 1.5 ? 1 : 0'

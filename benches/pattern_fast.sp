@@ -1,4 +1,4 @@
-* pattern_fast: the whole BAUM macro in FAST mode writes and reads a checkerboard and its inverse in all 16 words
+* pattern_fast: the whole BAUM macro in FAST mode, a checkerboard and its inverse in all 16 words
 .include ../netlist/baum.spice
 .include pins.spice
 .include stim/pattern_fast.spice

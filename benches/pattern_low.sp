@@ -1,4 +1,4 @@
-* pattern_low: the whole BAUM macro in LOW mode writes and reads a checkerboard and its inverse in all 16 words
+* pattern_low: the whole BAUM macro in LOW mode, a checkerboard and its inverse in all 16 words
 .include ../netlist/baum.spice
 .include pins.spice
 .include stim/pattern_low.spice

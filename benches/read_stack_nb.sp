@@ -1,4 +1,4 @@
-* read_stack_nb: read current of one read stack alone (kit devices) at sizes given as parameters, q and rwl high, rbl at vlow (DC)
+* read_stack_nb: read current of a lone read stack of kit devices at given sizes (DC)
 .param wpg=0.78 lpg=0.35 wpd=0.56 lpd=1.0
 
 * the bitcell's instance parameters (nrd=0 nrs=0 sa=0 sb=0 sd=0, junctions as xschem writes them), because the

@@ -1,5 +1,6 @@
-* BAUM column: 16 bitcells on rbl and the write pair, precharge, write driver and sense; row 0 sits next to the periphery.
+* BAUM column: 16 bitcells with precharge, write driver and sense
 .subckt column rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n pre_c wen_c sae saeb d q vdd vss
+* cells, row 0 next to the periphery
 xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
 xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
 xb2 wbl wblb rbl wwl2 rwl2 q2 qb2 vdd vss bitcell

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# v2spice.tcl: a Yosys gate netlist of kit cells -> one SPICE subcircuit, the kit cells' own left to the simulator
+# v2spice.tcl: a Yosys gate netlist of kit cells -> one SPICE subcircuit
 
 # kit supply pins onto the subcircuit's vddc and vss, which follow the module's ports
 namespace eval v2spice {
