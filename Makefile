@@ -106,7 +106,7 @@ test: netlists synth layout tcltest rtlcheck
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges that the locked corners leave out (outside CI).
-# Every run's rows and figures go to build/crossings/; doc/notes/crossings.md keeps the table.
+# Every run's rows and figures go to build/crossings/, and the note on the crossings keeps the table.
 CROSSINGS := x_ss_cold_caplow x_ss_hot x_ff_hot_low x_ff_hot_low_caphigh x_ff_cold_high x_snfp_hot x_fnsp_cold
 XBENCHES  := unit_rowdec unit_column unit_replica read_4sigma write_release
 crossings: netlists synth

@@ -154,7 +154,7 @@ proc ss::print_one {m corner vdd temp} {
 proc ss::sweep {corner vdd temp itarget pngfile} {
     variable GRID; variable AREA_MAX; variable CRBL_MAX; variable LEAK_MAX; variable PITCH_BL; variable ROOT
     # L_PG is swept too: with L_PG held at 0.15 um and both widths at least 0.42 um, a 20 uA stack exists only
-    # for ratios up to about 0.2 with L_PD of 1 um or more (the first sweep's fault; doc/notes/model-body-effect).
+    # for ratios up to about 0.2 with L_PD of 1 um or more (the first sweep's fault, in the note on the model's body effect).
     set lpgs   {0.15 0.2 0.25 0.35 0.5}
     set lpds   {0.15 0.2 0.25 0.35 0.5 0.7 1.0}
     set ratios {0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.7 0.85 1.0 1.25 1.5 2.0}
