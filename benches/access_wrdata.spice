@@ -1,5 +1,4 @@
-* The supply, the clock, the read path's probes and the q pins of an access bench, written to access.txt in the run
-* folder for meas/delay.tcl.
+* An access bench's waveforms for meas/delay.tcl
 .control
 run
 set wr_singlescale

@@ -1,4 +1,4 @@
-* The q pins and the supply of a pattern bench, written to q.txt in the run folder for meas/readback.tcl.
+* A pattern bench's q pins for meas/readback.tcl
 .control
 run
 set wr_singlescale

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# The energy bench's read charge split by block, from a copy of a signoff run with each block on a supply of its own.
-#
-#   tclsh meas/esplit.tcl [--base RUN] [--corner tt] [--at vlow=1.3] [--tolerance FC] [OUT]
+# The energy bench's read charge by block: tclsh meas/esplit.tcl [--base RUN] [--corner tt] [--at vlow=1.3] [--tolerance FC] [OUT]
+
 
 namespace eval esplit {}
 

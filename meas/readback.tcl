@@ -1,20 +1,11 @@
 #!/usr/bin/env tclsh
-# Read-back check of a BAUM macro bench: samples the q pins at the end of every read of the schedule and compares them
-# with the word that the schedule last wrote there. Prints bits_ok (bits read right) and bits_total, and q_still_rel
-# where the schedule reads the word that q already holds.
-#
-#   tclsh meas/readback.tcl PATTERN PERIOD_NS FILE [BITS]
-#
-# FILE is the deck's `wrdata` output with wr_singlescale and wr_vecnames: a header "time v(vdd) v(q0) ... v(q15)", then
-# one row of numbers a time point. BITS (1 to 16, default 16) counts only q0 to q(BITS-1), for a bench of fewer
-# columns than the macro (the short bench's column is bit 0). The read in cycle c is sampled 0.2 ns before the next clock rise, at (c + 1.5) T -
-# 0.2 ns (the clock rises at k T + T/2; meas/patterns.tcl gives the cycles). A bit is right only at a clean level:
-# within 20 % of the supply v(vdd) of the rail that the written word asks for. A missing or garbled file, a missing
-# column, or a sample time outside the run is an error (exit 1).
+# Read-back of a macro bench's q pins: tclsh meas/readback.tcl PATTERN PERIOD_NS FILE [BITS]
 
 source [file join [file dirname [file normalize [info script]]] patterns.tcl]
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
+# A read in cycle c is sampled just before the next clock rise, at (c + 1.5) T - 0.2 ns, and a bit is right only within
+# 20 % of the supply from its rail. BITS counts q0 up, for the short bench's one column.
 namespace eval readback {
     variable before_edge 0.2e-9
 }
