@@ -158,22 +158,22 @@ foreach x {0.28 2.235} {
 save rstack
 
 # ---- Periphery devices: chains of one diffusion strip, running down the periphery's line grid (0.4 um pitch, line 0
-# at y = -1.5, the write driver's strip from line -2), within the column's pitch. A chain is a list of contact nets
-# and gates {net L W flavour}; a contact net that starts with a dot is the shared node of two series devices and gets
-# no contact, and one that ends with ! is a drain cut to what the rules need, its contact beside the gate. nfet chains
+# at y = -1.5, the first line at -2), within the column's pitch. A chain is a list of contact nets and gates
+# {net L W flavour}; a contact net that starts with a dot is the shared node of two series devices and gets no
+# contact, and one that ends with ! is a drain cut to what the rules need, its contact beside the gate. nfet chains
 # end at xn, pfet chains start at xp, with their gate contacts in the gap between; every contact and gate has an m1
-# line to its net's metal2 track, and the tracks run over the devices.
+# line to its net's metal2 track, and the tracks run over the devices. A net with two tracks has a second name
+# (saen, saebn), and the two meet on the net's metal3 line.
 set xn 1.2
 set xp 2.6
 set tracks {
-    rbl 0.28  vss 0.68  db 1.08  saeb 1.08  d 1.48  mb 1.48  sb 1.48  wen_c 1.88  sn 1.88  m 1.88  s 1.88
-    pre_c_n 2.28  foot 2.28  saed 2.7  wbl 2.795  pre_c 3.195  saebr 3.195  vdd 3.625  wblb 4.565  q 4.565  sae 4.565
-    mf 1.9  sf 1.9
+    rbl 0.28  foot 0.28  saebn 0.28  vss 0.68  y 1.08  d 1.08  saen 1.08  q 1.475  db 1.475  x 1.88  wen_c 1.88
+    sn 2.28  pre_c_n 2.28  pre_c 2.28  sae 2.28  saeb 2.28  wbl 2.795  vdd 3.625  wblb 4.565
 }
-
-# nets whose nfet and pfet contacts face each other on one line: a straight m1 across, no track
-set local {mf sf}
 proc liney {k} { expr {-1.5 - 0.4 * $k} }
+
+# nets whose drain contacts are joined in li by hand and reach their track from there
+set handjoined {rbl}
 
 # where: n or p, then l or r
 proc geom {where} {
@@ -200,18 +200,18 @@ proc chainlines {k items} {
 
 # m1 line at y from a device at x to the track of net, with its via
 proc line {net x y} {
-    global tracks drawn local
+    global tracks drawn
     set t [dict get $tracks $net]
     set x1 [expr {min($x - 0.145, $t - 0.16)}]
     set x2 [expr {max($x + 0.145, $t + 0.16)}]
     rect m1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     lappend drawn [list $y $x1 $x2 $net]
-    if {$net in $local} return
     sq via1 $t $y 0.26
     rect m2 [expr {$t - 0.13}] [expr {$y - 0.16}] [expr {$t + 0.13}] [expr {$y + 0.16}]
 }
 
 proc chain {where k0 items {wire 1}} {
+    global handjoined
     lassign [geom $where] diff cont sgn edge pcgap
     set lines [chainlines $k0 $items]
     set n [llength $items]
@@ -226,14 +226,8 @@ proc chain {where k0 items {wire 1}} {
             if {[string index [lindex $items [expr {$i + 1}]] end] eq "!"} { set yb [expr {$y - $L / 2 - 0.265}] }
             set far [expr {$edge + $sgn * $w}]
             rect $diff [expr {min($edge, $far)}] $yb [expr {max($edge, $far)}] $ya
-            # gate contact in the gap, or with side "out" beyond the strip's outer edge
-            if {$side eq "out"} {
-                set pcx [expr {$far + $sgn * $pcgap}]
-                set xe [expr {$edge - $sgn * 0.13}]
-            } else {
-                set pcx [expr {$edge - $sgn * $pcgap}]
-                set xe [expr {$far + $sgn * 0.13}]
-            }
+            set pcx [expr {$edge - $sgn * $pcgap}]
+            set xe [expr {$far + $sgn * 0.13}]
             rect poly [expr {min($xe, $pcx)}] [expr {$y - $L / 2}] [expr {max($xe, $pcx)}] [expr {$y + $L / 2}]
             rect poly [expr {$pcx - 0.135}] [expr {$y - 0.165}] [expr {$pcx + 0.135}] [expr {$y + 0.165}]
             if {$flavour ne ""} {
@@ -277,6 +271,7 @@ proc chain {where k0 items {wire 1}} {
             } else {
                 rect li [expr {min($x0, $x1) - 0.165}] [expr {$y - 0.085}] [expr {max($x0, $x1) + 0.165}] [expr {$y + 0.085}]
             }
+            if {$it in $handjoined} continue
             sq mcon $x0 $y
             if {$wire} { line $it $x0 $y }
         }
@@ -296,33 +291,34 @@ proc wires {where k0 items} {
     }
 }
 
-# substrate or well tap at (x, line k), tied to net
-proc tap {type x k net} {
+# substrate or well tap at (x, line k), tied to net; a narrow tap stands upright between a strip and the edge
+proc tap {type x k net {upright 0}} {
     set y [liney $k]
-    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] [expr {$x - 0.3}] [expr {$y - 0.125}] [expr {$x + 0.3}] [expr {$y + 0.125}]
+    lassign {0.3 0.125 0.165 0.085} tx ty lx ly
+    if {$upright} { lassign {0.125 0.3 0.085 0.165} tx ty lx ly }
+    rect [expr {$type eq "n" ? "nsubdiff" : "psubdiff"}] [expr {$x - $tx}] [expr {$y - $ty}] [expr {$x + $tx}] [expr {$y + $ty}]
     sq [expr {$type eq "n" ? "nsc" : "psc"}] $x $y
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
     sq mcon $x $y
     line $net $x $y
 }
 
-# ---- blpre: MPW and MPWB share vdd; MPR sits beside the sense inverter
+# ---- blpre: MPR at the array's edge with its drain on rbl; MPW and MPWB beside the write driver
 set blpre_chains {
-    pr 2 {wbl {wen_c 0.15 0.42 ""} vdd {wen_c 0.15 0.42 ""} wblb}
-    pr 14 {vdd {pre_c_n 0.15 0.42 ""} rbl!}
+    pr -2 {rbl! {pre_c_n 0.15 0.42 ""} vdd}
+    pr 22 {vdd {wen_c 0.15 0.42 ""} wbl}
+    pr 32 {wblb {wen_c 0.15 0.42 ""} vdd}
 }
 newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
 save blpre
 
-# ---- wdrv: two data fingers a side over a shared wen_c foot, on one strip from line -2
-# The items are ordered so that each wbl or wblb line, which crosses the gap to its far track, faces an empty pfet line
-# or blpre's contact of the same net. The data inverter's nfet shares the sense inverter's vss contact on line 14.
+# ---- wdrv: the data inverter and two data fingers a side over a shared wen_c foot, one nfet strip from line 20
+# Every wbl or wblb line crosses the gap to its far track, so it faces an empty pfet line or its own net.
 set wdrv_chains {
-    nl -2 {foot {db 0.15 0.84 ""} wbl {db 0.15 0.84 ""} foot {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} foot
-           {d 0.15 0.84 ""} wblb {d 0.15 0.84 ""} foot}
-    nl 12 {db {d 0.15 0.42 ""} vss}
-    pr 10 {vdd {d 0.15 0.42 ""} db}
+    nl 20 {db {d 0.15 0.42 ""} vss {wen_c 0.15 0.84 ""} foot {db 0.15 0.84 ""} wbl {db 0.15 0.84 ""} foot
+           {d 0.15 0.84 ""} wblb {d 0.15 0.84 ""} foot {wen_c 0.15 0.84 ""} vss}
+    pr 20 {db {d 0.15 0.42 ""} vdd}
 }
 newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
@@ -330,42 +326,36 @@ save wdrv
 
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
 set skinv_chains {
-    nl 14 {vss {rbl 1.0 0.42 ""} sn}
-    pr 18 {sn {rbl 0.35 0.42 pmoslvt li} .hv {pre_c 0.18 1.26 ""} vdd}
+    nl 0 {vss {rbl 1.0 0.42 "" li} sn}
+    pr 0 {vdd {pre_c 0.18 1.26 ""} .hv {rbl 0.35 0.42 pmoslvt li} sn}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }
-rect nwell [expr {$xp - 0.18}] [expr {[liney 22] - 0.325}] [expr {$xp + 1.44}] [expr {[liney 18] + 0.325}]
+rect nwell [expr {$xp - 0.18}] [expr {[liney 4] - 0.325}] [expr {$xp + 1.44}] [expr {[liney 0] + 0.325}]
 save skinv
 
-# The latch is one strip each side, nfets and pfets in the same order, so every contact faces its own net across
-# the gap. The transmission gates cross their clocks (an nfet on saed faces a pfet on saeb), so those pfets reach
-# saeb from their outer side over a second saeb track (saebr), and the two tracks meet at the saeb inverter. This
-# keeps saeb's lines out of the gap, so s couples more to saed than to saeb, and saeb's fall no longer slows s.
+# The latch is one strip each side in the same order, so x, y, sn and q face their own net across the gap and
+# reach one track each. The clocked inverters then cross their clocks (the nfet on sae faces the pfet on saeb):
+# the pfets' gates sit under the clock lines, and the nfets' gates reach them over a short second track.
 set sense_chains {
-    nl 24 {pre_c {pre_c_n 0.15 0.42 ""} vss {sae 0.15 0.42 ""} saeb}
-    pr 24 {pre_c {pre_c_n 0.18 0.42 ""} vdd {sae 0.18 0.42 ""} saebr}
-    nl 30 {sn {saeb 0.15 0.42 ""} m {saed 0.15 0.42 ""} mf {mb 0.15 0.42 ""} vss {m 0.15 0.42 ""} mb
-           {saed 0.15 0.42 ""} s {saeb 0.15 0.42 ""} sf {sb 0.15 0.42 ""} vss {s 0.15 0.42 ""} sb}
-    pr 30 {sn {saed 0.18 0.42 ""} m {saebr 0.18 0.42 "" out} mf {mb 0.18 0.42 ""} vdd {m 0.18 0.42 ""} mb
-           {saebr 0.18 0.42 "" out} s {saed 0.18 0.42 ""} sf {sb 0.18 0.42 ""} vdd {s 0.18 0.42 ""} sb}
-    nl 48 {saed {saeb 0.15 0.42 ""} vss {s 0.15 0.84 ""} q}
-    pr 48 {saed {saebr 0.18 0.42 ""} vdd {s 0.18 1.9 ""} q}
+    nl 6 {q {x 0.15 0.84 ""} vss {sn 0.15 0.42 ""} .xb {saen 0.15 0.42 ""} x {saebn 0.15 0.42 ""} .fb
+          {y 0.15 0.42 ""} vss {x 0.15 0.42 ""} y}
+    pr 6 {q {x 0.18 1.9 ""} vdd {sn 0.18 0.42 ""} .xa {saeb 0.18 0.42 ""} x {sae 0.18 0.42 ""} .fa
+          {y 0.18 0.42 ""} vdd {x 0.18 0.42 ""} y}
 }
 newcell sense
 place skinv 0 0
 foreach {where k items} $skinv_chains { wires $where $k $items }
 
-# The pfet's rbl gate is joined to MPR's drain by li in the gap, so that rbl needs no m1 line below line 16 and
-# its track stops there.
-set pcx [expr {$xp - 0.32}]
-rect li [expr {$pcx - 0.085}] [expr {[liney 19] - 0.085}] [expr {$pcx + 0.085}] [expr {[liney 16] + 0.085}]
-rect li [expr {$pcx - 0.085}] [expr {[liney 16] - 0.085}] [expr {$xp + 0.145}] [expr {[liney 16] + 0.085}]
+# rbl in li down the gap from MPR's drain past the nfet's gate to the pfet's gate, and on m1 from its top to the
+# track, so that the track stops at line -2
+set x [expr {$xn + 0.275}]
+rect li [expr {$x - 0.085}] [expr {[liney 3] - 0.085}] [expr {$x + 0.085}] [expr {[liney -2] + 0.085}]
+rect li [expr {$x - 0.085}] [expr {[liney -2] - 0.085}] [expr {$xp + 0.145}] [expr {[liney -2] + 0.085}]
+rect li [expr {$x - 0.085}] [expr {[liney 3] - 0.085}] [expr {$xp - 0.32}] [expr {[liney 3] + 0.085}]
+sq mcon $x [liney -2]
+line rbl $x [liney -2]
 foreach {where k items} $sense_chains { chain $where $k $items }
-
-# saeb's two tracks joined across the saeb inverter's drains
-set y [liney 28]
-rect m1 [expr {$xn - 0.2}] [expr {$y - 0.13}] [expr {$xp + 0.2}] [expr {$y + 0.13}]
 save sense
 
 # ---- Column: rows 0 to 15 upward from the periphery, odd rows mirrored onto their even neighbour
@@ -384,17 +374,30 @@ place blpre 0 0
 place wdrv 0 0
 place sense 0 0
 
-# periphery well and taps: one nwell over every pfet, substrate taps left of the nfets and well taps right of the
-# vdd track, at the top, halfway down and at the bottom
-set kend 54
-set ybot [liney $kend]
-rect nwell [expr {$xp - 1.06}] [expr {$ybot - 0.305}] 4.8 [expr {[liney 0] + 0.305}]
-foreach k [list 22 $kend] { tap p [expr {$xn - 0.3}] $k vss }
-foreach k [list 0 48 $kend] { tap n 4.25 $k vdd }
+# periphery well, 0.18 um beyond MPR's cut drain and the last contacts, and one substrate and one well tap halfway
+# down, within reach of every device
+set kend 34
+rect nwell [expr {$xn + 0.34}] [expr {[liney $kend] - 0.325}] 4.8 [expr {[liney -1] + 0.34 + 0.18}]
+tap p 0.245 16 vss 1
+tap n 4.25 16 vdd
 
 # supplies: vss from row 0's rail, vdd straight on from the array's strap
 sq via1 [dict get $tracks vss] 0 0.26
 sq m2 [dict get $tracks vss] 0 0.32
+
+# lines across the column's width on metal3, so that the columns placed side by side join them
+set bars {pre_c_n {-1 pre_c_n} pre_c {1 pre_c} saeb {11 saeb saebn} sae {13 sae saen} wen_c {23 wen_c}}
+dict for {net ends} $bars {
+    set ends [lassign $ends k]
+    set y [liney $k]
+    rect m3 0 [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+    foreach name $ends {
+        set t [dict get $tracks $name]
+        rect m2 [expr {$t - 0.14}] [expr {$y - 0.185}] [expr {$t + 0.14}] [expr {$y + 0.185}]
+        sq via2 $t $y 0.28
+        sq m3 $t $y 0.33
+    }
+}
 
 # metal2 tracks, 0.14 um wide with pads at the vias: each net spans its lines; nets sharing a track must be apart
 set spans [dict create]
@@ -404,11 +407,13 @@ foreach {where k items} [concat $blpre_chains $wdrv_chains $skinv_chains $sense_
         if {[string index $net 0] ne "." && [lindex $it 4] ne "li"} { dict lappend spans $net $line }
     }
 }
-dict lappend spans vss 22 $kend
-dict lappend spans vdd 0 48 $kend
+dict for {net ends} $bars {
+    foreach name [lassign $ends k] { dict lappend spans $name $k }
+}
+dict lappend spans vss 16
+dict lappend spans vdd 16
 set ends {vss 0.16 vdd 0 rbl 0 wbl 0 wblb 0}
 foreach {net t} $tracks {
-    if {$net in $local} continue
     set ks [lsort -integer [dict get $spans $net]]
     set top [expr {[dict exists $ends $net] ? [dict get $ends $net] : [liney [lindex $ks 0]] + 0.16}]
     set bot [expr {[liney [lindex $ks end]] - 0.16}]
@@ -436,7 +441,7 @@ foreach a $drawn {
     }
 }
 
-# ports, in the schematic's order
+# ports, in the schematic's order: the lines on metal3 at the column's left edge, the rest on their tracks
 set index 1
 foreach kind {rwl wwl} yw {0.795 0.425} {
     for {set r 0} {$r < 16} {incr r} {
@@ -445,11 +450,15 @@ foreach kind {rwl wwl} yw {0.795 0.425} {
         incr index
     }
 }
-foreach net {pre_c_n wen_c sae d q vdd vss} {
-    set t [dict get $tracks $net]
-    set k [lindex [lsort -integer [dict get $spans $net]] 0]
-    set y [liney $k]
-    pin $net m2 [expr {$t - 0.13}] [expr {$y - 0.13}] [expr {$t + 0.13}] [expr {$y + 0.13}] $index
+foreach net {pre_c_n pre_c wen_c sae saeb d q vdd vss} {
+    if {[dict exists $bars $net]} {
+        set y [liney [lindex [dict get $bars $net] 0]]
+        pin $net m3 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}] $index
+    } else {
+        set t [dict get $tracks $net]
+        set y [liney [lindex [lsort -integer [dict get $spans $net]] 0]]
+        pin $net m2 [expr {$t - 0.13}] [expr {$y - 0.13}] [expr {$t + 0.13}] [expr {$y + 0.13}] $index
+    }
     incr index
 }
 save column
