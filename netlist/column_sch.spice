@@ -2,12 +2,12 @@
 * cell stay reachable by name (m.xcol.xb15.xmrpg.msky130_fd_pr__nfet_01v8) once the drawn column's extracted netlist
 * renumbers its own. Hand-written, but for the 16 cell lines, which a one-line shell loop typed out; rows, ports and
 * probes as in the column.
-* rbl_wire is the read bitline's wire capacitance: 10.1 fF, the sum of every capacitor on rbl in the drawn column's
+* rbl_wire is the read bitline's wire capacitance: 8.85 fF, the sum of every capacitor on rbl in the drawn column's
 * extraction (signoff extract signoff/column.toml column, couplings counted whole), so that rbl here carries what rbl
 * carries there.
 .subckt column_sch rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pre_c_n pre_c wen_c sae saeb d q vdd vss
-+ rbl_wire=10.1f
++ rbl_wire=8.85f
 xb0 wbl wblb rbl wwl0 rwl0 q0 qb0 vdd vss bitcell
 xb1 wbl wblb rbl wwl1 rwl1 q1 qb1 vdd vss bitcell
 xb2 wbl wblb rbl wwl2 rwl2 q2 qb2 vdd vss bitcell
