@@ -85,7 +85,8 @@ design gave 3.07 pJ.
 
 `signoff run -j 2 signoff/column.toml` (2026-12-26) ended SIGNOFF PASS. DRC (the kit's KLayout deck on one thread,
 and Magic) found no violation, and LVS matched 154 devices and 41 ports. column_rw read 32 of 32 bits at tt, ss, ff,
-snfp and fnsp, at 1.25 V and at 1.98 V. fault_column_layout was caught by LVS. Three columns abutted in a scratch
+snfp and fnsp, at 1.25 V and at 1.98 V. fault_column_layout was caught by LVS. The run was made again after the
+replica's new MIM size, since column_rw's short bench includes the replica, and it passed the same way. Three columns abutted in a scratch
 cell (not committed) were clean in Magic's full rules and in the KLayout deck, so the metal3 lines, the wells and the
 tap at the left edge join their neighbours without a fault.
 
