@@ -327,7 +327,7 @@ save wdrv
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
 set skinv_chains {
     nl 0 {vss {rbl 1.0 0.42 "" li} sn}
-    pr 0 {vdd {pre_c 0.18 1.26 ""} .hv {rbl 0.35 0.42 pmoslvt li} sn}
+    pr 0 {vdd {pre_c 0.18 0.42 ""} .hv {rbl 0.35 0.42 pmoslvt li} sn}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }
@@ -340,7 +340,7 @@ save skinv
 set sense_chains {
     nl 6 {q {x 0.15 0.84 ""} vss {sn 0.15 0.42 ""} .xb {saen 0.15 0.42 ""} x {saebn 0.15 0.42 ""} .fb
           {y 0.15 0.42 ""} vss {x 0.15 0.42 ""} y}
-    pr 6 {q {x 0.18 1.9 ""} vdd {sn 0.18 0.42 ""} .xa {saeb 0.18 0.42 ""} x {sae 0.18 0.42 ""} .fa
+    pr 6 {q {x 0.18 1.9 ""} vdd {sn 0.15 0.84 ""} .xa {saeb 0.18 0.84 ""} x {sae 0.18 0.42 ""} .fa
           {y 0.18 0.42 ""} vdd {x 0.18 0.42 ""} y}
 }
 newcell sense
