@@ -73,8 +73,8 @@ rtlcheck: synth
 	  $(HD_VLOG)/primitives.v $(HD_VLOG)/sky130_fd_sc_hd.v
 	vvp -n build/tb_gate | tee build/tb_gate.log; grep -q 'tb_baum_seq: PASS' build/tb_gate.log
 
-# Measurement scripts' own tests.
-tcltest:
+# Measurement scripts' own tests; tests/devices.test reads the netlisted bitcell.
+tcltest: netlists
 	tclsh tests/all.tcl
 
 # The main job: the pattern in both modes at typical.
