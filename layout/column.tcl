@@ -55,18 +55,18 @@ foreach x {2.71 3.14 3.595 4.05 4.48} {
     rect li $x 1.03 [expr {$x + 0.17}] 1.36
 }
 
-# pull-ups 0.42/0.25: each gate widens to 0.25 um above the qb contact, and the strip grows 0.075 um each way
-rect pdiff 3.005 2.305 4.355 2.725
-foreach x {3.065 3.595 4.125} {
+# pull-ups 0.42/0.30: each gate widens to 0.30 um above the qb contact, and the strip grows 0.125 um each way
+rect pdiff 2.955 2.305 4.405 2.725
+foreach x {3.015 3.595 4.175} {
     rect pdiffc $x 2.345 [expr {$x + 0.17}] 2.515
 }
-rect li 3.065 2.265 3.31 2.595
+rect li 3.015 2.265 3.31 2.595
 rect li 3.595 2.265 3.765 2.595
-rect li 4.05 2.265 4.295 2.595
+rect li 4.05 2.265 4.345 2.595
 rect poly 3.365 1.32 3.515 2.855
 rect poly 3.845 1.32 3.995 2.855
-rect poly 3.29 2.15 3.54 2.855
-rect poly 3.82 2.15 4.07 2.855
+rect poly 3.24 2.15 3.54 2.855
+rect poly 3.82 2.15 4.12 2.855
 rect nwell 0 2.125 $W $H
 
 # q: poly contacts on RPD and PDR at y1, m1 from the pull-down drain up to the pull-up drain

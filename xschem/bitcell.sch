@@ -6,7 +6,7 @@ S {}
 E {}
 T {BAUM 8T bitcell: 6T core written through wbl/wblb, decoupled read stack RPD (gate q) + RPG (gate rwl) onto rbl.
 Each row is one whole 16-bit word, so the 6T core never sees a half-selected write: only hold and writability size it.} -400 -420 0 0 0.3 0.3 {}
-T {PU: pfet_01v8 0.42/0.25, since the array holds nfet_01v8 and pfet_01v8 alone; the length cuts the off current (0.028 nA a device at ff 70 C 1.35 V, against 4.99 nA at L = 0.15 and 0.087 nA for the 0.15 hvt device), and a weaker pull-up helps PG win a write at snfp 1.25 V; 0.35 would save 0.026 nA more a cell for a wider strip and less hold margin} -400 -340 0 0 0.2 0.2 {}
+T {PU: pfet_01v8 0.42/0.30, since the array holds nfet_01v8 and pfet_01v8 alone, and the length cuts the off current. At ff, 70 C, 1.35 V the kit's combined models (the set that sign-off loads) give 1.06 nA at L = 0.15, 0.0103 nA at 0.25 and 0.0018 nA at 0.30, against 0.0036 nA for the hvt device at 0.15. So 0.25 would leak three times the hvt pull-up; 0.30 leaks half of it, costs 7 mV of hold margin against 0.25 and still fits the pitch. The weaker pull-up also helps PG win a write at snfp 1.25 V} -400 -340 0 0 0.2 0.2 {}
 T {PD: minimum nfet; hold margin needs only the inverter pair, no read through the core} -400 -310 0 0 0.2 0.2 {}
 T {PG: minimum nfet; about 3x a minimum pfet's current, enough to flip the PU within 1 ns} -400 -280 0 0 0.2 0.2 {}
 T {RPG, RPD: read stack, sized by the effective-stack-variability model (model/stack_sigma.tcl);
@@ -14,7 +14,7 @@ pull-down to pass-gate ratio below 1 with a long pull-down, at minimum sigma(Ire
 RPG 0.78/0.35, RPD 0.56/1.0: (W/L)_PD/(W/L)_PG = 0.25, the sweep's pick at 20 uA (tt, 1.3 V); a wider ratio (0.20) is lower in
 sigma but puts C_rbl over its 20 fF budget. Model 1.95 %, Monte Carlo 1.83 % and 1.94 % (row model_vs_mc, two sets of 200 samples,
 tt 1.3 V), against 5.39 % Monte Carlo for the first cut's 0.6/0.15 and 0.42/0.5} -400 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MPUL L=0.25 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MPUL L=0.30 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l1 lab=qb}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l3 lab=vdd}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} -220 0 0 0 {name=l5 lab=qb}
 C {devices/lab_pin.sym} -180 -30 0 1 {name=l6 lab=q}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MPUR L=0.25 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MPUR L=0.30 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l9 lab=q}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l11 lab=vdd}

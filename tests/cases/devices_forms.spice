@@ -4,7 +4,7 @@ XM1 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1
 XM2 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 .SUBCKT BITCELL wbl wblb rbl wwl rwl q qb vdd vss
-MPUL q qb vdd vdd SKY130_FD_PR__PFET_01V8 L=0.25 W=0.42
+MPUL q qb vdd vdd SKY130_FD_PR__PFET_01V8 L=0.30 W=0.42
 MPDL q qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMPUR qb q vdd vdd
 + sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42

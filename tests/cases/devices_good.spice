@@ -9,11 +9,11 @@
 *.iopin qb
 *.iopin vdd
 *.iopin vss
-XMPUL q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
+XMPUL q qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.30 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
 + nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMPDL q qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
 + nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMPUR qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
+XMPUR qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.30 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
 + nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMPDR qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0
 + nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
