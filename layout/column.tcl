@@ -324,10 +324,16 @@ set wdrv_chains {
     nl -2 {foot {db 0.15 0.84 ""} wbl {db 0.15 0.84 ""} foot {wen_c 0.15 0.84 ""} vss {wen_c 0.15 0.84 ""} foot
            {d 0.15 0.84 ""} wblb {d 0.15 0.84 ""} foot}
     nl 12 {db {d 0.15 0.42 ""} vss}
-    pr 10 {vdd {d 0.15 0.42 ""} db}
+    pr 12 {db {d 0.15 0.42 ""} vdd}
+    pr 8 {wblb {wen_c 0.15 0.42 "" li} foot}
 }
 newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
+
+# MPF's gate takes wen_c by poly down the gap from blpre's wen_c gate on line 5, because its own line faces the
+# d gate; the data inverter's pfet ends on MPR's vdd contact of line 14, which both cells draw
+set pcx [expr {$xp - 0.32}]
+rect poly [expr {$pcx - 0.075}] [liney 9] [expr {$pcx + 0.075}] [liney 5]
 save wdrv
 
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one

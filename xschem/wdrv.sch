@@ -59,3 +59,12 @@ C {devices/lab_pin.sym} 220 50 0 1 {name=l_MNEb_b lab=vss}
 C {devices/lab_pin.sym} 220 80 0 1 {name=l_MNEb_s lab=vss}
 T {MNEa/b: 0.84/0.15 each; the foot is shared, because only one side's data nfet conducts at a time, so each
 side sinks through both fingers} 260 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -50 0 0 {name=MPF L=0.15 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l_MPF_g lab=wen_c}
+C {devices/lab_pin.sym} 520 -80 0 1 {name=l_MPF_t lab=wblb}
+C {devices/lab_pin.sym} 520 -50 0 1 {name=l_MPF_b lab=vdd}
+C {devices/lab_pin.sym} 520 -20 0 1 {name=l_MPF_s lab=foot}
+T {MPF 0.42/0.15: joins foot to wblb, which the precharge holds at the supply, while wen_c is low. Each write leaves foot
+low, and without MPF the data fingers that d turns on recharge it in a subthreshold tail that the standby window still
+sees (2.7 nA a column 25 to 65 ns after a write with d = 0, ff, 70 C, 1.35 V, and 0.04 nA with MPF). Off while wen_c is high, so the write is as before;
+its source is wblb, not vdd, because the drawn strip has room for it only beside wblb's line} 640 -30 0 0 0.2 0.2 {}
