@@ -330,8 +330,8 @@ set wdrv_chains {
 newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
 
-# MPF's gate takes wen_c by poly down the gap from blpre's wen_c gate on line 5, because its own line faces the
-# d gate; the data inverter's pfet ends on MPR's vdd contact of line 14, which both cells draw
+# MPF's gate line faces the d gate, so it has no metal1 and takes wen_c by poly down the gap from blpre's wen_c gate
+# on line 5. The data inverter's pfet ends on MPR's vdd contact of line 14, which both cells draw.
 set pcx [expr {$xp - 0.32}]
 rect poly [expr {$pcx - 0.075}] [liney 9] [expr {$pcx + 0.075}] [liney 5]
 save wdrv
