@@ -55,16 +55,18 @@ foreach x {2.71 3.14 3.595 4.05 4.48} {
     rect li $x 1.03 [expr {$x + 0.17}] 1.36
 }
 
-# pull-ups, hvt
-rect pdiff 3.08 2.305 4.28 2.725
-foreach x {3.14 3.595 4.05} {
+# pull-ups 0.42/0.30: each gate widens to 0.30 um above the qb contact, and the strip grows 0.125 um each way
+rect pdiff 2.955 2.305 4.405 2.725
+foreach x {3.015 3.595 4.175} {
     rect pdiffc $x 2.345 [expr {$x + 0.17}] 2.515
-    rect li $x 2.265 [expr {$x + 0.17}] 2.595
 }
+rect li 3.015 2.265 3.31 2.595
+rect li 3.595 2.265 3.765 2.595
+rect li 4.05 2.265 4.345 2.595
 rect poly 3.365 1.32 3.515 2.855
 rect poly 3.845 1.32 3.995 2.855
-rect pmoshvt 3.365 2.305 3.515 2.725
-rect pmoshvt 3.845 2.305 3.995 2.725
+rect poly 3.24 2.15 3.54 2.855
+rect poly 3.82 2.15 4.12 2.855
 rect nwell 0 2.125 $W $H
 
 # q: poly contacts on RPD and PDR at y1, m1 from the pull-down drain up to the pull-up drain
@@ -313,15 +315,21 @@ newcell blpre
 foreach {where k items} $blpre_chains { chain $where $k $items }
 save blpre
 
-# ---- wdrv: the data inverter and two data fingers a side over a shared wen_c foot, one nfet strip from line 20
+# ---- wdrv: the data inverter and two data fingers a side over a shared wen_c foot, one nfet strip from line 20, and
+# MPF, which holds the foot at wblb's precharged level while wen_c is low
 # Every wbl or wblb line crosses the gap to its far track, so it faces an empty pfet line or its own net.
 set wdrv_chains {
     nl 20 {db {d 0.15 0.42 ""} vss {wen_c 0.15 0.84 ""} foot {db 0.15 0.84 ""} wbl {db 0.15 0.84 ""} foot
            {d 0.15 0.84 ""} wblb {d 0.15 0.84 ""} foot {wen_c 0.15 0.84 ""} vss}
     pr 20 {db {d 0.15 0.42 ""} vdd}
+    pr 28 {foot {wen_c 0.15 0.42 "" li} wblb}
 }
 newcell wdrv
 foreach {where k items} $wdrv_chains { chain $where $k $items }
+
+# MPF's gate faces the d gate of line 29, so it has no metal1 and takes wen_c by poly down the gap from MPWB's gate
+set pcx [expr {$xp - 0.32}]
+rect poly [expr {$pcx - 0.075}] [liney 33] [expr {$pcx + 0.075}] [liney 29]
 save wdrv
 
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
