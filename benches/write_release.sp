@@ -11,7 +11,7 @@
 * row 15 weak for writing: both pass gates 3 sigma weak and both pull-ups 3 sigma strong (DR1, R7)
 * Note that a positive delvto strengthens a pfet.
 .csparam c_pg=0.166
-.csparam c_pu=0.0657
+.csparam c_pu=0.0495
 
 Vsup vdd 0 'sup'
 Vdrv vdrv 0 'sup'
@@ -55,10 +55,10 @@ let v0 = @m.xcol.xb15.xmpgl.msky130_fd_pr__nfet_01v8[delvto]
 alter @m.xcol.xb15.xmpgl.msky130_fd_pr__nfet_01v8[delvto] = v0 + c_pg
 let v0 = @m.xcol.xb15.xmpgr.msky130_fd_pr__nfet_01v8[delvto]
 alter @m.xcol.xb15.xmpgr.msky130_fd_pr__nfet_01v8[delvto] = v0 + c_pg
-let v0 = @m.xcol.xb15.xmpul.msky130_fd_pr__pfet_01v8_hvt[delvto]
-alter @m.xcol.xb15.xmpul.msky130_fd_pr__pfet_01v8_hvt[delvto] = v0 + c_pu
-let v0 = @m.xcol.xb15.xmpur.msky130_fd_pr__pfet_01v8_hvt[delvto]
-alter @m.xcol.xb15.xmpur.msky130_fd_pr__pfet_01v8_hvt[delvto] = v0 + c_pu
+let v0 = @m.xcol.xb15.xmpul.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xcol.xb15.xmpul.msky130_fd_pr__pfet_01v8[delvto] = v0 + c_pu
+let v0 = @m.xcol.xb15.xmpur.msky130_fd_pr__pfet_01v8[delvto]
+alter @m.xcol.xb15.xmpur.msky130_fd_pr__pfet_01v8[delvto] = v0 + c_pu
 
 save v(vdd) v(q) v(wen_c) v(wwl15) v(xcol.q15)
 let x = t1_c + 4*per_c + 37.3e-12

@@ -47,7 +47,7 @@ trip in the sense, which fires later, and a higher one in rdet, which fires earl
 Row 15 has both write pass gates 3 sigma weak and both pull-ups 3 sigma strong, so it flips slowly and would flip
 back if the write drivers let go while its WWL is still high (design review, DR1, and rule R7). The cell starts at
 1, is written 0 and read, then written 1 and read. sigma_VTH is 55.4 mV for a pass gate (nfet_01v8 0.42/0.15) and
-21.9 mV for a pull-up (pfet_01v8_hvt 0.42/0.15).
+16.5 mV for a pull-up (pfet_01v8 0.42/0.30, the kit's Pelgrom coefficient and size factors).
 
 | figure | what it measures |
 |---|---|
