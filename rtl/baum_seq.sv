@@ -34,14 +34,11 @@ module baum_seq (
     end
 
   // read one-shot, cleared by reset or rdone
-  logic rd_clr_n, rd_q;
+  logic rd_clr_n;
   assign rd_clr_n = rst_n & ~rdone;
   always_ff @(posedge clk or negedge rd_clr_n)
-    if (!rd_clr_n) rd_q <= 1'b0;
-    else           rd_q <= ce & ~we;
-
-  // rd also falls one gate after rdone, without waiting for the flop's clear, so the read wordlines stop sooner
-  assign rd = rd_q & ~rdone;
+    if (!rd_clr_n) rd <= 1'b0;
+    else           rd <= ce & ~we;
 
   // Write pulse: a clock-gating latch, transparent while clk is low. Never a bare AND of a flop's output and clk,
   // which can glitch.
