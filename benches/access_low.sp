@@ -5,8 +5,7 @@
 Vdd  vdd  0 {vlow}
 Vddc vddc 0 {vlow}
 Vdrv vdrv 0 {vlow}
-* the latch node of column 0 by its name in the drawn column's flat extraction
-.save v(vdd) v(clk) v(xdut.rd) v(xdut.rdone) v(xdut.xcore.rwl15) v(xdut.xcore.sae) v(xdut.xcore.xc0.xsa_y)
+.save v(vdd) v(clk) v(xdut.rd) v(xdut.rdone) v(xdut.xcore.rwl15) v(xdut.xcore.sae)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * trtol = 0.5 in place of a small step bound: truncation-error control puts the steps on the read's edges
 .options trtol=0.5

@@ -84,7 +84,7 @@ proc model::slice_deck {mode} {
     append deck ".options trtol=1\n.tran 0.2n ${stop}n\n"
     append deck ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata slice_$mode.txt v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae)"
-    append deck " v(xdut.xcore.xc0.xsa_y) v(q0) i(vdd) i(vcol)\n.endc\n.end\n"
+    append deck " v(q0) i(vdd) i(vcol)\n.endc\n.end\n"
     return $deck
 }
 

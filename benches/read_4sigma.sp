@@ -80,7 +80,7 @@ xdc dcw dcw dcrbl dcwwl dcrwl dcq dcqb vdd 0 bitcell
 + v(xcol.q10)='(1-data)*sup' v(xcol.qb10)='data*sup' v(xcol.q11)='(1-data)*sup' v(xcol.qb11)='data*sup'
 + v(xcol.q12)='(1-data)*sup' v(xcol.qb12)='data*sup' v(xcol.q13)='(1-data)*sup' v(xcol.qb13)='data*sup'
 + v(xcol.q14)='(1-data)*sup' v(xcol.qb14)='data*sup'
-+ v(xcol.xsa.x)='(1-data)*sup' v(xcol.xsa.y)='data*sup' v(q)='data*sup'
++ v(xcol.xsa.x)='(1-data)*sup' v(q)='data*sup'
 
 * ---- the dummy row as in the macro after the first write: every cell holds 1
 .ic v(xh.xrow.dq0)='sup' v(xh.xrow.dqb0)=0 v(xh.xrow.dq1)='sup' v(xh.xrow.dqb1)=0 v(xh.xrow.dq2)='sup' v(xh.xrow.dqb2)=0 v(xh.xrow.dq3)='sup' v(xh.xrow.dqb3)=0

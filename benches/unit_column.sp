@@ -99,7 +99,7 @@ iinj xcol.rbl 0 PWL(0 0 '0.6n*ts' 0 '0.6n*ts+1p' 'iinj' '1.1n*ts' 'iinj' '1.1n*t
 + v(xcol.q6)='sup' v(xcol.qb6)=0 v(xcol.q7)='sup' v(xcol.qb7)=0 v(xcol.q8)='sup' v(xcol.qb8)=0
 + v(xcol.q9)='sup' v(xcol.qb9)=0 v(xcol.q10)='sup' v(xcol.qb10)=0 v(xcol.q11)='sup' v(xcol.qb11)=0
 + v(xcol.q12)='sup' v(xcol.qb12)=0 v(xcol.q13)='sup' v(xcol.qb13)=0 v(xcol.q14)='sup' v(xcol.qb14)=0
-+ v(xcol.xsa.x)='sup' v(xcol.xsa.y)=0
++ v(xcol.xsa.x)='sup' v(q)=0
 + v(q)=0
 
 .control

@@ -102,7 +102,7 @@ icol xcol.rbl 0 PWL(0 0 '19.2n*ts' 0 '19.2n*ts+1p' 'icol' '20.2n*ts' 'icol' '20.
 + v(xcol.q6)=0 v(xcol.qb6)='sup' v(xcol.q7)=0 v(xcol.qb7)='sup' v(xcol.q8)=0 v(xcol.qb8)='sup'
 + v(xcol.q9)=0 v(xcol.qb9)='sup' v(xcol.q10)=0 v(xcol.qb10)='sup' v(xcol.q11)=0 v(xcol.qb11)='sup'
 + v(xcol.q12)=0 v(xcol.qb12)='sup' v(xcol.q13)=0 v(xcol.qb13)='sup' v(xcol.q14)=0 v(xcol.qb14)='sup'
-+ v(xcol.xsa.x)='sup' v(xcol.xsa.y)=0
++ v(xcol.xsa.x)='sup' v(q)=0
 + v(q)=0
 
 .control

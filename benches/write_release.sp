@@ -45,7 +45,7 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + v(xcol.q6)=0 v(xcol.qb6)='sup' v(xcol.q7)=0 v(xcol.qb7)='sup' v(xcol.q8)=0 v(xcol.qb8)='sup'
 + v(xcol.q9)=0 v(xcol.qb9)='sup' v(xcol.q10)=0 v(xcol.qb10)='sup' v(xcol.q11)=0 v(xcol.qb11)='sup'
 + v(xcol.q12)=0 v(xcol.qb12)='sup' v(xcol.q13)=0 v(xcol.qb13)='sup' v(xcol.q14)=0 v(xcol.qb14)='sup'
-+ v(xcol.xsa.x)=0 v(xcol.xsa.y)='sup' v(q)='sup'
++ v(xcol.xsa.x)=0 v(q)='sup'
 
 .control
 set num_threads=1

@@ -169,7 +169,7 @@ save rstack
 set xn 1.2
 set xp 2.6
 set tracks {
-    rbl 0.28  foot 0.28  saebn 0.28  vss 0.68  y 1.08  d 1.08  saen 1.08  q 1.475  db 1.475  x 1.88  wen_c 1.88
+    rbl 0.28  foot 0.28  saebn 0.28  vss 0.68  d 1.08  saen 1.08  q 1.475  db 1.475  x 1.88  wen_c 1.88
     sn 2.28  pre_c_n 2.28  pre_c 2.28  sae 2.28  saeb 2.28  wbl 2.795  vdd 3.625  wblb 4.565
 }
 proc liney {k} { expr {-1.5 - 0.4 * $k} }
@@ -347,9 +347,9 @@ save skinv
 # the pfets' gates sit under the clock lines, and the nfets' gates reach them over a short second track.
 set sense_chains {
     nl 6 {q {x 0.15 0.84 ""} vss {sn 0.15 0.42 ""} .xb {saen 0.15 0.42 ""} x {saebn 0.15 0.42 ""} .fb
-          {y 0.15 0.42 ""} vss {x 0.15 0.42 ""} y}
+          {q 0.15 0.42 ""} vss}
     pr 6 {q {x 0.18 1.9 ""} vdd {sn 0.15 0.84 ""} .xa {saeb 0.18 0.84 ""} x {sae 0.18 0.42 ""} .fa
-          {y 0.18 0.42 ""} vdd {x 0.18 0.42 ""} y}
+          {q 0.18 0.42 ""} vdd}
 }
 newcell sense
 place skinv 0 0

@@ -13,10 +13,7 @@ namespace eval delay {
         rwl    v(xdut.xcore.rwl15)
         rdone  v(xdut.rdone)
         sae    v(xdut.xcore.sae)
-        latch  v(xdut.xcore.xc0.xsa.y)
     }
-    # The drawn column's extraction is flat, so signoff names a node inside its sense xsa_y in place of xsa.y.
-    variable flat {v(xdut.xcore.xc0.xsa.y) v(xdut.xcore.xc0.xsa_y)}
     # A read's edges are looked for from 0.3 T after its cycle starts (0.2 T ahead of its clock edge) to 0.3 T into
     # the next cycle, so that the previous read's late edges are never taken for this one's.
     variable window_start 0.3
@@ -36,10 +33,6 @@ proc delay::parse {path} {
 }
 
 proc delay::column {table name} {
-    variable flat
-    if {![dict exists $table $name] && [dict exists $flat $name] && [dict exists $table [dict get $flat $name]]} {
-        set name [dict get $flat $name]
-    }
     if {![dict exists $table $name]} { error "the file has no column $name (it has: [dict keys $table])" }
     return [dict get $table $name]
 }
@@ -175,10 +168,9 @@ proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 1
         dict set figures t_sae_q_ns [expr {($tq - $stage_time(sae)) * 1e9}]
     }
 
-    # sae pulse of every measured read, and the time column 0's latch takes to capture it: from sae's rise to the
-    # latch's y node (q's level) crossing half supply, when its hold stage can keep the read word
+    # sae pulse of every measured read, and the time the first bit's latch takes to capture it: from sae's rise to its
+    # q at half supply, since the latch's hold stage is fed from q
     set sae [dict get $probes sae]
-    set latch [dict get $probes latch]
     set peak Inf
     set width Inf
     set capture -Inf
@@ -192,11 +184,11 @@ proc delay::measure {table schedule period {bits {0 1 2 3 4 5 6 7 8 9 10 11 12 1
         if {$w < $width} { set width $w }
         set e [lsearch -inline -regexp $edges "^$c [lindex $bits 0] "]
         if {$e eq ""} { continue }
-        set k [expr {([cross $table $latch $half($c) [lindex $e 2] $up $to($c)] - $up) * 1e9}]
+        set k [expr {([cross $table v(q[lindex $bits 0]) $half($c) [lindex $e 2] $up $to($c)] - $up) * 1e9}]
         if {$k > $capture} { set capture $k }
         if {$w / $k < $ratio} { set ratio [expr {$w / $k}] }
     }
-    if {$capture == -Inf} { error "no read of the schedule moves bit [lindex $bits 0], whose latch is probed" }
+    if {$capture == -Inf} { error "no read of the schedule moves bit [lindex $bits 0]" }
     dict set figures sae_peak_rel $peak
     dict set figures sae_width_ns $width
     dict set figures t_capture_ns $capture

@@ -52,7 +52,6 @@ namespace eval esplit {
         xsa_x       sense_latch
         xsa_xa      sense_latch
         xsa_xb      sense_latch
-        xsa_y       sense_latch
         xsa_fa      sense_latch
         xsa_fb      sense_latch
         q           sense_q

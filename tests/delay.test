@@ -91,24 +91,17 @@ test delay-6.1 {the script exits 1 with a message on a missing edge, and on an e
     list $a [string match {delay: no fall edge of v(q9)*} $msg_a] $b [string match {delay: the file * is empty} $msg_b]
 } -result {1 1 1 1}
 
-test delay-7.0 {the latch's capture: the longer of 0.3 and 0.5 ns, and the 0.6 ns pulse over it} -body {
-    list [figure delay_good.txt t_capture_ns] [figure delay_good.txt sae_capture_ratio]
+test delay-7.0 {the latch's capture: q0's later edge, 0.5 ns after sae, and the 0.6 ns pulse over it} -body {
+    list [figure delay_capture.txt t_capture_ns] [figure delay_capture.txt sae_capture_ratio]
 } -result {0.5000 1.2000}
 
 test delay-7.1 {the same captures in the other order give the same worst} -body {
     list [figure delay_capture_swapped.txt t_capture_ns] [figure delay_capture_swapped.txt sae_capture_ratio]
 } -result {0.5000 1.2000}
 
-test delay-7.1.1 {the latch node named as the extracted column's flat netlist names it gives the same figures} -body {
-    list [figure delay_flat_latch.txt t_capture_ns] [figure delay_flat_latch.txt t_access_ns]
-} -result {0.5000 2.6000}
+test delay-7.2 {the clean run: q0 0.4 ns after sae in both reads} -body {
+    list [figure delay_good.txt t_capture_ns] [figure delay_good.txt sae_capture_ratio]
+} -result {0.4000 1.5000}
 
-test delay-7.2 {a latch that misses a read fails} -body {
-    figures delay_latch_stuck.txt
-} -returnCodes error -match glob -result {no fall edge of v(xdut.xcore.xc0.xsa.y)*}
-
-test delay-7.3 {a missing latch column fails} -body {
-    figures delay_no_latch.txt
-} -returnCodes error -match glob -result {the file has no column v(xdut.xcore.xc0.xsa.y)*}
 
 cleanupTests

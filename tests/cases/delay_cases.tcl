@@ -4,12 +4,11 @@
 # Each file is a wrdata table of the access schedule at T = 10 ns and 1.8 V, built from piecewise-linear signals, so
 # linear interpolation between its rows is exact and every crossing has a known time. The clock rises through 0.9 V at
 # 45 ns (cycle 4, every q rises) and 65 ns (cycle 6, every q falls); the read path follows at rd +0.5 ns, RWL +1.0 ns,
-# rdone +2.0 ns, sae +2.2 ns (to +2.8 ns), q +2.6 ns, each edge 0.1 or 0.2 ns long. Column 0's latch node y moves
-# 0.3 ns after sae's rise in cycle 4 and 0.5 ns after it in cycle 6.
+# rdone +2.0 ns, sae +2.2 ns (to +2.8 ns), q +2.6 ns, each edge 0.1 or 0.2 ns long.
 
 set here [file dirname [file normalize [info script]]]
 set vdd 1.8
-set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae) v(xdut.xcore.xc0.xsa.y)}
+set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae)}
 for {set b 0} {$b < 16} {incr b} { lappend names v(q$b) }
 
 source [file join $here pwl.tcl]
@@ -23,7 +22,6 @@ proc base {} {
     dict set s v(xdut.xcore.rwl15) [concat [pulse 46 48.5] [pulse 66 68.5]]
     dict set s v(xdut.rdone) [concat [pulse 47 49] [pulse 67 69]]
     dict set s v(xdut.xcore.sae) [concat [pulse 47.2 47.8] [pulse 67.2 67.8]]
-    dict set s v(xdut.xcore.xc0.xsa.y) [concat [step 47.5 0] [step 67.7 $::vdd]]
     for {set b 0} {$b < 16} {incr b} { dict set s v(q$b) [concat [step 47.6 0] [step 67.6 $::vdd]] }
     return $s
 }
@@ -83,26 +81,13 @@ set s [base]
 dict set s v(q9) [concat [step 47.6 0] [step 74 $vdd]]
 write_case delay_edge_after_window.txt $s
 
-# The latch's capture the other way round: 0.5 ns in cycle 4, 0.3 ns in cycle 6.
+# q0 later than the other bits in both reads: 0.3 ns after sae's rise in cycle 4, 0.5 ns in cycle 6, and the other way
+# round, for the latch's capture time.
 set s [base]
-dict set s v(xdut.xcore.xc0.xsa.y) [concat [step 47.7 0] [step 67.5 $vdd]]
+dict set s v(q0) [concat [step 47.5 0] [step 67.7 $vdd]]
+write_case delay_capture.txt $s
+dict set s v(q0) [concat [step 47.7 0] [step 67.5 $vdd]]
 write_case delay_capture_swapped.txt $s
-
-# Column 0's latch never moves in the falling read.
-set s [base]
-dict set s v(xdut.xcore.xc0.xsa.y) [step 47.5 0]
-write_case delay_latch_stuck.txt $s
-
-# The clean run as a deck on the drawn column writes it: the latch node named flat, xsa_y.
-set f [open [file join $here delay_good.txt]]
-set text [read $f]
-close $f
-set f [open [file join $here delay_flat_latch.txt] w]
-puts -nonewline $f [string map {xc0.xsa.y xc0.xsa_y} $text]
-close $f
-
-# No latch column.
-write_case delay_no_latch.txt [base] [lsearch -all -inline -not -exact $names v(xdut.xcore.xc0.xsa.y)]
 
 # No sae column.
 write_case delay_no_sae.txt [base] [lsearch -all -inline -not -exact $names v(xdut.xcore.sae)]

@@ -10,7 +10,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set vdd 1.8
-set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae) v(xdut.xcore.xc0.xsa_y) v(q0) i(vdd) i(vcol)}
+set names {time v(vdd) v(clk) v(xdut.rd) v(xdut.xcore.rwl15) v(xdut.rdone) v(xdut.xcore.sae) v(q0) i(vdd) i(vcol)}
 
 source [file join $here pwl.tcl]
 
@@ -24,7 +24,6 @@ proc base {} {
     dict set s v(xdut.xcore.rwl15) [concat [pulse 46.0 48.5] [pulse 66.0 68.5]]
     dict set s v(xdut.rdone) [concat [pulse 46.8 49.3] [pulse 66.8 69.3]]
     dict set s v(xdut.xcore.sae) [concat [pulse 47.1 47.7] [pulse 67.1 67.7]]
-    dict set s v(xdut.xcore.xc0.xsa_y) [concat [step 47.4 0] [step 67.6 $::vdd]]
     dict set s v(q0) [concat [step 47.6 0] [step 67.9 $::vdd]]
     dict set s i(vdd) [pwl_sum {0 -10e-6} [pulse 36 37 -0.5e-3] [pulse 45.5 46.5 -0.2e-3] [pulse 72 88 -100e-6]]
     dict set s i(vcol) [pwl_sum {0 -1e-6} [pulse 36 37 -0.05e-3] [pulse 46 47 -0.1e-3]]
