@@ -75,35 +75,14 @@ XMNDA dn1 vdd dn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' 
 XMNDB dn2 vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 * dp0's wire and the three NOR2 inputs that a real p line has more (about 1.3 fF each)
 cdp0 dp0 vss 7f
-* rrwl and ww_far rise and fall as a real row's far ends; ctl watches them for R3 and R7.
-* The read half is a row's driver and load both halved, at the same RC (rule R2): it switches on every read.
-* select: NOR2 of dp0 and the tied-low pb input, as a row's
-XMDS1 ds1 dp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDS2 dsel vss ds1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDN1 dsel dp0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDN2 dsel vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-* read wordline: NAND2 and inverter at half a row's widths
-XMDR1 drn dsel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDR2 drn rd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDR3 drn rd dr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDR4 dr1 dsel vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDRP rrwl drn vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=2.25 nf=1 ad='2.25*0.29' as='2.25*0.29' pd='2*(2.25+0.29)' ps='2*(2.25+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDRN rrwl drn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad='0.75*0.29' as='0.75*0.29' pd='2*(0.75+0.29)' ps='2*(0.75+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-* write wordline copy: a row's NAND2 and inverter at full width, as R7 needs a real WWL's fall
-XMDW1 dwn dsel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDW2 dwn wr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDW3 dwn wr dw1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDW4 dw1 dsel vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='0.84*0.29' as='0.84*0.29' pd='2*(0.84+0.29)' ps='2*(0.84+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDWP ww_far dwn vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=3.78 nf=1 ad='3.78*0.29' as='3.78*0.29' pd='2*(3.78+0.29)' ps='2*(3.78+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMDWN ww_far dwn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='1.26*0.29' as='1.26*0.29' pd='2*(1.26+0.29)' ps='2*(1.26+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-* half a row's wire
-crrwl rrwl vss 9.3f
-* R2 lag: ten read gates (0.78/0.35 each) as one device, channel on vss. Six left rrwl 9 ps ahead of rwl15 at ff in
-* LOW and twelve gave 23 ps behind it, so ten put the least lag near the full row's 15 ps.
-XMLAG vss rrwl vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=7.8 nf=1 ad='7.8*0.29' as='7.8*0.29' pd='2*(7.8+0.29)' ps='2*(7.8+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+* rrwl and ww_far rise and fall as a real row's far ends; ctl watches them for R3 and R7
+Xwd dp0 vss rd wr rrwl ww_far vdd vss wldrv
+crrwl rrwl vss 18.6f
+* R2 lag: 12 read gates more than a row (0.78/0.35 each) as one device, channel on vss. With the wire alone rrwl led
+* rwl15 by up to 10 ps; 12 gates give 15 ps at ff in FAST, the least lag, and follow the rows' load over the corners.
+XMLAG vss rrwl vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=9.36 nf=1 ad='9.36*0.29' as='9.36*0.29' pd='2*(9.36+0.29)' ps='2*(9.36+0.29)' nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 cwwf ww_far vss 18.6f
-* dummy cells: 16 on ww_far as a row; the first 7 carry rrwl too, which with the replica's 2 read cells makes 9, half
-* of a row's 16 and those 2. wbl at vdd, wblb and rbl at vss, so no current flows once the first write has stored 1.
+* dummy cells, typed out as the rows: wbl at vdd, wblb and rbl at vss, so no current flows once the first write has stored 1
 Xdc0 vdd vss vss ww_far rrwl dq0 dqb0 vdd vss bitcell
 Xdc1 vdd vss vss ww_far rrwl dq1 dqb1 vdd vss bitcell
 Xdc2 vdd vss vss ww_far rrwl dq2 dqb2 vdd vss bitcell
@@ -111,13 +90,13 @@ Xdc3 vdd vss vss ww_far rrwl dq3 dqb3 vdd vss bitcell
 Xdc4 vdd vss vss ww_far rrwl dq4 dqb4 vdd vss bitcell
 Xdc5 vdd vss vss ww_far rrwl dq5 dqb5 vdd vss bitcell
 Xdc6 vdd vss vss ww_far rrwl dq6 dqb6 vdd vss bitcell
-Xdc7 vdd vss vss ww_far vss dq7 dqb7 vdd vss bitcell
-Xdc8 vdd vss vss ww_far vss dq8 dqb8 vdd vss bitcell
-Xdc9 vdd vss vss ww_far vss dq9 dqb9 vdd vss bitcell
-Xdc10 vdd vss vss ww_far vss dq10 dqb10 vdd vss bitcell
-Xdc11 vdd vss vss ww_far vss dq11 dqb11 vdd vss bitcell
-Xdc12 vdd vss vss ww_far vss dq12 dqb12 vdd vss bitcell
-Xdc13 vdd vss vss ww_far vss dq13 dqb13 vdd vss bitcell
-Xdc14 vdd vss vss ww_far vss dq14 dqb14 vdd vss bitcell
-Xdc15 vdd vss vss ww_far vss dq15 dqb15 vdd vss bitcell
+Xdc7 vdd vss vss ww_far rrwl dq7 dqb7 vdd vss bitcell
+Xdc8 vdd vss vss ww_far rrwl dq8 dqb8 vdd vss bitcell
+Xdc9 vdd vss vss ww_far rrwl dq9 dqb9 vdd vss bitcell
+Xdc10 vdd vss vss ww_far rrwl dq10 dqb10 vdd vss bitcell
+Xdc11 vdd vss vss ww_far rrwl dq11 dqb11 vdd vss bitcell
+Xdc12 vdd vss vss ww_far rrwl dq12 dqb12 vdd vss bitcell
+Xdc13 vdd vss vss ww_far rrwl dq13 dqb13 vdd vss bitcell
+Xdc14 vdd vss vss ww_far rrwl dq14 dqb14 vdd vss bitcell
+Xdc15 vdd vss vss ww_far rrwl dq15 dqb15 vdd vss bitcell
 .ends rowdec
