@@ -47,7 +47,7 @@ cpre pre_c_n 0 31f
 cwen wen_c 0 85f
 csae sae 0 41f
 csaeb saeb 0 41f
-cprc pre_c 0 31f
+cprc pre_c 0 55f
 
 * row 15's wordlines: buf_2 -> buf_4, with the rest of the row
 xbr1 rwl_in 0 0 vdrv vdrv rwl_b sky130_fd_sc_hd__buf_2

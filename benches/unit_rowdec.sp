@@ -31,7 +31,7 @@ Cpc pre_c_n 0 45f
 Cwe wen_c 0 90f
 Csae sae 0 40f
 Csaeb saeb 0 40f
-Cprc pre_c 0 31f
+Cprc pre_c 0 55f
 Ctap tap 0 3f
 * the dummy row as in the macro after the first write: every cell holds 1
 .ic v(xrow.dq0)={vdd} v(xrow.dqb0)=0 v(xrow.dq1)={vdd} v(xrow.dqb1)=0 v(xrow.dq2)={vdd} v(xrow.dqb2)=0 v(xrow.dq3)={vdd} v(xrow.dqb3)=0

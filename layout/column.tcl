@@ -335,7 +335,7 @@ save wdrv
 # ---- sense: the skewed inverter with its header and well is a cell of its own, so that rdet can place the same one
 set skinv_chains {
     nl 0 {vss {rbl 1.0 0.42 "" li} sn}
-    pr 0 {vdd {pre_c 0.18 0.42 ""} .hv {rbl 0.35 0.42 pmoslvt li} sn}
+    pr 0 {vdd {pre_c 0.18 1.26 ""} .hv {rbl 0.35 0.42 pmoslvt li} sn}
 }
 newcell skinv
 foreach {where k items} $skinv_chains { chain $where $k $items 0 }

@@ -40,8 +40,8 @@ xlw14 vss wwl14 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as=
 xlw15 vss wwl15 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
 * pre_c_n: 15 rbl precharge pfets 0.42/0.15
 xlpp vdd pre_c_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
-* pre_c: 15 sense headers 0.42/0.18
-xlph vdd pre_c vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6.3 ad='6.3*0.29' as='6.3*0.29' pd='2*(6.3+0.29)' ps='2*(6.3+0.29)'
+* pre_c: 15 sense headers 1.26/0.18
+xlph vdd pre_c vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=18.9 ad='18.9*0.29' as='18.9*0.29' pd='2*(18.9+0.29)' ps='2*(18.9+0.29)'
 * wen_c: 30 write-bitline precharge pfets 0.42/0.15 and 30 write-driver enable nfets 0.84/0.15
 xlwp vdd wen_c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 ad='12.6*0.29' as='12.6*0.29' pd='2*(12.6+0.29)' ps='2*(12.6+0.29)'
 xlwn vss wen_c vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=25.2 ad='25.2*0.29' as='25.2*0.29' pd='2*(25.2+0.29)' ps='2*(25.2+0.29)'

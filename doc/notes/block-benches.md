@@ -21,14 +21,14 @@ The lines that one column shares with the other 15 carry those columns' gates an
 | rwl | 15 RPG gates, 0.78/0.35, about 3 fF each | 64 fF |
 | wwl | 30 write pass gates, 0.42/0.15, about 0.7 fF each | 40 fF |
 | sae, saeb | 15 latches' clocked-inverter gates, about 1.5 fF each | 41 fF |
-| pre_c | 15 sense headers, 0.42/0.18, about 0.8 fF each | 31 fF |
+| pre_c | 15 sense headers, 1.26/0.18, about 2.4 fF each | 55 fF |
 | pre_c_n | 15 rbl precharge gates, 0.42/0.15, about 0.8 fF each | 31 fF |
 | wen_c | 15 times two precharge and two driver gates, about 4.4 fF | 85 fF |
 
 The pre_c_n load was 43 fF, an estimate made when the precharge pfets were 0.84/0.15; it was brought to 31 fF for the
 0.42/0.15 devices with the level-latch sense.
 
-unit_rowdec drives all 16 columns' lines from ctl and estimates them as pre_c_n 45 fF, wen_c 90 fF, sae and saeb 40 fF each and pre_c 31 fF.
+unit_rowdec drives all 16 columns' lines from ctl and estimates them as pre_c_n 45 fF, wen_c 90 fF, sae and saeb 40 fF each and pre_c 55 fF.
 Its rows 0 and 15 carry their cells' gates as one kit device a line, as netlist/column_loads.spice draws them (16
 RPG gates on rwl, 32 write pass gates on wwl), because a gate's charge to half the supply is about half of what a
 plain capacitor of its full-swing value would take.

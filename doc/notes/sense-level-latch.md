@@ -42,7 +42,10 @@ with the edge-triggered latch on the drawn column; the figures of the drawn colu
 
 ## The header's size
 
-The header was 1.26/0.18. On pre_c it now switches on every read in all 16 columns, so it went down to 0.42/0.18 in
-the sense and in rdet alike (the two must stay equal). The trip at 1.3 V moves by 6 to 13 mV, 1 % or less, at tt, ss,
-ff, snfp and fnsp, and the inverter's gain rises slightly (DC sweeps of the skewed inverter alone with each header,
-kit models, 27 C, 2026-12-26). pre_c's load falls by about 22 fF, about 28 fC a read.
+The header was cut from 1.26/0.18 to 0.42/0.18 in the sense and in rdet alike (the two must stay equal), since on
+pre_c it switches on every read in all 16 columns. The trip at 1.3 V moved by only 6 to 13 mV (DC sweeps of the
+skewed inverter alone, kit models, 27 C, 2026-12-26), but rdet's output rose later past the trip, and the replica
+stage of the LOW access (far RWL to rdone) grew from 3.70 to 3.81 ns at ss, 1.25 V, 0 C (`signoff sim
+signoff/baum.toml access_low --corner ss --at temp=0` on scratch copies, column extracted, 2026-12-26). With rdet's
+header alone back at 1.26 um the stage took 3.66 ns. The header is therefore back at 1.26/0.18 in both, and rdet's
+output buffer was widened (3.78/0.18 and 1.26/0.15) for rdone's new load in ctl.
