@@ -123,6 +123,7 @@ proc typeout::ctl {} {
     set r_np  "NOR series pfet, twice minimum for two in series; drives one inverter"
     set r_nn  "NOR parallel nfet, minimum"
     set r_n3p "NOR3 series pfet, three times minimum for three in series; its rise returns the precharge, off the access path"
+    set r_n3r "NOR3 series pfet on rd, twice minimum as in the NOR2 before sae joined it, so that rd's load and the access's first stage stay as they were"
     set r_di  "rdone inverter for the wordline enable: one AOI21 input, minimum (pfet at L = 0.18: off in standby)"
     set r_ap  "AOI21 pull-up: the rd and rdone_b pfets in parallel, in series with the wr pfet, each twice minimum"
     set r_an  "AOI21 series nfet of rd and rdone_b, two in series so twice minimum"
@@ -147,7 +148,7 @@ proc typeout::ctl {} {
         [list MNE1 n 0.84 0.15 en_n rd e2 vss $r_an] [list MNE3 n 0.84 0.15 e2 rdone_b vss vss $r_an] \
         [list MNE2 n 0.42 0.15 en_n wr vss vss $r_nn] \
         [list MPEI p 1.9 0.18 wl_en en_n vdd vdd $r_e] [list MNEI n 0.63 0.15 wl_en en_n vss vss $r_e] \
-        [list MPP1 p 1.26 0.15 p1 rd vdd vdd $r_n3p]  [list MPP2 p 1.26 0.15 p2 wl_far p1 vdd $r_n3p] \
+        [list MPP1 p 0.84 0.15 p1 rd vdd vdd $r_n3r]  [list MPP2 p 1.26 0.15 p2 wl_far p1 vdd $r_n3p] \
         [list MPP3 p 1.26 0.15 pc_x sae p2 vdd $r_n3p] \
         [list MNP1 n 0.42 0.15 pc_x rd vss vss $r_nn] [list MNP2 n 0.42 0.15 pc_x wl_far vss vss $r_nn] \
         [list MNP3 n 0.42 0.15 pc_x sae vss vss $r_nn] \
