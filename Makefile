@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 XSCHEM     := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 .PHONY: all tools netlists synth layout layout-png stim sim test tcltest rtlcheck sizing curves-sigma crossings \
-        curve-access curve-energy energy-split clean
+        curve-access curve-energy energy-split min-cycle clean
 all: netlists synth layout
 
 tools:
@@ -131,6 +131,14 @@ curve-energy: netlists synth layout
 # build/energy-split/table.md.
 energy-split: netlists synth layout
 	tclsh meas/esplit.tcl --corner tt --at vlow=1.3 build/energy-split
+
+# The pattern benches' shortest clock period in each mode at ss and snfp (outside CI): a bisection of signoff runs on
+# a grid below the bench cycle, at most two whole-macro runs at once and fewer if memory is short. Runs go to
+# build/min-cycle/, the runs and their answers to doc/curves/min_cycle.csv. The drawn column is the default;
+# MINCYCLE_FLAGS=--schematic runs the schematic column, and --resume keeps the CSV's runs on the same netlist.
+MINCYCLE_FLAGS ?=
+min-cycle: netlists synth layout
+	tclsh meas/mincycle.tcl $(MINCYCLE_FLAGS)
 
 clean:
 	rm -rf build
