@@ -13,11 +13,12 @@ namespace eval mincycle {
     variable bits 512
 
     # Per mode: the locked bench, its stimulus mode, its bench cycle (ns), and the grid (floor, top, step in ns). The
-    # top is the bench cycle, taken as a pass until a run says otherwise; the floor lies below the read access (FAST
-    # 4.4 ns, LOW 11.3 ns at ss) and is taken as a fail without a run.
+    # top is the bench cycle, taken as a pass until a run says otherwise. The floor is taken as a fail without a run,
+    # so it lies well below the read access at every corner (FAST 4.4 ns, LOW 11.3 ns at ss, and snfp read FAST at
+    # 4.5 ns and LOW at 11 ns on the schematic column).
     variable modes {
-        FAST {bench pattern_fast level 1 cycle 10 grid {4 10 0.5}}
-        LOW  {bench pattern_low  level 0 cycle 20 grid {10 20 1}}
+        FAST {bench pattern_fast level 1 cycle 10 grid {3 10 0.5}}
+        LOW  {bench pattern_low  level 0 cycle 20 grid {8 20 1}}
     }
 
     # A whole-macro run holds about 3.1 GB. A run that has just started holds little yet, so another run starts only
@@ -299,11 +300,20 @@ proc mincycle::csv_parse {path} {
     return $rows
 }
 
-# The results {period pass} of one search among the rows
-proc mincycle::results {rows mode corner} {
+# The CSV's lines "Invocation ...", without their "# "
+proc mincycle::csv_invocations {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return [lmap line [regexp -all -inline -line {^# Invocation .*$} $text] { string range $line 2 end }]
+}
+
+# The results {period pass} of one search among the rows, only those on its grid if one is given
+proc mincycle::results {rows mode corner {grid {}}} {
     set out {}
     foreach row $rows {
         if {[dict get $row mode] ne $mode || [dict get $row corner] ne $corner} { continue }
+        if {[llength $grid] && [catch {index $grid [dict get $row period_ns]}]} { continue }
         lappend out [list [dict get $row period_ns] [expr {[dict get $row result] eq "pass"}]]
     }
     return $out
@@ -319,6 +329,7 @@ namespace eval mincycle {
     variable done 0
     variable fatal ""
     variable options {}
+    variable invocations {}
 }
 
 proc mincycle::command {mode corner period} {
@@ -417,7 +428,7 @@ proc mincycle::pump {} {
     dict for {key s} $searches {
         if {[dict get $s state] ne "" || [dict get $s running] ne ""} { continue }
         lassign $key mode corner
-        set period [next [dict get $s grid] [results $rows $mode $corner]]
+        set period [next [dict get $s grid] [results $rows $mode $corner [dict get $s grid]]]
         if {$period eq ""} {
             dict set searches $key state done
             continue
@@ -443,12 +454,15 @@ proc mincycle::write {} {
     variable searches
     variable options
     variable dir
+    variable invocations
     set marked {}
     foreach row $rows {
         set key [list [dict get $row mode] [dict get $row corner]]
-        set best ""
-        if {[dict exists $searches $key]} { set best [shortest [dict get $searches $key grid] [results $rows {*}$key]] }
-        dict set row shortest [expr {$best ne "" && abs($best - [dict get $row period_ns]) < 1e-6}]
+        if {[dict exists $searches $key]} {
+            set g [dict get $searches $key grid]
+            set best [shortest $g [results $rows {*}$key $g]]
+            dict set row shortest [expr {$best ne "" && abs($best - [dict get $row period_ns]) < 1e-6}]
+        }
         lappend marked $row
     }
     set netlist [expr {[dict get $options schematic] ? "the schematic column" : "the drawn column, extracted"}]
@@ -458,6 +472,7 @@ proc mincycle::write {} {
         "Each run: signoff sim $dir/mincycle.toml BENCH --corner CORNER -j 1 --out $dir/runs/BENCH_CORNER[expr {[dict get $options schematic] ? " --schematic" : ""}]," \
         "with BENCH the mode's pattern bench and its period (pattern_fast_t7p5 at 7.5 ns)." \
         "shortest = 1 marks each search's answer: the shortest period that read all $mincycle::bits bits with no failing period above it."]
+    lappend comments {*}$invocations
     set f [open [file join $root [dict get $options csv]] w]
     puts -nonewline $f [csv_text $marked $comments]
     close $f
@@ -470,7 +485,7 @@ proc mincycle::table {} {
     set bad 0
     dict for {key s} $searches {
         lassign $key mode corner
-        set results [results $rows $mode $corner]
+        set results [results $rows $mode $corner [dict get $s grid]]
         set best [shortest [dict get $s grid] $results]
         set bits ""
         foreach row $rows {
@@ -505,6 +520,8 @@ proc mincycle::main {argv} {
     variable options
     variable max_jobs
     variable done
+    variable invocations
+    set arguments $argv
     set options [dict create schematic 0 resume 0 jobs "" modes {FAST LOW} corners {ss snfp} runs 6 csv $mincycle::csv]
     set grids {}
     dict for {mode m} $modes { dict set grids $mode [dict get $m grid] }
@@ -557,23 +574,25 @@ proc mincycle::main {argv} {
     }
     set f [open $dir/mincycle.toml w]; puts -nonewline $f [config $entries]; close $f
 
-    # earlier runs on the same netlist
+    # earlier runs on the same netlist, and the invocations that made them
     set rows {}
+    set invocations {}
     set netlist [expr {[dict get $options schematic] ? "schematic" : "drawn"}]
     if {[dict get $options resume] && [file exists [dict get $options csv]]} {
         foreach row [csv_parse [dict get $options csv]] {
-            if {[dict get $row netlist] ne $netlist} { continue }
-            if {[dict get $row mode] ni [dict get $options modes] || [dict get $row corner] ni [dict get $options corners]} { continue }
-            if {[catch {index [grid {*}[dict get $grids [dict get $row mode]]] [dict get $row period_ns]}]} { continue }
-            lappend rows $row
+            if {[dict get $row netlist] eq $netlist} { lappend rows $row }
         }
+        set invocations [csv_invocations [dict get $options csv]]
         puts "resumed [llength $rows] runs from [dict get $options csv]"
     }
+    set shown [lmap mode [dict get $options modes] { format "%s %s to %s by %s ns" $mode {*}[dict get $grids $mode] }]
+    lappend invocations "Invocation [clock format [clock seconds] -format %Y-%m-%d -gmt 1]: tclsh meas/mincycle.tcl\
+        [join $arguments] (corners [join [dict get $options corners] {, }]; grids [join $shown {, }])"
 
     set searches {}
     foreach mode [dict get $options modes] {
         foreach corner [dict get $options corners] {
-            set count [llength [results $rows $mode $corner]]
+            set count [llength [results $rows $mode $corner [grid {*}[dict get $grids $mode]]]]
             dict set searches [list $mode $corner] [dict create grid [grid {*}[dict get $grids $mode]] \
                 running "" state "" count $count]
         }

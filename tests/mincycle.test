@@ -149,6 +149,10 @@ test mincycle-5.2 {the results of one search from the rows, and its answer} -bod
     list $results [mincycle::shortest $fast $results]
 } -result {{{7 1} {5.5 0} {6 1}} 6}
 
+test mincycle-5.2b {with a grid, the results off it are left out} -body {
+    mincycle::results [mincycle::csv_parse [case mincycle_good.csv]] FAST ss [mincycle::grid 3 10 1]
+} -result {{7 1} {6 1}}
+
 test mincycle-5.3 {a garbled line fails} -body {
     mincycle::csv_parse [case mincycle_garbled.csv]
 } -returnCodes error -match glob -result {garbled line 'FAST,ss,6,512,512,pass,1,520;511,3118,*}
@@ -217,21 +221,35 @@ proc answers {} {
     lsort [lmap row $rows { if {[dict get $row shortest]} { list [dict get $row mode] [dict get $row corner] [dict get $row period_ns] } else { continue } }]
 }
 
+proc invocations {} { llength [mincycle::csv_invocations [file join $::here .. build tests min-cycle min_cycle.csv]] }
+
 test mincycle-7.0 {a whole search finds 6 ns in FAST and 13 ns in LOW, the crash counted as a fail} -body {
     lassign [search] code output
     list $code [answers] [regexp -all -line {^signoff sim } $output] \
-        [regexp -line {^LOW  ss +12 ns  fail .*signoff exited with 1$} $output]
-} -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 12 1}
+        [regexp -line {^LOW  ss +12 ns  fail .*signoff exited with 1$} $output] [invocations]
+} -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 16 1 1}
 
-test mincycle-7.1 {resumed from its CSV, the search runs nothing more} -body {
+test mincycle-7.1 {resumed from its CSV, the search runs nothing more and adds its invocation} -body {
     lassign [search --resume] code output
-    list $code [answers] [regexp -all -line {^signoff sim } $output] [regexp -line {^resumed 12 runs } $output]
-} -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 0 1}
+    list $code [answers] [regexp -all -line {^signoff sim } $output] [regexp -line {^resumed 16 runs } $output] \
+        [invocations]
+} -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 0 1 2}
+
+test mincycle-7.3 {resumed for one corner with a lower floor, the other corner's runs and answers stay in the CSV} -body {
+    lassign [search --resume --corners snfp --grid FAST:1:10:0.5] code output
+    set rows [mincycle::csv_parse [file join $::here .. build tests min-cycle min_cycle.csv]]
+    list $code [answers] [llength $rows] [regexp -all -line {^signoff sim } $output]
+} -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 16 0}
 
 test mincycle-7.2 {a search cut short by its run limit exits non-zero and says so} -body {
     lassign [search --modes LOW --corners ss --runs 2] code output
     list $code [regexp -all -line {^signoff sim } $output] [regexp -line {search not complete: stopped after 2 runs} $output]
 } -result {1 2 1}
+
+test mincycle-7.4 {the run limit's message names the period left to run} -body {
+    lassign [search --modes LOW --corners ss --runs 2] code output
+    regexp -inline -line {search not complete: .*$} $output
+} -result {{search not complete: stopped after 2 runs, with 12 ns still to run}}
 
 file delete -force [file join $here .. build tests min-cycle] $fakebin
 
