@@ -14,8 +14,8 @@ namespace eval mincycle {
 
     # Per mode: the locked bench, its stimulus mode, its bench cycle (ns), and the grid (floor, top, step in ns). The
     # top is the bench cycle, taken as a pass until a run says otherwise. The floor is taken as a fail without a run,
-    # so it lies well below the read access at every corner (FAST 4.4 ns, LOW 11.3 ns at ss, and snfp read FAST at
-    # 4.5 ns and LOW at 11 ns on the schematic column).
+    # so it must lie below the shortest cycle of every corner searched; the table warns when an answer lies one step
+    # above it.
     variable modes {
         FAST {bench pattern_fast level 1 cycle 10 grid {3 10 0.5}}
         LOW  {bench pattern_low  level 0 cycle 20 grid {8 20 1}}
