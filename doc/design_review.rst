@@ -1,12 +1,13 @@
 BAUM design review
 ==================
 
-This table keeps every finding of the reviews of BAUM: the design review of the plan (DR1 to DR12), the second review
-of the plan (cases 1 to 6), the review of the first cut, the review of the plan for the second and third parts and the
-held-out comparison with a register file (RV1 to RV12), and what the project's own runs found. Each row gives the
-failing case in short, its severity, the fix or the reason for none, and the row or run that covers it. "CI" is the
-`signoff run` of every configuration made by `.ci/run`, whose figures the README's results table gives, with the
-commit and date of that run. Figures are from the schematic unless they say extracted (the drawn column) or model.
+This table keeps every finding of the reviews of BAUM: the design review of the plan (DR1 to DR12), the second review of
+the plan (cases 1 to 6), the review of the first cut, the review of the plan for the second and third parts and the
+held-out comparison with a register file (RV1 to RV12), the third review (RV13 to RV18), and what the project's own runs
+found. Each row gives the failing case in short, its severity, the fix or the reason for none, and the row or run that
+covers it. "CI" is the `signoff run` of every configuration made by `.ci/run`, whose figures the README's results table
+gives, with the commit and date of that run. Figures are from the schematic unless they say extracted (the drawn column)
+or model.
 
 Severity: **high**, a function or a specification row fails; **medium**, a margin, a budget or a check is short;
 **low**, a document or a cost.
@@ -184,8 +185,57 @@ The review of the first cut, the plan of the later parts and the register file
      - c_rbl in signoff/pending with its state; row model_vs_mc (CI)
    * - RV12 the macro leaks three times as much as a register file
      - medium
-     - pfet_01v8_hvt pull-ups in the bitcell, and hvt pfets in the WWL and wen_c drivers (doc/notes/standby-hvt.md)
-     - leakage row (CI); 0.139 uA at ff, 70 C, 1.35 V by `signoff sim`, against the register file's 0.145 uA
+     - the fix of hvt pull-ups in the bitcell (doc/notes/standby-hvt.md) was withdrawn by RV18: the pull-ups are
+       pfet_01v8 at 0.42/0.30, which leak less than the hvt device at 0.15 under the combined models that sign-off
+       loads; the hvt pfets of the WWL and wen_c drivers stay; the write driver's shared foot no longer recharges
+       through its data fingers after a write (MPF, doc/notes/standby-write-foot.md)
+     - leakage row (CI); 0.119 uA at ff, 70 C, 1.35 V (`signoff sim -j 1 signoff/baum.toml standby --corner ff`,
+       column extracted, 2026-12-26), against the register file's 0.145 uA
+
+The third review (the level latch, the read energy and the next parts)
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 36 35
+
+   * - finding
+     - severity
+     - fix
+     - covered by
+   * - RV13 sae = rd AND rdone is the runt already measured and removed
+     - high
+     - ctl raises sae on rdone and drops it on rdone delayed by three inverters inside ctl; saeb comes from a NAND2 of
+       its own; the precharge returns only when rd, wl_far and sae are low (doc/notes/sense-level-latch.md)
+     - rows sae_peak_fast, sae_peak_low, sae_width_fast, sae_width_low and their ff, 1.98 V, 0 C rows on the access
+       runs, every corner, both modes; q_still_fast and q_still_low on the pattern runs (CI)
+   * - RV14 the revised read-energy budget could not be reached on three lines
+     - high
+     - the level latch on shared sae, saeb and pre_c lines (attempt 4), then three attempts each measured by the
+       charge split of make energy-split (doc/notes/read-energy.md): the dummy row halved and rd cut on rdone were
+       measured and not kept, q from the latch's storage node was kept
+     - read_energy (CI), unmet and on signoff/pending with its best figure
+   * - RV15 the next parts' CPU time had no line
+     - high
+     - the pattern rows at the datasheet's minimum cycle (make min-cycle), the smaller sense; the README's bench table
+       gives each part's runs and what paid for them
+     - the README's bench table from the final CI run
+   * - RV16 the Liberty view's setup and hold had no source
+     - low
+     - setup and hold to come from the routed sequencer's timing at each corner, clock to q from the access runs at
+       two or three loads
+     - the Liberty part, not built (signoff/pending)
+   * - RV17 the access budget no longer matched the design
+     - low
+     - the architecture's stage table beside the measured stages; the level latch shortens the last stage and the
+       first three are no longer than before
+     - access_fast, access_low and the datasheet's stage table (CI)
+   * - RV18 the bitcell's hvt pull-ups break the specification's device list
+     - high
+     - pull-ups back to pfet_01v8 in the schematic and the drawn cell, at 0.42/0.30 for leakage under the combined
+       models (doc/notes/bitcell-pullups.md)
+     - tests/devices.test (CI's tcltest run, with a planted third device type among its inputs); hold_snm,
+       write_margin, write_release, read_4sigma and leakage (CI)
 
 Findings of the project's own runs
 ----------------------------------
