@@ -24,3 +24,8 @@ path and off in standby, so they are pfet_01v8_hvt at L = 0.15 (standard at L = 
 ss. The RWL drivers stay standard, because they set the read access. The standby bench then gives 0.1393 uA (zeros
 0.139, ones 0.090, checkerboard 0.129), below the register file's 0.145 uA. unit_rowdec at ss, 0 C, 1.25 V: wr to WWL
 2.47 ns (2.34 before), R7 release 1.01 ns after the WWL fell (1.10 before). Same runs and dates as above.
+
+**Withdrawn for the bitcell (third review, RV18).** The specification builds the array in nfet_01v8 and pfet_01v8
+only, so the bitcell's pull-ups are pfet_01v8 again, at 0.42/0.30, where the combined models that sign-off loads give
+less off current than the hvt device at 0.15 (doc/notes/bitcell-pullups.md). The hvt pfets of the WWL and wen_c
+drivers stay.
