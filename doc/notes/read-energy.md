@@ -136,3 +136,60 @@ side. Copies of the bench at tt, 1.3 V from the CI run of 3d24b53 (plain ngspice
 extracted), with those cells started at 0 or at 1 by .ic, gave 3.072 and 3.067 pJ against 3.076 pJ as it stands, and
 every phase's charge within 10 fC. The cells have settled long before the measured read at 110 ns, so the bench
 keeps its start.
+
+## The revised sense: attempts 4 to 7
+
+The plan was then revised (BAUM architecture, sections 2, 3 and 5): the sense keeps its skewed inverter and gets a
+level latch clocked by sae and saeb, which ctl drives as two lines across the 16 columns, so that no column holds a
+clock inverter (doc/notes/sense-level-latch.md). Each attempt below was measured with `make energy-split` (the energy
+bench at tt, vlow = 1.3 V through signoff, then a copy of that run with every block on a supply of its own, written by
+meas/esplit.tcl), column extracted, every other block schematic, 2026-12-26. The tables give the read's charge in fC;
+the blocks sum to the bench's own figure within 6 fC.
+
+| block | attempt 4 | attempt 5 | attempt 6 | attempt 7 | as kept |
+|---|---|---|---|---|---|
+| read bitline precharge (blpre) | 482 | 482 | 481 | 482 | 482 |
+| sense: q driver, into the bench's q loads | 331 | 331 | 331 | 380 | 381 |
+| ctl, with the columns' wiring to its lines | 362 | 361 | 360 | 355 | 379 |
+| rowdec, with the columns' wiring to the wordlines | 301 | 253 | 251 | 252 | 306 |
+| replica | 138 | 139 | 136 | 139 | 146 |
+| sense: skewed inverter and header | 105 | 106 | 106 | 106 | 102 |
+| sense: level latch | 96 | 96 | 96 | 22 | 21 |
+| write precharge, write driver, bitcells, rest | 3 | 2 | 2 | 0 | 0 |
+| the bench's q_read | 1818 | 1770 | 1763 | 1736 | 1811 |
+| e_read_pj | 2.362 | 2.300 | 2.291 | 2.256 | 2.353 |
+
+**Attempt 4, the revised sense.** The level latch, drawn at the array's edge, with sae, saeb, pre_c and pre_c_n as
+metal3 lines across the column and the header at 0.42/0.18. From 3.07 to 2.36 pJ: the sense's clock inverters (384 fC)
+and pre_c inverters (75 fC) are gone, and the latch draws 96 fC against 243. ctl now holds the sense's three lines,
+which take 86 fC for sae, 86 for saeb and 41 for pre_c (a scratch copy of the same run with each driver of ctl on a
+source of its own), about 66 fF each for sae and saeb, half of it the 16 latches' gates and half the column's wire.
+
+**Attempt 5, the dummy row halved (measured, not kept).** The dummy row's read driver and its load were both halved,
+at the same RC: 7 dummy cells and the 2 replica cells on rrwl, half a row's wire and a half-size NAND2 and inverter.
+rule R2 then needed 10 lag gates in place of 12, for 14.9 ps at ff in LOW. rowdec fell by 48 fC. The lag spread over
+the corners, to 149 ps at ss in LOW against 87 ps for the full row, and the replica stage of the LOW access grew by
+0.14 ns at ss, 0 C (`signoff sim signoff/baum.toml access_low --corner ss`, the same design with and without the
+change), while no change may lengthen the first three stages. It was taken out.
+
+**Attempt 6, rd cut on rdone (measured, not kept).** The sequencer made rd = rd_q AND NOT rdone, so that the read
+wordlines and the dummy row's stop one gate after rdone rather than after the flop's clear. It saved 7 fC, at the
+bench's resolution: the read bitlines are already empty when rdone rises, because the replica is timed for a cell 4
+sigma weak, and the nominal cell in the bench empties rbl well before. It also put a gate between the clock and rd. It
+was taken out.
+
+**Attempt 7, q from the latch's storage node (kept).** The loop inverter and its node went, and the latch now closes
+its loop through the q driver, whose output feeds the hold inverter. The latch fell from 96 to 22 fC and the q driver
+rose by 49 fC, which now also carries the hold inverter's gates, for 27 fC in all (2.256 pJ).
+
+**As kept.** The headers went back to 1.26/0.18 in the sense and in rdet, because at 0.42 um rdet's output rose later
+past the trip and the replica stage of the LOW access ran 0.15 ns longer (doc/notes/sense-level-latch.md), and
+attempt 5 came out. That costs 24 fC in ctl (pre_c's header gates) and 54 fC in rowdec, and the design as it stands
+reads 2.35 pJ.
+
+**After three attempts on the revised sense.** The row stays unmet. The read bitlines' restore (482 fC, 22 fF of
+C_rbl at full swing), the q loads of the bench (256 fC of the q driver's 381) and the two wordlines of a read are set
+by the plan, and ctl's three lines (about 210 fC) by the latch's gates and the column's wire. Of the levers named in
+the plan, C_rbl came to 22.0 fF on the redrawn column, not below 20 fF, and the wordline cut on rdone saves nothing
+while rbl is empty by rdone. What is left would need a read bitline with a limited swing, which the replica rule does
+not allow while it times for a cell 4 sigma weak.
