@@ -32,15 +32,16 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
                                   rwl0-15      wwl0-15    pre_c_n, wen_c, sae                   |
                                   +----v-----------v------------v-------+                       |
                                   | 16 columns: 16 bitcells, blpre,     |----> q0-15            |
-                                  | wdrv, sense + edge-triggered latch  |                       |
+                                  | wdrv, sense + level output latch    |                       |
                                   +-------------------------------------+                       |
 ```
 
 | block | source | what it is |
 |---|---|---|
-| bitcell | xschem/bitcell.sch | 6T core of minimum devices + read stack RPG 0.78/0.35, RPD 0.56/1.0 (the model's pick) |
-| blpre, wdrv, sense | xschem/*.sch | PMOS precharge; write driver (two data nfets a side over a shared wen_c foot); skewed inverter (lvt pull-up, L = 1 nfet) with edge-triggered latch |
-| predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7 |
+| bitcell | xschem/bitcell.sch | 6T core in nfet_01v8 and pfet_01v8 only (pull-ups 0.42/0.30 for leakage) + read stack RPG 0.78/0.35, RPD 0.56/1.0 (the model's pick) |
+| blpre, wdrv | xschem/*.sch | PMOS precharge; write driver (two data nfets a side over a shared wen_c foot, held at wblb's level while idle by MPF) |
+| sense | xschem/sense.sch, typed out by xschem/typeout.tcl | skewed inverter (lvt pull-up on a header, L = 1 nfet) and a level latch open while sae is high, whose loop closes through the q driver; clocked by the shared sae and saeb, with no clock inverter in the column |
+| predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7, and the sae pulse from rdone alone with saeb and pre_c as lines across the columns |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
 | column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 344.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
@@ -315,20 +316,26 @@ OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`; `.ci/ru
 and stops with a message naming anything missing.
 
     bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, every signoff run
-    make sim              # the main job while working: pattern and access in both modes at typical
+    make sim              # the main job while working: pattern and access in both modes at typical, -j from free memory
 
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in
 Magic, build/layout/column.mag and .gds), `make layout-png` (doc/column_layout.png), `make tcltest`, `make rtlcheck`,
 `make sizing` (the read-stack sweep and doc/stack_sigma.png), `make curves-sigma` (the row model_vs_mc and
 doc/stack_sigma_mc.png), `make stim` (bench stimulus), `make crossings` (each block's shortest bench at the crossings
 of the ranges, outside CI; doc/notes/crossings.md), `make curve-access` and `make curve-energy` (the datasheet's
-curves against supply, outside CI, with their points in doc/curves/). The plot targets need gnuplot. One bench at one
-corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+curves against supply, outside CI, with their points in doc/curves/), `make energy-split` (the energy bench's read
+charge by block, outside CI, in build/energy-split/table.md) and `make min-cycle` (the pattern benches' shortest clock
+period at ss and snfp by bisection, outside CI, in doc/curves/min_cycle.csv). The plot targets need gnuplot. One bench
+at one corner: `signoff sim signoff/baum.toml BENCH --corner tt`.
+
+The specification asks for each feedback amplifier's stability and each self-biased block's start-up. BAUM has
+neither, so those checks do not apply: the sense is an open-loop skewed inverter and a latch, the self-timing loop is a
+one-shot that the pattern rows close on every read, and no block is biased from its own output.
 
 ## Documents
 
 `doc/datasheet.md` is the datasheet (draft): pins, modes, operation and timing, results, energy, area and curves.
 
 `doc/design_review.rst` is the review table: every finding of the design review of the plan (DR1 to DR12), the second
-review (cases 1 to 6), the later reviews (RV1 to RV12) and the project's own runs, with its severity, fix and the run
+review (cases 1 to 6), the later reviews (RV1 to RV18) and the project's own runs, with its severity, fix and the run
 that covers it. `doc/notes/` holds a short note on each design failure met, with its cause and fix.
