@@ -14,7 +14,7 @@ the schematic at that size agrees with the model's sigma(Iread)/Iread.
 
 Reads are self-timed. A replica bitline with two replica cells, whose load a MIM tap raises in LOW mode, fires `rdone`
 late enough for a cell 4 sigma weak in read current, and `rdone` ends the read. Each of the 16 columns holds 16
-bitcells, a PMOS precharge, a write driver and a skewed-inverter sense with an edge-triggered output latch. A
+bitcells, a PMOS precharge, a write driver and a skewed-inverter sense with a level output latch. A
 NAND-NOR row decoder drives the read and write wordlines, and a sequencer synthesised to the kit's standard cells
 registers the inputs and orders precharge, wordline and sense.
 
@@ -33,7 +33,7 @@ macro as a whole is not drawn yet.
 | mode | input | 1 for FAST, 0 for LOW, taken in only on a clock with ce = 0 |
 | a0 to a3 | input | word address, registered at the rising edge of clk |
 | d0 to d15 | input | write data, registered at the rising edge of clk |
-| q0 to q15 | output | read data, which changes only when a read's sae rises and holds otherwise |
+| q0 to q15 | output | read data, which changes only during a read's sae pulse and holds otherwise |
 | vdd | supply | array, periphery and every driver of the core |
 | vddc | supply | the sequencer's logic alone |
 | vss | ground | |
@@ -72,13 +72,15 @@ A read is a rising clock edge with ce = 1 and we = 0. The sequencer's flops take
 precharge turns off at once, and the wordline enable follows two gate delays after the address flops so that a stale
 select cannot pulse. The selected read wordline and the replica's wordline rise together. A cell with q high
 discharges the read bitline through RPG and RPD, and a cell with q low leaves it precharged. When the replica bitline
-reaches its detector's trip point, `rdone` rises, `sae` rises, and the 16 output latches capture the sense outputs on
-that edge. `rdone` then clears `rd`, the wordlines fall, and the precharge comes back on only after the dummy row's far
-end is low.
+reaches its detector's trip point, `rdone` rises. The control block makes a pulse on `sae` from `rdone` alone, its width
+set by a delay line inside the block, and the 16 output latches are open while `sae` is high, so q takes the sense
+outputs during the pulse and holds them after it. `rdone` also clears `rd`, the wordlines fall, and the precharge comes
+back on only after `sae` has fallen and the dummy row's far end is low.
 
 The read ends on `rdone`, not on the clock, so a longer clock cycle leaves the read unchanged. The outputs q0 to q15
-change only on a read's rising sae and hold their value until the next read's sae, through idle cycles, writes, a
-stopped clock and a mode change. After power-up q is undefined until the first read.
+change only during a read's sae pulse, and only where the word read differs from the one on q, and they hold their
+value until the next read, through idle cycles, writes, a stopped clock and a mode change. A read of the word that q
+already holds leaves q still. After power-up q is undefined until the first read.
 
 ### Write
 
