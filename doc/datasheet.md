@@ -45,7 +45,7 @@ energy and leakage figures.
 
 | mode | pin mode | supply (vdd, vddc) | temperature | clock period in the testbenches | read access, limit |
 |---|---|---|---|---|---|
-| FAST | 1 | 1.62 to 1.98 V | 0 to 70 C | 10 ns, 50 % duty | 5 ns at 1.62 V |
+| FAST | 1 | 1.62 to 1.98 V | 0 to 70 C | 7.5 ns (pattern), 10 ns (the others), 50 % duty | 5 ns at 1.62 V |
 | LOW | 0 | 1.25 to 1.35 V | 0 to 70 C | 20 ns, 50 % duty | 12 ns at 1.25 V |
 
 In LOW mode the replica's MIM tap is grounded at its plate, which adds load to the replica bitline so that `rdone`
@@ -94,8 +94,22 @@ written. A write leaves q unchanged.
 
 Every input pin is driven by a sky130_fd_sc_hd__buf_2 with 150 ps edges, and every q pin drives a sky130_fd_sc_hd__inv_1
 input and 10 fF of wire. The inputs change on the falling clock edge, half a period before the rising edge that samples
-them. The results below hold for the periods in the table of modes. The minimum cycle time, the setup and hold times of
-the inputs and the shortest clock high phase for a write have not been measured yet.
+them. The results below hold for the periods in the table of modes. The setup and hold times of the inputs and the
+shortest clock high phase for a write have not been measured yet.
+
+The minimum cycle is the shortest clock period at which the pattern testbench (a checkerboard and its inverse written
+to all 16 words and read back, 50 % duty) reads every bit, found by bisection at ss and snfp, the corners where the
+read's recovery is slowest (`make min-cycle`, drawn column extracted, 2026-12-26; doc/curves/min_cycle.csv):
+
+| mode | ss, 0 C | snfp, 0 C | minimum cycle with margin |
+|---|---|---|---|
+| FAST, 1.62 V | 6.5 ns (6.0 ns fails) | 5.5 ns or less | 7.5 ns |
+| LOW, 1.25 V | 17 ns (16 ns fails) | 14 ns or less | 20 ns |
+
+The margin is 15 % or more, rounded up to the grid. The pattern rows run at these periods, FAST at 7.5 ns and LOW
+at 20 ns. The cycle is set by the read's recovery, not by its access: rdone falls only once the precharge has restored
+the replica bitline, and a clock edge that comes before that finds rd's flop still cleared, so that read is dropped
+and q keeps the last word.
 
 Read access is the time from clk at the pin crossing half the supply to the last q crossing half the supply, on the
 farthest word (row 15), with every bit toggling in both directions. At the slowest corner it splits into these stages
