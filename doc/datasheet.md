@@ -256,16 +256,24 @@ read (the selected row and the dummy row). A read bitline with a limited swing w
 The standby leakage of the results table is the worst of three fills (all zeros, all ones and the checkerboard) with
 the clock stopped. The bitcell's pull-ups and the write path's line drivers are high-VT devices to keep it low.
 
+## Checks that do not apply
+
+The specification asks for each feedback amplifier's stability and each self-biased block's start-up. BAUM has
+neither. The sense is an open-loop skewed inverter followed by a latch, the self-timing loop is a one-shot that every
+read closes (the pattern rows show it at every corner), and no block is biased from its own output, so there is no
+loop gain to hold and no bias point to start.
+
 ## Area
 
 | item | area | source |
 |---|---|---|
 | bitcell | 14.34 um2 (4.845 by 2.96 um) | drawn |
-| column (16 bitcells, precharge, write driver, sense) | 344.07 um2 (4.845 by 71.015 um) | drawn, bounding box of the GDS |
+| column (16 bitcells, precharge, write driver, sense) | 305.72 um2 (4.85 by 63.04 um) | drawn, signoff's column.area_um2 |
 | macro | not drawn | |
 
 The row decoder, the replica, the control and the sequencer are not drawn, so the macro has no area yet. The 16 columns
-side by side would take 77.5 by 71.0 um (5,505 um2) before those blocks are added.
+side by side would take 77.6 by 63.0 um (4,892 um2) before those blocks are added. The periphery under the array is
+15.4 um long, against 23.3 um with the edge-triggered latch.
 
 ## Curves
 
