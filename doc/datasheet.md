@@ -113,20 +113,20 @@ and q keeps the last word.
 
 Read access is the time from clk at the pin crossing half the supply to the last q crossing half the supply, on the
 farthest word (row 15), with every bit toggling in both directions. At the slowest corner it splits into these stages
-(first read with rising q, `make curve-access` runs of 2026-12-26, column extracted):
+(first read with rising q, `make curve-access` runs of 2026-12-26, column extracted), beside the drawing with the
+edge-triggered latch (the CI run of d1b71fb):
 
-| stage | FAST, ss, 70 C, 1.62 V | budget | LOW, ss, 0 C, 1.25 V | budget |
+| stage | FAST, ss, 70 C, 1.62 V | before | LOW, ss, 0 C, 1.25 V | before |
 |---|---|---|---|---|
-| clk to rd (flops, clock buffer) | 0.73 ns | 1.0 ns | 2.44 ns | 2.8 ns |
-| rd to rwl15 (wordline enable, predecoder, driver) | 0.87 ns | 1.0 ns | 2.47 ns | 2.6 ns |
-| rwl15 to rdone (replica bitline, detector) | 1.80 ns | 1.1 ns | 3.70 ns | 2.6 ns |
-| rdone to sae to q | 0.94 ns | 0.8 ns | 2.52 ns | 2.0 ns |
-| read access (worst edge) | 4.39 ns | 3.9 ns (limit 5 ns) | 11.29 ns | 10.0 ns (limit 12 ns) |
+| clk to rd (flops, clock buffer) | 0.73 ns | 0.73 ns | 2.43 ns | 2.44 ns |
+| rd to rwl15 (wordline enable, predecoder, driver) | 0.87 ns | 0.87 ns | 2.47 ns | 2.47 ns |
+| rwl15 to rdone (replica bitline, detector) | 1.77 ns | 1.80 ns | 3.66 ns | 3.70 ns |
+| rdone to sae to q | 0.62 ns | 0.94 ns | 1.68 ns | 2.52 ns |
+| read access (worst edge) | 3.98 ns (limit 5 ns) | 4.39 ns | 10.23 ns (limit 12 ns) | 11.29 ns |
 
-The budget is that of the BAUM architecture, section 5. The replica stage and the output stage run over their budgets
-in both modes, and the first two stages give some of it back. The replica's fixed MIM load was grown to keep the replica
-rule's margin with the extracted read bitline (23.1 fF against the 20 fF planned). The access time still meets both
-limits.
+The level latch is open while sae is high and its loop closes through the q driver, so q follows the sense as soon
+as sae rises, and the last stage fell by a third. The sae pulse at those two points is 1.21 and 3.05 ns wide, 3.1 and
+3.0 times the latch's capture time (sae's rise to q at half the supply).
 
 ## Timed model
 
