@@ -55,7 +55,7 @@ layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/column.gds -rd png=doc/column_layout.png
 
 # Bench stimulus and pin files, typed out by benches/stim.tcl and committed (tests/stim.test checks they are current).
-STIMS := pattern_fast:checker:7.5:1 pattern_low:checker:20:0 address_fast:address:10:1 access_fast:access:10:1 \
+STIMS := pattern_fast:checker:7.6:1 pattern_low:checker:20:0 address_fast:address:10:1 access_fast:access:10:1 \
          access_low:access:20:0 standby:standby:20:0 energy:energy:20:0
 stim:
 	tclsh benches/stim.tcl pins > benches/pins.spice

@@ -10,8 +10,8 @@ Vdrv vdrv 0 {vdd}
 * latch missed a 1 (504 of 512 bits). trtol = 1 mended it, and 3 reads every bit at every corner a third faster.
 * bypass = 1 saves about a sixth more, reads every bit at every corner and moves no q edge by more than 48 ps.
 .options trtol=3 bypass=1
-* 67 cycles of 7.5 ns, the minimum FAST cycle of the datasheet
-.tran 0.2n 502.5n
+* 67 cycles of 7.6 ns, the minimum FAST cycle of the datasheet
+.tran 0.2n 509.2n
 * q pins and supply to q.txt for meas/readback.tcl
 .include q_wrdata.spice
 .end

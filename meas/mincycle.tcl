@@ -16,8 +16,9 @@ namespace eval mincycle {
     # top is the bench cycle, taken as a pass until a run says otherwise. The floor is taken as a fail without a run,
     # so it must lie below the shortest cycle of every corner searched; the table warns when an answer lies one step
     # above it.
+    # FAST periods are multiples of 0.4 ns, whose half period is a whole number of the decks' 0.2 ns step bound.
     variable modes {
-        FAST {bench pattern_fast level 1 cycle 10 grid {3 10 0.5}}
+        FAST {bench pattern_fast level 1 cycle 7.6 grid {3.2 7.6 0.4}}
         LOW  {bench pattern_low  level 0 cycle 20 grid {8 20 1}}
     }
 

@@ -174,10 +174,10 @@ test mincycle-6.0 {bench names carry the period} -body {
     list [mincycle::bench FAST 7.5] [mincycle::bench LOW 13] [mincycle::bench LOW 13.0]
 } -result {pattern_fast_t7p5 pattern_low_t13 pattern_low_t13}
 
-test mincycle-6.1 {the FAST deck at 7.5 ns: its own stimulus, 67 periods, includes seen from build/min-cycle} -body {
-    set text [mincycle::deck [slurp [file join $here .. benches pattern_fast.sp]] benches/pattern_fast.sp FAST 7.5 10]
+test mincycle-6.1 {the FAST deck at 6.4 ns: its own stimulus, 67 periods, includes seen from build/min-cycle} -body {
+    set text [mincycle::deck [slurp [file join $here .. benches pattern_fast.sp]] benches/pattern_fast.sp FAST 6.4 7.6]
     lmap line [split $text \n] { if {[regexp {^\.(include|tran)} $line]} { set line } else { continue } }
-} -result {{.include ../../netlist/baum.spice} {.include ../../benches/pins.spice} {.include stim/pattern_fast_t7p5.spice} {.tran 0.2n 502.5n} {.include ../../benches/q_wrdata.spice}}
+} -result {{.include ../../netlist/baum.spice} {.include ../../benches/pins.spice} {.include stim/pattern_fast_t6p4.spice} {.tran 0.2n 428.8n} {.include ../../benches/q_wrdata.spice}}
 
 test mincycle-6.2 {the LOW deck at 13 ns stops at 871 ns and supplies vlow} -body {
     set text [mincycle::deck [slurp [file join $here .. benches pattern_low.sp]] benches/pattern_low.sp LOW 13 20]
@@ -186,8 +186,8 @@ test mincycle-6.2 {the LOW deck at 13 ns stops at 871 ns and supplies vlow} -bod
 } -result {1 1 1}
 
 test mincycle-6.3 {a deck whose stop is not 67 bench cycles fails} -body {
-    mincycle::deck [slurp [file join $here .. benches pattern_fast.sp]] benches/pattern_fast.sp FAST 7.5 20
-} -returnCodes error -result {benches/pattern_fast.sp stops at 670n, not after 67 periods of 20 ns}
+    mincycle::deck [slurp [file join $here .. benches pattern_fast.sp]] benches/pattern_fast.sp FAST 6.4 20
+} -returnCodes error -result {benches/pattern_fast.sp stops at 509.2n, not after 67 periods of 20 ns}
 
 test mincycle-6.4 {a deck without a transient fails} -body {
     mincycle::deck [slurp [case mincycle_deck.sp]] tests/cases/mincycle_deck.sp FAST 7.5 10
@@ -236,7 +236,7 @@ test mincycle-7.1 {resumed from its CSV, the search runs nothing more and adds i
 } -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 0 1 2}
 
 test mincycle-7.3 {resumed for one corner with a lower floor, the other corner's runs and answers stay in the CSV} -body {
-    lassign [search --resume --corners snfp --grid FAST:1:10:0.5] code output
+    lassign [search --resume --corners snfp --grid FAST:1.2:7.6:0.4] code output
     set rows [mincycle::csv_parse [file join $::here .. build tests min-cycle min_cycle.csv]]
     list $code [answers] [llength $rows] [regexp -all -line {^signoff sim } $output]
 } -result {0 {{FAST snfp 6} {FAST ss 6} {LOW snfp 13} {LOW ss 13}} 16 0}

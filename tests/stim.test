@@ -8,7 +8,7 @@ proc slurp {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 
 # name schedule period mode: the list that the Makefile's stim target writes.
 set stims {
-    pattern_fast checker 7.5 1  pattern_low checker 20 0   address_fast address 10 1
+    pattern_fast checker 7.6 1  pattern_low checker 20 0   address_fast address 10 1
     access_fast access 10 1     access_low access 20 0     standby standby 20 0   energy energy 20 0
 }
 

@@ -45,7 +45,7 @@ energy and leakage figures.
 
 | mode | pin mode | supply (vdd, vddc) | temperature | clock period in the testbenches | read access, limit |
 |---|---|---|---|---|---|
-| FAST | 1 | 1.62 to 1.98 V | 0 to 70 C | 7.5 ns (pattern), 10 ns (the others), 50 % duty | 5 ns at 1.62 V |
+| FAST | 1 | 1.62 to 1.98 V | 0 to 70 C | 7.6 ns (pattern), 10 ns (the others), 50 % duty | 5 ns at 1.62 V |
 | LOW | 0 | 1.25 to 1.35 V | 0 to 70 C | 20 ns, 50 % duty | 12 ns at 1.25 V |
 
 In LOW mode the replica's MIM tap is grounded at its plate, which adds load to the replica bitline so that `rdone`
@@ -103,11 +103,12 @@ read's recovery is slowest (`make min-cycle`, drawn column extracted, 2026-12-26
 
 | mode | ss, 0 C | snfp, 0 C | minimum cycle with margin |
 |---|---|---|---|
-| FAST, 1.62 V | 6.5 ns (6.0 ns fails) | 5.5 ns or less | 7.5 ns |
+| FAST, 1.62 V | 6.5 ns (6.0 ns fails) | 5.5 ns or less | 7.6 ns |
 | LOW, 1.25 V | 17 ns (16 ns fails) | 14 ns or less | 20 ns |
 
-The margin is 15 % or more, rounded up to the grid. The pattern rows run at these periods, FAST at 7.5 ns and LOW
-at 20 ns. The cycle is set by the read's recovery, not by its access: rdone falls only once the precharge has restored
+The margin is 15 % or more. FAST's is rounded up to 7.6 ns, a multiple of 0.4 ns, where the testbenches' 0.2 ns step
+bound lands on every clock edge, and LOW's comes to the testbench cycle of 20 ns. The pattern rows run at these
+periods. The cycle is set by the read's recovery, not by its access: rdone falls only once the precharge has restored
 the replica bitline, and a clock edge that comes before that finds rd's flop still cleared, so that read is dropped
 and q keeps the last word.
 
