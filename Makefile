@@ -98,12 +98,24 @@ curves-sigma: netlists
 # ngspice (seen in pattern, access and standby runs here), so the count is the available memory over 3.6 GB, at least 1.
 JOBS ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ { m = int($$2 / 1024 / 1024 / 3.6) } END { if (m < n) n = m; if (n < 1) n = 1; print n }' /proc/meminfo)
 
-# What CI runs: every configuration of signoff/ (the locked limits files are included by them, not run).
+# What CI runs: every configuration of signoff/ (the locked limits files are included by them, not run). The macro's
+# configuration takes JOBS runs, which memory limits below the core count; the others, whose runs hold under 0.8 GB,
+# run one after the other beside it on the cores left over, and their output is printed after the macro's.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_CONFIG := signoff/baum.toml
+SIDE_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+SIDE_JOBS ?= $(shell n=$$(( $$(nproc) - $(JOBS) )); [ $$n -ge 1 ] || n=1; echo $$n)
 test: netlists synth layout tcltest rtlcheck
-	@echo "signoff run with -j $(JOBS)"
-	status=0; for c in $(CONFIGS); do signoff run -j $(JOBS) $$c || status=1; done; \
-	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	@echo "signoff run with -j $(JOBS) on $(MACRO_CONFIG), beside it -j $(SIDE_JOBS) on $(SIDE_CONFIGS)"
+	rm -rf build/side && mkdir -p build/side
+	( for c in $(SIDE_CONFIGS); do signoff run -j $(SIDE_JOBS) $$c > build/side/$$(basename $$c .toml).log 2>&1 \
+	    || echo "$$c" >> build/side/failed; done; touch build/side/done ) & \
+	status=0; signoff run -j $(JOBS) $(MACRO_CONFIG) || status=1; \
+	wait; \
+	for c in $(SIDE_CONFIGS); do cat build/side/$$(basename $$c .toml).log; done; \
+	[ -f build/side/done ] || { echo "CI: the configurations beside the macro's did not finish" >&2; status=1; }; \
+	[ ! -s build/side/failed ] || { echo "CI: failed: $$(cat build/side/failed)" >&2; status=1; }; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Each block's shortest bench once at the crossings of the ranges that the locked corners leave out (outside CI).
 # Every run's rows and figures go to build/crossings/, and the note on the crossings keeps the table.
