@@ -71,10 +71,10 @@ The design review of the plan
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast, bypass on both pattern benches (doc/notes/ci-budget.md)
-     - open: the CI run of d1b71fb took 70 minutes and 398 core-minutes at six runs at a time (about 433 at the
-       budget's speed) against 200, the locked rows alone about 253 at the budget's speed; five simulator options
-       measured on copies would save about a quarter at most (doc/notes/ci-budget.md); the README's bench table;
-       ci_budget in signoff/pending
+     - within RV15's bound: the CI run of d9d8b7f took 67.5 minutes and 411 core-minutes (six runs at a time on
+       baum, caplow and column beside it), about 63 minutes at the budget's speed, against 80; the earlier
+       200 core-minutes and the aim of 30 minutes are not reached, and a 2-core machine would not finish inside
+       CI's 120 minutes (README, bench run times; doc/notes/ci-budget.md)
    * - DR11 the enable line's decode stage
      - medium
      - R1: wl_en gates the predecoders two gate delays after rd or wr
@@ -82,7 +82,8 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy (3.07 pJ, CI run of d1b71fb) and c_rbl unmet after three attempts each, with their best figures (signoff/pending,
+     - read_energy (2.35 pJ, the CI run of d9d8b7f (2026-12-27); 3.07 pJ before the revised sense) and c_rbl (21.7 fF, unit_replica at tt,
+       2026-12-27) unmet after seven and four attempts, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
 The second review of the plan
@@ -134,8 +135,8 @@ The review of the first cut, the plan of the later parts and the register file
      - covered by
    * - RV1 CI's cost leaves no room for what comes next
      - medium
-     - as DR10
-     - open, as DR10 (ci_budget in signoff/pending)
+     - as DR10; its 30 minutes and 150 core-minutes were replaced by RV7's 200 and then by RV15's 80 minutes
+     - as DR10: within 80 minutes, not within RV1's or RV7's figures
    * - RV2 a 10 ps step bound made the access and energy runs 7 times dearer
      - low
      - cause found (full steps summing to just short of a breakpoint, doc/notes/tran-last-step.md); 0.2 ns bound with
@@ -156,8 +157,8 @@ The review of the first cut, the plan of the later parts and the register file
      - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V; it
        first missed at snfp, 1.25 V (-0.019), and the write driver now has two data fingers a side over a shared
        foot of two wen_c nfets, drawn in the column (doc/notes/write-margin-snfp.md)
-     - write_margin (CI): 0.027 at the least (`signoff sim -j 2 signoff/baum.toml write_margin`, schematic,
-       2026-12-26); write_release met
+     - write_margin (CI): 0.062 at the least with the pfet_01v8 pull-ups of RV18 (the CI run of d9d8b7f (2026-12-27), schematic); write_release
+       met
    * - RV6 the review table called the CI budget covered
      - low
      - DR10 and RV1 stay open until a CI run shows the budget met
@@ -165,7 +166,7 @@ The review of the first cut, the plan of the later parts and the register file
    * - RV7 the CI budget of 150 core-minutes cannot add up
      - medium
      - 200 core-minutes over all of CI; faults on short benches (read_4sigma, unit_replica, the column's LVS)
-     - open, as DR10
+     - not reached (411 core-minutes); replaced by RV15's bound, as DR10
    * - RV8 the column's own configuration would never judge the extracted column
      - high
      - the column is the only listed cell of signoff/column.toml; column_rw's deck includes its drivers itself
@@ -189,8 +190,8 @@ The review of the first cut, the plan of the later parts and the register file
        pfet_01v8 at 0.42/0.30, which leak less than the hvt device at 0.15 under the combined models that sign-off
        loads; the hvt pfets of the WWL and wen_c drivers stay; the write driver's shared foot no longer recharges
        through its data fingers after a write (MPF, doc/notes/standby-write-foot.md)
-     - leakage row (CI); 0.119 uA at ff, 70 C, 1.35 V (`signoff sim -j 1 signoff/baum.toml standby --corner ff`,
-       column extracted, 2026-12-26), against the register file's 0.145 uA
+     - leakage row (CI): 0.109 uA at ff, 70 C, 1.35 V (the CI run of d9d8b7f (2026-12-27), column extracted), against the register file's
+       0.145 uA
 
 The third review (the level latch, the read energy and the next parts)
 -----------------------------------------------------------------------
@@ -214,12 +215,14 @@ The third review (the level latch, the read energy and the next parts)
      - the level latch on shared sae, saeb and pre_c lines (attempt 4), then three attempts each measured by the
        charge split of make energy-split (doc/notes/read-energy.md): the dummy row halved and rd cut on rdone were
        measured and not kept, q from the latch's storage node was kept
-     - read_energy (CI), unmet and on signoff/pending with its best figure
+     - read_energy (CI): 2.35 pJ (the CI run of d9d8b7f (2026-12-27)), unmet and on signoff/pending with its best figure
    * - RV15 the next parts' CPU time had no line
      - high
      - the pattern rows at the datasheet's minimum cycle (make min-cycle), the smaller sense; the README's bench table
        gives each part's runs and what paid for them
-     - the README's bench table from the final CI run
+     - the README's bench table from the CI run of d9d8b7f: 67.5 minutes, about 63 at the budget's speed;
+       the pattern benches took 158 and 178 core-minutes in the CI runs of 03f8ac8 and d9d8b7f, against 167 in
+       that of d1b71fb, within the spread between runs
    * - RV16 the Liberty view's setup and hold had no source
      - low
      - setup and hold to come from the routed sequencer's timing at each corner, clock to q from the access runs at

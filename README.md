@@ -43,7 +43,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | sense | xschem/sense.sch, typed out by xschem/typeout.tcl | skewed inverter (lvt pull-up on a header, L = 1 nfet) and a level latch open while sae is high, whose loop closes through the q driver; clocked by the shared sae and saeb, with no clock inverter in the column |
 | predec, wldrv, ctl | xschem/*.sch, typed out by xschem/typeout.tcl | gated NAND3 predecoder; NOR2 select and RWL/WWL drivers; control drivers and interlocks R1, R3, R4, R7, and the sae pulse from rdone alone with saeb and pre_c as lines across the columns |
 | rcell, rtap, rdet | xschem/*.sch | replica read cell; LOW-mode MIM tap with its plate precharged in FAST; detector |
-| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 344.1 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
+| column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 305.72 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
 | column_sch, shortbench, slice, column_loads | netlist/*.spice | the mismatch benches' schematic column, the short bench around one column (the macro's own ctl, rowdec and replica), the model bench's read path with the sequencer, and the other 15 columns as gate loads for both |
 | baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
@@ -53,16 +53,13 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d1b71fb, with an empty HOME, on
-2026-12-26, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`,
-`signoff/caplow.toml` and `signoff/column.toml` (CI time 4215 s, 70.3 minutes; exit 0). Verdicts: baum SIGNOFF OPEN
-(every failure on `signoff/pending`: read_energy and two entries of fault_tap_inverted; the faults fault_read_stack,
-fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS,
-extraction, column_rw and the layout fault). The commits after d1b71fb change documents, the datasheet's curves
-(`make curve-access` and `make curve-energy`, outside CI), the tests' case generators, which now share one file of
-piecewise-linear procs and write byte-identical tables, and meas/delay.tcl's interpolation, now in floating point,
-which gives the same figures on ngspice's tables, whose values are never whole numbers (`make tcltest`: 187 of 187
-cases pass after both).
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d9d8b7f, with an empty HOME, on
+2026-12-27, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`, and
+beside it `signoff run -j 2` on `signoff/caplow.toml` and `signoff/column.toml` (CI time 4047 s, 67.5 minutes;
+exit 0). Verdicts: baum SIGNOFF OPEN (every failure on `signoff/pending`: read_energy and two entries of
+fault_tap_inverted; the faults fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow
+SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the layout fault). The commits after d9d8b7f
+change documents, the plot of the drawn column (`make layout-png`) and the reasons in `signoff/pending` only.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
@@ -78,16 +75,16 @@ figure.
 | pattern_low_tt | LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
-| pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 512 | bits | tt vlow=1.2 | 512 | 512 | met on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3909 | ns | ss temp=70 vdd=1.62 | 2.7047 | 4.3909 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.291 | ns | ss temp=0 vlow=1.25 | 5.0997 | 11.291 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.291 | ns | ss temp=0 vlow=1.25 | 5.0997 | 11.291 | missed on the schematic (stretch) | column extracted |
-| read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.018454 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.018454 | 0.018454 | met on the schematic | schematic |
-| hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 333.7 | mV | fnsp temp=0 vdd=1.25 sample 30 | 333.7 | 558.1 | met on the schematic | schematic |
-| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.18892 | uA | ff vlow=1.35 | 0.18892 | 0.18892 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 3.0747 | pJ | tt vlow=1.3 | 3.0747 | 3.0747 | missed on the schematic | column extracted |
-| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 0.31228 | % | ff | 0.14348 | 0.31228 | met on the schematic | model against the transistors (column extracted) |
-| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 0.8451 | % | snfp | 0.062427 | 0.8451 | met on the schematic | model against the transistors (column extracted) |
+| pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 448 | bits | ss vlow=1.2 | 448 | 512 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.9786 | ns | ss temp=70 vdd=1.62 | 2.4402 | 3.9786 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 10.234 | ns | ss temp=0 vlow=1.25 | 4.6512 | 10.234 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 10.234 | ns | ss temp=0 vlow=1.25 | 4.6512 | 10.234 | missed on the schematic (stretch) | column extracted |
+| read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.019296 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.019296 | 0.019296 | met on the schematic | schematic |
+| hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 307.5 | mV | fnsp temp=0 vdd=1.25 sample 18 | 307.5 | 570.4 | met on the schematic | schematic |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.10934 | uA | ff vlow=1.35 | 0.10934 | 0.10934 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 2.353 | pJ | tt vlow=1.3 | 2.353 | 2.353 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 2.7045 | % | tt | 2.2162 | 2.7045 | met on the schematic | model against the transistors (column extracted) |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 2.6652 | % | fnsp | 1.9025 | 2.6652 | met on the schematic | model against the transistors (column extracted) |
 | logic_bench | self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model around the sequencer's RTL |
 | logic_reset | reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | synthesised netlist, kit cell models |
 | logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed design |
@@ -95,22 +92,30 @@ figure.
 | logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met | routed design, OpenRCX parasitics |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8691 | ns | ff temp=0 vdd=1.98 | 1.8691 | 1.8691 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.6924 | ns | ff temp=0 vdd=1.98 | 1.6924 | 1.6924 | met on the schematic | column extracted |
+| sae_peak_fast | FAST mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.0146 |  | fnsp temp=70 vdd=1.62 | 1.0146 | 1.034 | met on the schematic | column extracted |
+| sae_peak_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's lowest peak over the supply | at least 0.9 | 1.0234 |  | ff temp=0 vdd=1.98 | 1.0234 | 1.0234 | met on the schematic | column extracted |
+| sae_peak_low | LOW mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.03 |  | ss temp=0 vlow=1.25 | 1.03 | 1.0399 | met on the schematic | column extracted |
+| sae_width_fast | FAST mode: sae's width at half supply over column 0's capture time (sae's rise to q0 at half supply), the least over the reads | at least 2 | 2.8408 |  | snfp temp=0 vdd=1.62 | 2.8408 | 3.7028 | met on the schematic | column extracted |
+| sae_width_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's width over the latch's capture time | at least 2 | 3.2931 |  | ff temp=0 vdd=1.98 | 3.2931 | 3.2931 | met on the schematic | column extracted |
+| sae_width_low | LOW mode: sae's width at half supply over column 0's capture time, the least over the reads | at least 2 | 2.6494 |  | snfp temp=0 vlow=1.25 | 2.6494 | 4.2956 | met on the schematic | column extracted |
+| q_still_fast | FAST mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0042094 |  | tt | 0.0037064 | 0.0042094 | met on the schematic | column extracted |
+| q_still_low | LOW mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0047721 |  | fnsp | 0.0039074 | 0.0047721 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
 | corners_ss | ss at 1.8 V, 27 C: the faster of nfet and pfet saturation current, against tt | at most 0.95 | 0.85577 |  | ss temp=27 vdd=1.8 | 0.85577 | 0.85577 | met | kit devices |
 | corners_ff | ff at 1.8 V, 27 C: the slower of nfet and pfet saturation current, against tt | at least 1.03 | 1.0684 |  | ff temp=27 vdd=1.8 | 1.0684 | 1.0684 | met | kit devices |
 | model_vs_mc | worst error of the read-stack model's sigma(Iread)/Iread against 200-sample Monte Carlo, in % of the Monte Carlo figure: the bitcell's stack and the sweep's sizes either side of it in (W/L)_PD/(W/L)_PG (0.20, 0.30) at 20 uA, kit devices | at most 10 | 6.22 | % | tt vlow=1.3 sample 1 | 3.957 | 6.22 | met on the schematic | model and schematic Monte Carlo (kit devices) |
-| rule_r2 | rrwl (the dummy row's read wordline, on which the replica hangs) crossing half the supply after rwl15, on the read of the 4-sigma cell, both modes | at least 0 | 15.04 | ps | ff fast=1 | 15.04 | 87.17 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| rule_r2 | rrwl (the dummy row's read wordline, on which the replica hangs) crossing half the supply after rwl15, on the read of the 4-sigma cell, both modes | at least 0 | 15.36 | ps | ff fast=1 | 15.36 | 89.09 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_fast | FAST mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=1 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_low | LOW mode: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | tt fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
 | read_4sigma_mc | FAST mode: a cell 4 sigma weak in Iread in row 15 of the schematic column column_sch, every other device a fixed-seed mismatch sample; second of two back-to-back reads right, the weak cell storing the value that discharges rbl, of 1 in every sample | at least 1 | 1 | bits | tt both=0 fast=1 worst=0 sample 1 | 1 | 1 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | 0.027262 |  | snfp vdd=1.25 sample 11 | 0.027262 | 0.36291 | met on the schematic | schematic |
+| write_margin | write trip of 16 bitcells a sample (bitline swept down, wwl at the supply): the lowest flip point less the write driver's low level against a full-strength cell, over the supply | at least 0 | 0.061866 |  | snfp vdd=1.25 sample 12 | 0.061866 | 0.37745 | met on the schematic | schematic |
 | write_release | a cell 3 sigma weak for writing (both write pass gates weak, both pull-ups strong) in row 15 of the schematic column column_sch, written 0 and read, written 1 and read, both modes; reads right, of 2 | at least 2 | 2 | bits | fnsp fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20469 | ns | ff fast=1 | 0.20469 | 0.72304 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| model_replica_fast | FAST mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.15834 | ns | ff | 0.15834 | 0.5297 | met on the schematic | model from a block run (column extracted) |
-| model_replica_low | LOW mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.38279 | ns | ff | 0.38279 | 1.4324 | met on the schematic | model from a block run (column extracted) |
+| write_release_order | the earlier of the two writes of write_release: wwl15 falling through 0.1 of the supply to wen_c falling through half of it | at least 0 | 0.20492 | ns | ff fast=1 | 0.20492 | 0.72353 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
+| model_replica_fast | FAST mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.20789 | ns | ff | 0.20789 | 0.5964 | met on the schematic | model from a block run (column extracted) |
+| model_replica_low | LOW mode: rdone less the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, both from rwl 50 % (replica and column block run, column extracted) | at least 0 | 0.50184 | ns | ff | 0.50184 | 1.5347 | met on the schematic | model from a block run (column extracted) |
 
 `signoff/column.toml`:
 
@@ -123,25 +128,26 @@ figure.
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | read_4sigma_low_caplow | LOW mode at ss, snfp and fnsp with res and cap low: a cell 4 sigma weak in Iread in row 15, sense and rdet trips and the two replica cells at their 3-sigma worst, on the schematic column column_sch; second of two back-to-back reads right, both stored values, of 2 | at least 2 | 2 | bits | ss_caplow fast=0 | 2 | 2 | met on the schematic | schematic (column_sch, rbl wire from the extraction) |
-| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.6927 | % | snfp_caplow | 5.6927 | 13.478 | met on the schematic | column extracted |
-| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.521 | % | snfp_caplow | 5.521 | 14.378 | met on the schematic | column extracted |
+| replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.33 | % | snfp_caplow | 5.33 | 13.512 | met on the schematic | column extracted |
+| replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8966 | % | snfp_caplow | 5.8966 | 15.445 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (3.07 pJ on the drawn column against 2 pJ,
-after three attempts) and the planted fault fault_tap_inverted's entries on read_4sigma_low and on the model's replica
-margin model_replica_low (listed misses; the same patch fails replica_rule_low in caplow). The stretch row
-access_low_8ns is missed (11.29 ns); pattern_low_1v2 is met at all five corners. C_rbl (23.1 fF against 20 fF, after
-three attempts) and CI's budget are listed there too. write_margin is met since the write driver got two data fingers
-a side (doc/notes/write-margin-snfp.md), and rule_r2 holds with 15 ps at the least, its load now the rows' own read
-gates (doc/notes/rowdec-r2-lead.md).
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (2.35 pJ on the drawn column against 2 pJ,
+after seven attempts, four of them on the revised sense; 3.07 pJ before it) and the planted fault fault_tap_inverted's
+entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the same patch fails
+replica_rule_low in caplow). The stretch rows access_low_8ns (10.23 ns) and pattern_low_1v2 (448 of 512 bits at ss,
+where the read's recovery at 1.2 V outlasts the 20 ns cycle; doc/notes/pattern-low-1v2-recovery.md) are missed.
+C_rbl (21.7 fF against 20 fF, after four attempts) and the Liberty view, not built, are listed there too. The bitcell holds only nfet_01v8 and pfet_01v8 (tests/devices.test), and its pull-ups at 0.42/0.30 keep
+hold_snm (307.5 mV), write_margin (0.062) and leakage (0.109 uA, against 0.145 uA for a register file of the kit's
+flip-flops) met.
 
-Block figures from single-bench runs (`signoff sim`, 2026-12-25 and 2026-12-26), not from the CI run:
+Block figures from single-bench runs (`signoff sim`, 2026-12-25 to 2026-12-27), not from the CI run, except where a row says CI:
 
 | figure | value | run |
 |---|---|---|
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
-| C_rbl, read bitline load by charge | 23.15 fF FAST, 22.92 fF LOW (budget 20 fF, listed after three attempts; 23.1 and 22.9 fF before the write driver's longer strip) | unit_replica, tt, column extracted (2026-12-26) |
-| bitcell and column area | 14.34 um2 (architecture: 15 um2), 344.1 um2 (4.845 by 71.015 um) | layout/column.tcl, signoff's column.area_um2 |
-| standby before and after the hvt pfets | 0.435, 0.149, 0.139 uA | standby, ff, 1.35 V, schematic column (doc/notes/standby-hvt.md) |
+| C_rbl, read bitline load by charge | 21.74 fF FAST, 21.60 fF LOW (budget 20 fF, listed after four attempts; 23.15 and 22.92 fF before the column was redrawn for the level latch) | `signoff sim signoff/baum.toml unit_replica --corner tt` (2026-12-27, column extracted) |
+| bitcell and column area | 14.34 um2 (architecture: 15 um2), 305.72 um2 (4.85 by 63.04 um) | layout/column.tcl, signoff's column.area_um2 |
+| standby before and after the hvt pull-ups, then with pfet_01v8 pull-ups at L = 0.30 and the write foot's pfet | 0.435, 0.149, 0.139 uA; then 0.109 uA (CI) | standby, ff, 1.35 V (doc/notes/standby-hvt.md, doc/notes/standby-write-foot.md) |
 | crossings of the ranges | every block bench met at seven crossings; unit_column at x_ss_hot after its fixed sae edge moved to 8.3 ns | `make crossings` (doc/notes/crossings.md) |
 
 ![sigma/I against the size ratio](doc/stack_sigma.png)
@@ -195,17 +201,17 @@ and nothing is kept between runs:
 4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
    access times beside them.
 
-In the CI run of d1b71fb the model was within 0.85 % of the macro at every corner (the macro's access decks at the
-corner's own temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was
-positive at every corner:
+In the CI run of d9d8b7f (2026-12-27) the model was within 2.7 % of the macro at every corner (the macro's access decks at the corner's own
+temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was positive at
+every corner:
 
 | corner | FAST model, ns | FAST macro, ns | error | LOW model, ns | LOW macro, ns | error | replica margin FAST, LOW, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 2.747 | 2.739 | 0.29 % | 6.386 | 6.390 | 0.06 % | 0.28, 0.72 |
-| ss | 4.339 | 4.349 | 0.22 % | 11.300 | 11.291 | 0.08 % | 0.53, 1.43 |
-| ff | 2.013 | 2.007 | 0.31 % | 4.214 | 4.194 | 0.48 % | 0.16, 0.38 |
-| snfp | 3.354 | 3.364 | 0.30 % | 7.308 | 7.247 | 0.85 % | 0.39, 0.91 |
-| fnsp | 3.657 | 3.652 | 0.14 % | 7.740 | 7.726 | 0.18 % | 0.50, 1.13 |
+| tt | 2.411 | 2.478 | 2.70 % | 5.680 | 5.790 | 1.90 % | 0.34, 0.85 |
+| ss | 3.819 | 3.909 | 2.30 % | 9.962 | 10.234 | 2.66 % | 0.60, 1.53 |
+| ff | 1.794 | 1.835 | 2.22 % | 3.751 | 3.840 | 2.31 % | 0.21, 0.50 |
+| snfp | 2.982 | 3.056 | 2.41 % | 6.552 | 6.685 | 1.99 % | 0.45, 1.01 |
+| fnsp | 3.210 | 3.284 | 2.26 % | 6.699 | 6.882 | 2.67 % | 0.58, 1.28 |
 
 The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
 alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
@@ -255,49 +261,58 @@ figures.
 
 ### Bench run times (DR10)
 
-CI's budget is 200 core-minutes summed over everything `.ci/run` runs, at the speed of the machine that ran the first
-cut's CI, with 30 minutes on 8 cores as the aim (design review RV1, RV7). The table is from the CI run above: each
-run's time is its run folder's deck or command to its last write, six runs at a time on 8 cores with nothing else
-running, and the peak memory is the largest resident size of one ngspice run, sampled every 5 s (runs shorter than
-that are not seen). DR10 stays open: the run took 398 core-minutes and 70 minutes here. This machine ran the first
-cut's own pattern_fast deck (a clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`, alone,
-2026-12-26) in 6.8 minutes against that CI's mean pattern_fast run of 7.4, so the run is about 433 core-minutes at the
-budget's speed, against 200. The locked rows alone (pattern, access, standby and energy) took about 233 core-minutes,
-about 253 at the budget's speed, so the budget is out of reach while a whole-macro step costs what it does
-(doc/notes/ci-budget.md). The pattern and mode-change runs take 218 of the 398 core-minutes; the pattern benches
-took 167 with bypass, against 192 in the run of 3d24b53. On 2 cores the run would take about three and a half hours. Levers
-kept and dropped are in doc/notes/ci-budget.md.
+CI's bound is 80 minutes on 8 cores at the speed of the machine that ran the first cut's CI, with 30 minutes as the
+aim (design review RV15; the earlier 200 core-minutes of RV7 could not be met while every locked row runs on the whole
+macro at five corners). The table is from the CI run above: each run's time is its run folder's first to last write,
+six runs of baum at a time on 8 cores, with caplow and column beside them on the other two, and nothing else running.
+The peak memory is the largest resident size of one ngspice run in GB of 10^9 bytes, sampled every 5 s (runs shorter than that are not
+seen). The run took 67.5 minutes and 411 core-minutes here. This machine ran the first cut's own pattern_fast deck (a
+clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`) in 7.95 minutes beside up to six other runs
+(2026-12-27) and in 6.8 minutes alone (2026-12-26), against that CI's mean pattern_fast run of 7.4, so the run is
+about 63 minutes at the budget's speed (73 by the run alone), within the bound. A machine of 2 cores would
+take about 3.4 hours, past CI's 120 minutes, which the architecture lists as a known risk. Levers kept and dropped are in
+doc/notes/ci-budget.md.
 
-| bench | runs | longest run, min | all runs, core-min | CI of 3d24b53, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+| bench | runs | longest run, min | all runs, core-min | CI of d1b71fb, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V; bypass) | 10 | 11.3 | 109.9 | 126.4 | 94.9 | 3.1 |
-| pattern_fast (5 corners; trtol = 3, bypass) | 5 | 12.1 | 57.3 | 65.4 | 37.0 | 3.1 |
-| mode_change (5 corners; trtol = 1) | 5 | 12.6 | 50.4 | 42.1 | 34.8 | 3.1 |
-| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 8.3 | 37.9 | 34.7 |  | 3.1 |
-| access_low (5 corners, 0 and 70 C) | 10 | 3.2 | 28.6 | 28.7 | 46.1 | 3.1 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.1 | 27.0 | 24.1 | 87.4 | 3.1 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 2.2 | 18.2 | 18.8 |  | 0.71 |
-| standby | 1 | 10.2 | 10.2 | 9.7 | 7.5 | 3.1 |
-| address_fast (tt; trtol = 3) | 1 | 7.9 | 7.9 | 6.9 | 4.0 | 3.1 |
-| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.8 | 7.4 | 7.9 |  | 0.46 |
-| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.4 | 6.5 | 7.7 |  | 0.71 |
-| replica_margin (5 corners) | 5 | 1.3 | 5.9 | 4.6 |  | 0.45 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 4.5 | 3.8 | 3.1 | 0.03 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.2 | 3.7 | 2.9 |  | 0.46 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.5 | 2.5 |  | 0.13 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.9 | 3.5 | 3.5 |  | 0.71 |
-| caplow: unit_replica (3 corners) | 3 | 1.1 | 3.3 | 2.8 |  | 0.45 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.8 | 3.2 | 3.5 |  | 0.71 |
-| write_release (fnsp, ff, both modes) | 4 | 0.7 | 2.3 | 1.8 |  | 0.70 |
-| energy | 1 | 2.1 | 2.1 | 2.2 | 13.6 | 3.1 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.5 | 1.3 | 1.1 |  | 0.71 |
-| seq_flow (the stock flow on two threads, three timing runs) | 1 | 1.2 | 1.2 | 0.8 |  | not sampled |
-| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.0 | 1.0 |  | 1.2 |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.8 | 0.7 | 0.7 | 0.03 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V; bypass) | 10 | 12.5 | 122.1 | 109.9 | 94.9 | 3.2 |
+| pattern_fast (5 corners at 7.6 ns; trtol = 3, bypass) | 5 | 12.1 | 56.1 | 57.3 | 37.0 | 3.2 |
+| mode_change (5 corners; trtol = 1) | 5 | 12.1 | 45.9 | 50.4 | 34.8 | 3.2 |
+| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 8.2 | 39.1 | 37.9 |  | 3.2 |
+| access_low (5 corners, 0 and 70 C) | 10 | 3.5 | 31.3 | 28.6 | 46.1 | 3.2 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.2 | 29.0 | 27.0 | 87.4 | 3.2 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 1.8 | 14.8 | 18.2 |  | 0.75 |
+| standby | 1 | 10.5 | 10.5 | 10.2 | 7.5 | 3.2 |
+| address_fast (tt; trtol = 3) | 1 | 7.9 | 7.9 | 7.9 | 4.0 | 3.2 |
+| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 2.0 | 8.5 | 7.4 |  | 0.49 |
+| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 8.3 | 6.5 |  | 0.76 |
+| replica_margin (5 corners) | 5 | 1.1 | 5.0 | 5.9 |  | 0.49 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 5.8 | 4.5 | 3.1 | 0.03 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.1 | 2.9 | 3.7 |  | 0.49 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.9 | 3.5 |  | 0.14 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.9 | 3.8 | 3.5 |  | 0.76 |
+| caplow: unit_replica (3 corners) | 3 | 1.3 | 3.4 | 3.3 |  | 0.49 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.9 | 3.7 | 3.2 |  | 0.76 |
+| write_release (fnsp, ff, both modes) | 4 | 0.7 | 1.9 | 2.3 |  | 0.75 |
+| energy | 1 | 2.4 | 2.4 | 2.1 | 13.6 | 3.2 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.1 | 1.3 |  | 0.76 |
+| seq_flow (the stock flow on two threads, three timing runs) | 1 | 1.1 | 1.1 | 1.2 |  | not sampled |
+| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.1 | 1.0 |  | 1.24 |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 1.0 | 0.8 | 0.7 | 0.03 |
 | corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
-| seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | 0.0 | | not seen |
+| seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | 0.0 |  | not seen |
 | builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
-| all of CI | | | 398 | 404 | about 330 | |
+| all of CI | | | 411 | 398 | about 330 | |
+
+What this part (the revised sense and the bitcell's devices) added and cut: it added no run, since the rows sae_peak,
+sae_width and q_still read the access and pattern runs and the new tcltest cases take seconds; the replica margin's
+five runs and its fault's five, which gave no value in the CI run of 6146fc7, run again. It cut 224 transistors from
+the 16 senses and pattern_fast's period from 10 to 7.6 ns (509 ns in place of 670). That saved little, because a
+run's time follows its edges, which the shorter period keeps, and not its quiet steps: the pattern benches took 158
+core-minutes in a clean-clone CI run of 03f8ac8 (the same design, caplow and column after baum, 68.8 minutes, 386
+core-minutes) and 178 in this one, against 167 in the CI run of d1b71fb, a spread of about a tenth between runs.
+caplow and column now run beside baum on the cores that memory leaves (22 core-minutes), so the run no longer ends on
+them alone. `make energy-split` and `make min-cycle` run outside CI.
 
 ## Sign-off
 
@@ -316,6 +331,11 @@ OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`; `.ci/ru
 and stops with a message naming anything missing.
 
     bash .ci/run          # set up and run all that CI runs: builds, tcltest suites, sequencer bench, every signoff run
+
+The test command (`make test`, which `.ci/run` calls) runs `signoff run` on `signoff/baum.toml` with as many runs at
+once as memory holds (JOBS), and on `signoff/caplow.toml` and `signoff/column.toml` one after the other beside it, on
+the cores that JOBS leaves over (SIDE_JOBS); their output follows baum's, and any configuration that fails fails the
+target.
     make sim              # the main job while working: pattern and access in both modes at typical, -j from free memory
 
 Other targets: `make netlists` (xschem leaf cells to build/), `make synth` (the sequencer), `make layout` (the column in

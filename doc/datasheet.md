@@ -150,21 +150,24 @@ bench measured there (table below). The model bench runs the read path (the sequ
 one drawn column, with the other 15 columns as loads) at the corner, sets the model's parameters from it, and holds the
 model's access to the macro's own access at that corner in both modes.
 
-The parameter sets of the CI run of d1b71fb (model, from the read path's block run with the column extracted, at each
-corner's own supply and temperature; energies less leakage, with the sequencer left out):
+The parameter sets of the CI run of d9d8b7f (2026-12-27) (model, from the read path's block run with the column extracted, at each corner's own
+supply and temperature; energies less leakage, with the sequencer left out):
 
 | corner | mode | clk to rd | rd to far RWL | RWL to rdone | rdone to sae | sae to q | read energy | write energy | standby |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | FAST | 0.47 ns | 0.54 ns | 1.07 ns | 0.12 ns | 0.55 ns | 5.86 pJ | 3.00 pJ | 0.037 uA |
-| tt | LOW | 1.14 ns | 1.35 ns | 2.33 ns | 0.28 ns | 1.29 ns | 3.01 pJ | 1.30 pJ | 0.019 uA |
-| ss | FAST | 0.78 ns | 0.85 ns | 1.65 ns | 0.18 ns | 0.88 ns | 4.72 pJ | 2.06 pJ | 0.034 uA |
-| ss | LOW | 2.43 ns | 2.36 ns | 3.81 ns | 0.46 ns | 2.24 ns | 2.80 pJ | 1.27 pJ | 0.018 uA |
-| ff | FAST | 0.37 ns | 0.39 ns | 0.78 ns | 0.09 ns | 0.37 ns | 7.23 pJ | 3.27 pJ | 0.096 uA |
-| ff | LOW | 0.72 ns | 0.90 ns | 1.58 ns | 0.19 ns | 0.81 ns | 3.25 pJ | 1.44 pJ | 0.048 uA |
-| snfp | FAST | 0.56 ns | 0.69 ns | 1.31 ns | 0.14 ns | 0.65 ns | 4.81 pJ | 2.12 pJ | 0.036 uA |
-| snfp | LOW | 1.25 ns | 1.60 ns | 2.71 ns | 0.31 ns | 1.43 ns | 2.84 pJ | 1.51 pJ | 0.019 uA |
-| fnsp | FAST | 0.60 ns | 0.68 ns | 1.51 ns | 0.16 ns | 0.71 ns | 4.64 pJ | 2.02 pJ | 0.045 uA |
-| fnsp | LOW | 1.35 ns | 1.49 ns | 2.96 ns | 0.33 ns | 1.60 ns | 2.74 pJ | 1.16 pJ | 0.025 uA |
+| tt | FAST | 0.47 ns | 0.54 ns | 1.05 ns | 0.12 ns | 0.23 ns | 4.33 pJ | 3.16 pJ | 0.017 uA |
+| tt | LOW | 1.15 ns | 1.37 ns | 2.35 ns | 0.29 ns | 0.53 ns | 2.21 pJ | 1.39 pJ | 0.009 uA |
+| ss | FAST | 0.78 ns | 0.86 ns | 1.63 ns | 0.18 ns | 0.36 ns | 3.48 pJ | 2.21 pJ | 0.014 uA |
+| ss | LOW | 2.43 ns | 2.36 ns | 3.78 ns | 0.47 ns | 0.92 ns | 2.07 pJ | 1.42 pJ | 0.008 uA |
+| ff | FAST | 0.37 ns | 0.39 ns | 0.77 ns | 0.09 ns | 0.16 ns | 5.30 pJ | 3.94 pJ | 0.060 uA |
+| ff | LOW | 0.72 ns | 0.90 ns | 1.59 ns | 0.20 ns | 0.34 ns | 2.40 pJ | 1.51 pJ | 0.029 uA |
+| snfp | FAST | 0.56 ns | 0.69 ns | 1.29 ns | 0.14 ns | 0.30 ns | 3.55 pJ | 2.58 pJ | 0.014 uA |
+| snfp | LOW | 1.25 ns | 1.60 ns | 2.66 ns | 0.31 ns | 0.72 ns | 2.09 pJ | 1.49 pJ | 0.008 uA |
+| fnsp | FAST | 0.60 ns | 0.68 ns | 1.50 ns | 0.16 ns | 0.27 ns | 3.44 pJ | 2.16 pJ | 0.025 uA |
+| fnsp | LOW | 1.35 ns | 1.49 ns | 2.98 ns | 0.34 ns | 0.53 ns | 2.02 pJ | 1.25 pJ | 0.015 uA |
+
+With these sets the model's access lies 1.9 to 2.7 % under the macro's own access runs at every corner (rows
+model_fast and model_low, limit 10 %).
 
 The standby column is the read path's current with the clock stopped after the last read, over one period that
 begins 8 periods after the schedule, when the column's unwritten cells have left their metastable start
@@ -173,34 +176,37 @@ use for standby.
 
 ## Results
 
-The table gives the figures of the CI run of d1b71fb (2026-12-26), `signoff run` on every configuration. The limits
-are the specification's. "Extracted column" means the drawn column's extraction inside the macro or the short
-testbench, with every other block as its schematic.
+The table gives the figures of the CI run of d9d8b7f (2026-12-27), `signoff run` on every configuration. The limits are the specification's,
+and the sense and latch rows are the project's own (rule R4 of the BAUM architecture). "Extracted column" means the
+drawn column's extraction inside the macro or the short testbench, with every other block as its schematic.
 
 | figure | condition | limit | result | worst at | netlist |
 |---|---|---|---|---|---|
-| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.39 ns | ss, 70 C | extracted column |
-| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.29 ns | ss, 0 C | extracted column |
-| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.29 ns, missed | ss, 0 C | extracted column |
-| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.87 ns | ff | extracted column |
-| model access time against the transistors, FAST | every corner | within 10 % | 0.31 % | ff | model against the extracted column |
-| model access time against the transistors, LOW | every corner | within 10 % | 0.85 % | snfp | model against the extracted column |
-| read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.85 % | tt | schematic Monte Carlo |
+| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 3.98 ns | ss, 70 C | extracted column |
+| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 10.23 ns | ss, 0 C | extracted column |
+| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 10.23 ns, missed | ss, 0 C | extracted column |
+| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.69 ns | ff | extracted column |
+| sae's peak at column 0, FAST and LOW | every corner, 0 and 70 C, and ff at 1.98 V, 0 C | at least 0.9 of the supply | 1.01, 1.03 | fnsp, 70 C; ss, 0 C | extracted column |
+| sae's width over the latch's capture time, FAST and LOW | every corner, 0 and 70 C, and ff at 1.98 V, 0 C | at least 2 | 2.84, 2.65 | snfp, 0 C | extracted column |
+| q's move on a read of the word already on q, FAST and LOW | every corner | at most 0.1 of the supply | 0.004, 0.005 | tt; fnsp | extracted column |
+| model access time against the transistors, FAST | every corner | within 10 % | 2.70 % | tt | model against the extracted column |
+| model access time against the transistors, LOW | every corner | within 10 % | 2.67 % | fnsp | model against the extracted column |
+| read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.93 % | tt | schematic Monte Carlo |
 | read-stack model against Monte Carlo | tt, 1.3 V, the pick and two neighbours, 2 sets of 200 samples | within 10 % | 6.2 % | tt, the pick | model and schematic Monte Carlo |
-| hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 333.7 mV | fnsp, 0 C | schematic |
-| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.189 uA | ff | extracted column |
-| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 3.07 pJ, missed | tt | extracted column |
-| checkerboard and inverse, FAST | every corner | 512 of 512 bits | 512 | | extracted column |
-| checkerboard and inverse, LOW | every corner | 512 of 512 bits | 512 | | extracted column |
-| checkerboard and inverse, LOW at 1.2 V, stretch | every corner | 512 of 512 bits | 512 | | extracted column |
+| hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 307.5 mV | fnsp, 0 C | schematic |
+| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.109 uA | ff | extracted column |
+| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 2.35 pJ, missed | tt | extracted column |
+| checkerboard and inverse, FAST | every corner, at 7.6 ns | 512 of 512 bits | 512 | | extracted column |
+| checkerboard and inverse, LOW | every corner, at 20 ns | 512 of 512 bits | 512 | | extracted column |
+| checkerboard and inverse, LOW at 1.2 V, stretch | every corner, at 20 ns | 512 of 512 bits | 448, missed | ss | extracted column |
 | every word its own address, FAST | tt | 256 of 256 bits | 256 | | extracted column |
 | mode change with data held | every corner | 80 of 80 bits | 80 | | extracted column |
 | read of a cell 4 sigma weak in read current | both modes, every corner | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
-| the model's replica margin, FAST and LOW | every corner | above 0 ns | 0.16 ns, 0.38 ns | ff | model from a block run, extracted column |
+| the model's replica margin, FAST and LOW | every corner | above 0 ns | 0.21 ns, 0.50 ns | ff | model from a block run, extracted column |
 | rule R2: the replica's wordline after the farthest real one | both modes, every corner | after it | 15 ps | ff, FAST | schematic column, extracted read-bitline wire |
 | write of a cell 3 sigma weak for writing | fnsp and ff, both modes | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
-| write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | 0.027 | snfp, 1.25 V | schematic |
-| replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.69 %, 5.52 % | snfp | extracted column |
+| write margin against a full-strength cell | 20 samples, every corner, 1.25 and 1.62 V | at least 0 of the supply | 0.062 | snfp, 1.25 V | schematic |
+| replica rule margin, FAST and LOW | ss, snfp and fnsp with res and cap low | at least 0 % | 5.33 %, 5.90 % | snfp | extracted column |
 | the drawn column alone, checkerboard and inverse | every corner, 1.25 V LOW and 1.98 V FAST | 32 of 32 bits | 32 | | extracted column |
 | sequencer: self-checking testbench around the model | both modes | no failure | 0 failures | | model around the RTL |
 | sequencer: unknown outputs after reset | from power-up X | none | 0 | | synthesised netlist |
@@ -211,9 +217,11 @@ testbench, with every other block as its schematic.
 The drawn column is free of DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
 netgen.
 
-One row misses its limit and stands open, and so does one stretch row. The read energy is about 1 pJ over its limit
-after three attempts, as the next section explains. The LOW access stretch of 8 ns is missed by 3.3 ns. A later input stage that
-decodes the address while the clock is low is planned for it.
+One row misses its limit and stands open, and so do two stretch rows. The read energy is 0.35 pJ over its limit
+after seven attempts, as the next section explains. The LOW access stretch of 8 ns is missed by 2.2 ns; a later input
+stage that decodes the address while the clock is low is planned for it. At 1.2 V, below LOW's range, the pattern at
+20 ns reads 448 of 512 bits at ss, 0 C: there the read's recovery takes about 20.4 ns, so two reads
+of each half are dropped (doc/notes/pattern-low-1v2-recovery.md).
 
 ## Energy and leakage
 
@@ -223,12 +231,12 @@ only, at a 20 ns period.
 
 | supply | read energy, tt, 27 C |
 |---|---|
-| 1.25 V | 2.85 pJ |
-| 1.30 V | 3.07 pJ |
-| 1.35 V | 3.30 pJ |
+| 1.25 V | 2.16 pJ |
+| 1.30 V | 2.35 pJ |
+| 1.35 V | 2.54 pJ |
 
-These are the `make curve-energy` runs of 2026-12-26 on commit e7f252e (column extracted), which give the CI run's
-3.07 pJ at 1.3 V. The energy follows the square of the supply, with about 1.82 pF switched in a read.
+These are the `make curve-energy` runs of 2026-12-26 on the present design (column extracted), which give the CI
+run's 2.35 pJ at 1.3 V. The energy follows the square of the supply, with about 1.39 pF switched in a read.
 
 The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
 path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At
@@ -236,26 +244,35 @@ tt they are:
 
 | mode and supply | read | write |
 |---|---|---|
-| FAST, 1.8 V | 5.86 pJ | 3.00 pJ |
-| LOW, 1.3 V | 3.01 pJ | 1.30 pJ |
+| FAST, 1.8 V | 4.33 pJ | 3.16 pJ |
+| LOW, 1.3 V | 2.21 pJ | 1.39 pJ |
 
-The block run's LOW read, 2.99 pJ, lies within 3 % of the energy testbench's 3.08 pJ on the whole macro.
+The block run's LOW read, 2.21 pJ, lies 6 % under the energy testbench's 2.35 pJ on the whole macro.
 
-The same runs split the read's charge into four phases. At 1.3 V they are:
+The energy testbench splits the read's charge into four phases. At 1.3 V (the CI run of d9d8b7f (2026-12-27)) they are:
 
 | phase | from | to | charge |
 |---|---|---|---|
-| decode | 0.5 ns before the clock edge | rwl15 at half the supply | 0.22 pC |
-| bitlines | rwl15 | rdone | 0.27 pC |
-| sense | rdone | the last q | 0.64 pC |
-| restore | the last q | the end of the cycle | 1.18 pC |
+| decode | 0.5 ns before the clock edge | rwl15 at half the supply | 0.20 pC |
+| bitlines | rwl15 | rdone | 0.23 pC |
+| sense | rdone | the last q | 0.44 pC |
+| restore | the last q | the end of the cycle | 0.94 pC |
 
-Most of the read energy is in parts that the plan fixes: the full-swing recharge of 16 read bitlines of 23 fF, the
-sense's clock inverters and their wiring in every column, the 16 q loads of the testbench and the two wordlines of a
-read (the selected row and the dummy row). A read bitline with a limited swing would be a change of architecture.
+The read energy is 0.35 pJ over its limit. Split by block (`make energy-split`, 2026-12-26, column extracted), the
+read's 1.81 pC goes to the read bitlines' precharge (0.48 pC, 16 bitlines of 21.7 fF at full swing), the q drivers
+into the testbench's q loads (0.38 pC), ctl with its lines across the columns (0.38 pC), the row decoder with both
+wordlines of a read (0.31 pC), the replica (0.15 pC) and the sense's skewed inverters and latches (0.12 pC). Four
+attempts on the sense of this design took it from 3.07 to 2.35 pJ (doc/notes/read-energy.md). What is left is set by
+the full-swing read bitline, which the replica rule needs while it times for a cell 4 sigma weak, by the testbench's
+q loads, and by the two wordlines of a read.
 
 The standby leakage of the results table is the worst of three fills (all zeros, all ones and the checkerboard) with
-the clock stopped. The bitcell's pull-ups and the write path's line drivers are high-VT devices to keep it low.
+the clock stopped: 0.109 uA at ff, 70 C, 1.35 V, against 0.145 uA for a 16 by 16 register file of the kit's hd
+flip-flops under the same schedule (BAUM design review, RV12). The bitcell holds only nfet_01v8 and pfet_01v8 devices;
+its pull-ups are 0.30 um long, where an off pfet_01v8 leaks half of what the earlier high-VT pull-up did
+(doc/notes/bitcell-pullups.md). The write path's line drivers are high-VT devices, and a pfet that turns on when the write
+enable falls recharges the write driver's shared foot, so that the foot no longer draws charge from the write
+bitlines for tens of nanoseconds after a write (doc/notes/standby-write-foot.md).
 
 ## Checks that do not apply
 
@@ -306,4 +323,4 @@ are in doc/curves/read_energy_supply.csv.
 
 The drawn column, turned on its side, with the periphery (sense, write driver and precharge) at the left and the 16
 bitcells in mirrored pairs to the right, row 0 next to the periphery and row 15 at the far end. Run: `make layout-png` (the GDS that Magic writes from the layout script),
-2026-12-26, drawn layout.
+2026-12-27, drawn layout.

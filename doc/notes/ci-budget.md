@@ -198,3 +198,26 @@ core-minutes, about 433 at the budget's speed (README, bench run times). The pat
 against 192 in the run of 3d24b53, while mode_change, unchanged, took 50 against 42. Six runs side by side move a
 run's time by that much, so the pattern benches' saving is not measured to better than a few percent there. The locked
 rows took about 233 core-minutes, about 253 at the budget's speed.
+
+## The revised sense, and caplow and column beside baum (CI runs of 03f8ac8 and d9d8b7f)
+
+The revised sense has 224 fewer transistors in its 16 columns, and pattern_fast runs at the minimum cycle with margin,
+7.6 ns (509 ns in place of 670). A clean-clone CI run of 03f8ac8 (2026-12-27, -j 6, nothing else running) took 68.8
+minutes and 386 core-minutes. The pattern benches took 158 core-minutes in it, against 167 in the CI run of d1b71fb,
+and every other whole-macro bench was within a few percent of its earlier time. A run's time follows the edges of its
+schedule, and the shorter period keeps all of them, so the cut was small. The run's last 11 minutes held only the
+faults' serial reruns, then caplow (2.3 minutes) and column (3.8 minutes) on a machine that was mostly idle, while the
+JOBS limit (memory over 3.6 GB) had left two of the 8 cores unused through baum's whole run.
+
+**Kept: caplow and column beside baum.** `make test` now runs them, one after the other, beside baum on the cores that
+JOBS leaves over (SIDE_JOBS, at least 1). Their output is printed after baum's, and a failure in either one fails the
+target. Their runs hold 0.46 to 0.71 GB. In the CI run of d9d8b7f the least available memory was 3.7 GB, against
+4.8 GB with baum alone. That run took 67.5 minutes and 411 core-minutes, against 68.8 minutes for 03f8ac8. Its
+whole-macro runs took about a tenth more than in the run of 03f8ac8 (the pattern benches 178 core-minutes against
+158), also after caplow and column had ended in its first 12 minutes. So the spread between two runs here is about a
+tenth, and this run does not measure the saving to better than that. Its tail after baum's last fault was under a
+minute, where the run of 03f8ac8 spent 6.1 minutes on caplow and column.
+
+The last submission's CI ran on another machine in 6327 s, against 61 minutes for a clean clone of the same
+commit here. There, column's spec check took 428 s against 169 s here, so that machine was slower than this one or ran
+fewer jobs at once. At that ratio, a run of this length would come close to CI's 120 minutes.

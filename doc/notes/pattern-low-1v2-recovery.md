@@ -1,8 +1,8 @@
 # The 1.2 V stretch row: reads dropped at ss, 0 C, where the read's recovery outlasts the 20 ns cycle
 
 **Seen:** the stretch row pattern_low_1v2 read 448 of 512 bits at ss, 1.2 V, 0 C in the CI run of 6146fc7 (clean
-clone, 2026-12-27, column extracted); the other four corners read 512, and every corner read 512 at 1.2 V in the CI
-run of d1b71fb, before the revised sense. The wrong bits are whole words: the reads of words 7 and 13 in both halves
+clone, 2026-12-27, column extracted), and again in those of 03f8ac8 and d9d8b7f. The other four corners read 512, and
+every corner read 512 at 1.2 V in the CI run of d1b71fb, before the revised sense. The wrong bits are whole words: the reads of words 7 and 13 in both halves
 of the checkerboard, where q still held the word read before.
 
 **Shown:** the run's deck, rerun with its start-up file (`SPICE_USERINIT_DIR` at signoff's `.spiceinit`, as
