@@ -349,3 +349,14 @@ Findings of the project's own runs
      - medium
      - the bench and unit_rowdec start them at 1 by .ic (doc/notes/rowdec-r2-lead.md)
      - rule_r2 on read_4sigma's runs (CI)
+   * - replica_margin's runs stopped on a kit cell that its command bench's cell list did not name, so the model's
+       replica margin rows gave no value and the CI run of 6146fc7 failed
+     - high
+     - sky130_fd_sc_hd__inv_2 in the bench's cell list (doc/notes/replica-margin-cells.md)
+     - model_replica_fast and model_replica_low, five runs each (CI run of d9d8b7f)
+   * - the stretch row pattern_low_1v2 misses at ss, 1.2 V, 0 C with the revised sense: the read's recovery, about
+       20.4 ns there, outlasts the 20 ns cycle, and two reads of each half are dropped
+     - medium
+     - not fixed yet: a shorter recovery (replica precharge and rdet reset, or the sae delay) is the next step
+       (doc/notes/pattern-low-1v2-recovery.md)
+     - pattern_low_1v2 (CI, 448 of 512 at ss), stretch_pattern_low_1v2 in signoff/pending
