@@ -82,7 +82,7 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy (2.35 pJ, the CI run of d9d8b7f (2026-12-27); 3.07 pJ before the revised sense) and c_rbl (21.7 fF, unit_replica at tt,
+     - read_energy (2.35 pJ, CI run of d9d8b7f; 3.07 pJ before the revised sense) and c_rbl (21.7 fF, unit_replica at tt,
        2026-12-27) unmet after seven and four attempts, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
@@ -157,7 +157,7 @@ The review of the first cut, the plan of the later parts and the register file
      - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V; it
        first missed at snfp, 1.25 V (-0.019), and the write driver now has two data fingers a side over a shared
        foot of two wen_c nfets, drawn in the column (doc/notes/write-margin-snfp.md)
-     - write_margin (CI): 0.062 at the least with the pfet_01v8 pull-ups of RV18 (the CI run of d9d8b7f (2026-12-27), schematic); write_release
+     - write_margin (CI): 0.062 at the least with the pfet_01v8 pull-ups of RV18 (CI run of d9d8b7f, schematic); write_release
        met
    * - RV6 the review table called the CI budget covered
      - low
@@ -190,7 +190,7 @@ The review of the first cut, the plan of the later parts and the register file
        pfet_01v8 at 0.42/0.30, which leak less than the hvt device at 0.15 under the combined models that sign-off
        loads; the hvt pfets of the WWL and wen_c drivers stay; the write driver's shared foot no longer recharges
        through its data fingers after a write (MPF, doc/notes/standby-write-foot.md)
-     - leakage row (CI): 0.109 uA at ff, 70 C, 1.35 V (the CI run of d9d8b7f (2026-12-27), column extracted), against the register file's
+     - leakage row (CI): 0.109 uA at ff, 70 C, 1.35 V (CI run of d9d8b7f, column extracted), against the register file's
        0.145 uA
 
 The third review (the level latch, the read energy and the next parts)
@@ -215,7 +215,7 @@ The third review (the level latch, the read energy and the next parts)
      - the level latch on shared sae, saeb and pre_c lines (attempt 4), then three attempts each measured by the
        charge split of make energy-split (doc/notes/read-energy.md): the dummy row halved and rd cut on rdone were
        measured and not kept, q from the latch's storage node was kept
-     - read_energy (CI): 2.35 pJ (the CI run of d9d8b7f (2026-12-27)), unmet and on signoff/pending with its best figure
+     - read_energy (CI): 2.35 pJ (CI run of d9d8b7f, column extracted), unmet and on signoff/pending with its best figure
    * - RV15 the next parts' CPU time had no line
      - high
      - the pattern rows at the datasheet's minimum cycle (make min-cycle), the smaller sense; the README's bench table

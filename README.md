@@ -135,10 +135,11 @@ Open and unmet, all in `signoff/pending` with their reasons: read_energy (2.35 p
 after seven attempts, four of them on the revised sense; 3.07 pJ before it) and the planted fault fault_tap_inverted's
 entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the same patch fails
 replica_rule_low in caplow). The stretch rows access_low_8ns (10.23 ns) and pattern_low_1v2 (448 of 512 bits at ss,
-where the read's recovery at 1.2 V outlasts the 20 ns cycle; doc/notes/pattern-low-1v2-recovery.md) are missed.
-C_rbl (21.7 fF against 20 fF, after four attempts) and the Liberty view, not built, are listed there too. The bitcell holds only nfet_01v8 and pfet_01v8 (tests/devices.test), and its pull-ups at 0.42/0.30 keep
-hold_snm (307.5 mV), write_margin (0.062) and leakage (0.109 uA, against 0.145 uA for a register file of the kit's
-flip-flops) met.
+where the read's recovery at 1.2 V outlasts the 20 ns cycle; doc/notes/pattern-low-1v2-recovery.md) are missed. C_rbl
+(21.7 fF against 20 fF, after four attempts) and the Liberty view, not built, are listed there too. The bitcell holds
+only nfet_01v8 and pfet_01v8 (tests/devices.test), and its pull-ups at 0.42/0.30 keep hold_snm (307.5 mV, schematic),
+write_margin (0.062, schematic) and leakage (0.109 uA, column extracted, against 0.145 uA for a register file of the
+kit's flip-flops) met.
 
 Block figures from single-bench runs (`signoff sim`, 2026-12-25 to 2026-12-27), not from the CI run, except where a row says CI:
 
@@ -147,7 +148,7 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 to 2026-12-27), 
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
 | C_rbl, read bitline load by charge | 21.74 fF FAST, 21.60 fF LOW (budget 20 fF, listed after four attempts; 23.15 and 22.92 fF before the column was redrawn for the level latch) | `signoff sim signoff/baum.toml unit_replica --corner tt` (2026-12-27, column extracted) |
 | bitcell and column area | 14.34 um2 (architecture: 15 um2), 305.72 um2 (4.85 by 63.04 um) | layout/column.tcl, signoff's column.area_um2 |
-| standby before and after the hvt pull-ups, then with pfet_01v8 pull-ups at L = 0.30 and the write foot's pfet | 0.435, 0.149, 0.139 uA; then 0.109 uA (CI) | standby, ff, 1.35 V (doc/notes/standby-hvt.md, doc/notes/standby-write-foot.md) |
+| standby before and after the hvt pull-ups, then with pfet_01v8 pull-ups at L = 0.30 and the write foot's pfet | 0.435, 0.149, 0.139 uA; then 0.109 uA | standby, ff, 1.35 V: the first three on the schematic column (doc/notes/standby-hvt.md), the last in the CI run above, column extracted (doc/notes/standby-write-foot.md) |
 | crossings of the ranges | every block bench met at seven crossings; unit_column at x_ss_hot after its fixed sae edge moved to 8.3 ns | `make crossings` (doc/notes/crossings.md) |
 
 ![sigma/I against the size ratio](doc/stack_sigma.png)

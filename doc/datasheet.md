@@ -150,7 +150,7 @@ bench measured there (table below). The model bench runs the read path (the sequ
 one drawn column, with the other 15 columns as loads) at the corner, sets the model's parameters from it, and holds the
 model's access to the macro's own access at that corner in both modes.
 
-The parameter sets of the CI run of d9d8b7f (2026-12-27) (model, from the read path's block run with the column extracted, at each corner's own
+The parameter sets of the CI run of d9d8b7f, 2026-12-27 (model, from the read path's block run with the column extracted, at each corner's own
 supply and temperature; energies less leakage, with the sequencer left out):
 
 | corner | mode | clk to rd | rd to far RWL | RWL to rdone | rdone to sae | sae to q | read energy | write energy | standby |
@@ -249,7 +249,7 @@ tt they are:
 
 The block run's LOW read, 2.21 pJ, lies 6 % under the energy testbench's 2.35 pJ on the whole macro.
 
-The energy testbench splits the read's charge into four phases. At 1.3 V (the CI run of d9d8b7f (2026-12-27)) they are:
+The energy testbench splits the read's charge into four phases. At 1.3 V (CI run of d9d8b7f, column extracted) they are:
 
 | phase | from | to | charge |
 |---|---|---|---|
