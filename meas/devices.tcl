@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Device types of one subcircuit of a SPICE netlist, and the check that they are all of an allowed few.
+# Device types of one subcircuit of a SPICE netlist, the check that they are all of an allowed few, and MOSFETs
+# simulated without junction areas
 
 namespace eval devices {}
 
@@ -83,6 +84,85 @@ proc devices::types {path name} {
 proc devices::foreign {path name allowed} {
     set allowed [string tolower $allowed]
     lmap t [types $path $name] { if {$t in $allowed} continue; set t }
+}
+
+# ---- junction areas
+
+# Subcircuits of the files, read in order: dict name -> element lines. The first definition of a name stands, as in
+# ngspice, so a netlist given ahead of a cell library overrides the library's copy.
+proc devices::subcircuits {paths} {
+    set found [dict create]
+    foreach path $paths {
+        set name {}
+        foreach line [lines $path] {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set first [lindex $words 0]
+            if {$first eq ".subckt"} {
+                if {$name ne {}} { error "subcircuit $name in $path holds another .subckt" }
+                set name [lindex $words 1]
+                set body {}
+            } elseif {$first eq ".ends"} {
+                if {$name eq {}} { error ".ends outside a subcircuit in $path" }
+                if {![dict exists $found $name]} { dict set found $name $body }
+                set name {}
+            } elseif {$name ne {} && [string index $first 0] ne "."} {
+                lappend body $line
+            }
+        }
+        if {$name ne {}} { error "subcircuit $name in $path has no .ends" }
+    }
+    return $found
+}
+
+# A junction value: a number with an optional scale letter, or a quoted arithmetic expression of numbers.
+proc devices::value {text line} {
+    set text [string trim $text {'"{}}]
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> number unit]} {
+        return [expr {$number * ($unit eq "" ? 1.0 : [dict get $scale $unit])}]
+    }
+    if {[regexp {^[-+*/().0-9e ]+$} $text] && ![catch {expr "double($text)"} number]} { return $number }
+    error "cannot read the junction value '$text' in '$line'"
+}
+
+# Whether a MOSFET line gives ad, as, pd and ps, each above zero.
+proc devices::has_junctions {line} {
+    set given [dict create]
+    foreach word [regexp -all -inline {\S+} [string tolower $line]] {
+        if {[regexp {^(ad|as|pd|ps)=(.+)$} $word -> key text]} { dict set given $key [value $text $line] }
+    }
+    foreach key {ad as pd ps} {
+        if {![dict exists $given $key] || [dict get $given $key] <= 0} { return 0 }
+    }
+    return 1
+}
+
+# MOSFETs reached from subcircuit top that lack a junction area or perimeter, as {subcircuit device} pairs. A
+# subcircuit that the first files leave out is taken from the later ones (a cell library).
+proc devices::bare {paths top} {
+    set cells [subcircuits $paths]
+    set bare {}
+    set todo [list [string tolower $top]]
+    set seen {}
+    while {[llength $todo] > 0} {
+        set todo [lassign $todo name]
+        if {$name in $seen} continue
+        lappend seen $name
+        if {![dict exists $cells $name]} { error "no subcircuit $name in [join $paths {, }]" }
+        set body [dict get $cells $name]
+        if {[llength $body] == 0} { error "subcircuit $name holds no device" }
+        foreach line $body {
+            regsub -all {\s*=\s*} $line = line
+            set type [type $line]
+            set element [string tolower [string index $line 0]]
+            if {$element eq "m" || [regexp {^sky130_fd_pr__(special_)?[np]fet_} $type]} {
+                if {![has_junctions $line]} { lappend bare [list $name [lindex $line 0]] }
+            } elseif {$element eq "x" && ![string match sky130_fd_pr__* $type]} {
+                lappend todo $type
+            }
+        }
+    }
+    return $bare
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
