@@ -33,11 +33,17 @@ build/%.spice: xschem/%.sch | tools build build/home/.xschem build/xs
 
 netlists: $(NETLISTS)
 
-# The sequencer: Yosys to sky130_fd_sc_hd, then a SPICE netlist of kit cells (build/baum_seq.spice).
+# The sequencer: Yosys to sky130_fd_sc_hd, then one SPICE netlist of its subcircuit and the kit cells it uses
+# (build/baum_seq.spice). The kit's SPICE library gives its cells with no junction areas and none of their wiring, so
+# each cell is taken as signoff extracts it from the kit's layout (capacitance only).
 synth: build/baum_seq.spice
 build/baum_seq.spice: rtl/baum_seq.sv rtl/synth.tcl rtl/v2spice.tcl | tools build
 	cd build && TMPDIR=/tmp yosys -q -c ../rtl/synth.tcl -l baum_seq.synth.log
-	tclsh rtl/v2spice.tcl build/baum_seq.synth.v $(HD_SPICE) > $@
+	tclsh rtl/v2spice.tcl build/baum_seq.synth.v $(HD_SPICE) > build/baum_seq.cells.spice
+	kit=$$(grep -oE 'sky130_fd_sc_hd__[a-z0-9_]+' build/baum_seq.cells.spice | sort -u); \
+	signoff extract signoff/baum.toml $$kit > build/baum_seq.extract.log 2>&1 || { cat build/baum_seq.extract.log >&2; exit 1; }; \
+	{ cat build/baum_seq.cells.spice; echo "* its kit cells, extracted from the kit's layouts by signoff extract"; \
+	  for c in $$kit; do cat build/extracted/$$c.spice; done; } > $@
 
 # The critical column drawn in Magic (build/layout/column.mag, its leaf cells beside it, and column.gds).
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc

@@ -360,3 +360,8 @@ Findings of the project's own runs
      - not fixed yet: a shorter recovery (replica precharge and rdet reset, or the sae delay) is the next step
        (doc/notes/pattern-low-1v2-recovery.md)
      - pattern_low_1v2 (CI, 448 of 512 at ss), stretch_pattern_low_1v2 in signoff/pending
+   * - the model matched a sequencer whose kit cells lacked junctions; extracted, the LOW access at ss is 11.47 ns,
+       13.2 % over the model
+     - high
+     - kit cells extracted from the kit's layouts (doc/notes/sequencer-kit-junctions.md)
+     - devices-6.0; model_fast, model_low (CI)
