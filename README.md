@@ -9,8 +9,9 @@ Table 1 and Sections II to IV): a pull-down-to-pass-gate ratio of 0.25 with a 1 
 
 Every block is transistors: xschem leaf cells with hand-written SPICE above them. The critical column (16 bitcells,
 precharge, write driver, sense) is drawn in Magic, and every bench that holds it simulates its extraction (capacitance
-only); the other blocks are schematics with estimated wire loads. The benches that shift one device of a weak cell use
-a schematic copy of the column (column_sch) whose read bitline carries the extraction's wire.
+only). The sequencer's kit cells are simulated as their extractions from the kit's layouts (capacitance only), and the
+other blocks are schematics with estimated wire loads. The benches that shift one device of a weak cell use a
+schematic copy of the column (column_sch) whose read bitline carries the extraction's wire.
 
 ## Block diagram
 
@@ -46,7 +47,7 @@ a schematic copy of the column (column_sch) whose read bitline carries the extra
 | column | netlist/column.spice, layout/column.tcl | the critical column; drawn by the Magic script (14.34 um2 a bitcell, 305.72 um2 the column), DRC-clean in the kit's KLayout deck and Magic's full rules, LVS-matched in netgen (doc/column_layout.png) |
 | rowdec, replica, core, baum | netlist/*.spice | the levels above, with wire loads |
 | column_sch, shortbench, slice, column_loads | netlist/*.spice | the mismatch benches' schematic column, the short bench around one column (the macro's own ctl, rowdec and replica), the model bench's read path with the sequencer, and the other 15 columns as gate loads for both |
-| baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd and simulated as the kit's transistors |
+| baum_seq | rtl/baum_seq.sv | sequencer, synthesised by Yosys to sky130_fd_sc_hd, its kit cells simulated as their extractions from the kit's layouts (`make synth`) |
 | timed model | model/baum_model.sv | the macro's pins and behaviour around the real sequencer, its read the sum of four stages measured at each corner |
 | read-stack model | model/stack_sigma.tcl, stack_devices.tcl, stack_sizing.tcl, stack_mc.tcl | the model's equations (the reference's Table 1 and eq. 1); DC runs and power-law fits of each device alone; the sizing sweep and its plots; the model against Monte Carlo (row model_vs_mc, deck benches/read_stack_nb.sp) |
 | measurement scripts | meas/*.tcl | read-back of q (readback), hold SNM (snm), write trip (flip), clock-to-data delays and stages (delay); tcltest cases in tests/ |

@@ -19,8 +19,9 @@ NAND-NOR row decoder drives the read and write wordlines, and a sequencer synthe
 registers the inputs and orders precharge, wordline and sense.
 
 Every electrical figure here is from ngspice on transistors. The critical column is drawn, and the testbenches that
-hold it simulate its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The
-macro as a whole is not drawn yet.
+hold it simulate its extraction (capacitance only). The sequencer's kit cells are simulated as their extractions from
+the kit's layouts, also capacitance only. Every other block is a schematic with estimated wire loads. The macro as a
+whole is not drawn yet.
 
 ## Pins
 
