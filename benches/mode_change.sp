@@ -11,6 +11,9 @@ Vdrv vdrv 0 pwl(0 {vdd} 80n {vdd} 180n {vlow})
 * trtol = 1 (ngspice's default is 7): at the default one 0.2 ns step crossed rdone's and sae's rise in a pattern
 * run, and a latch missed the 1 that its bitline had read.
 .options trtol=1
+* itl1 = 1000 (ngspice's default is 100): at tt the operating point with the sequencer's extracted kit cells needs
+* more Newton iterations than that, and the gmin and source stepping that follow both fail.
+.options itl1=1000
 .tran 0.2n 345n
 .control
 run
