@@ -628,7 +628,7 @@ proc esplit::main {argv} {
     set off [check $rows [dict get $unsplit q_read_pc] $tolerance]
 
     # table.md
-    set netlist [expr {$extracted ? "the drawn column extracted (capacitance only)" : "the column as its schematic"}]
+    set netlist [expr {$extracted ? "the drawn column and the sequencer's kit cells extracted (capacitance only)" : "the column as its schematic and the sequencer's kit cells extracted"}]
     set text [list "# Read charge by block" ""]
     lappend text "Made by `tclsh meas/esplit.tcl [join $argv]` on [clock format [clock seconds] -format %Y-%m-%d],\
         from $source, with $netlist and every other block as its schematic. The unsplit run gives e_read_pj\
