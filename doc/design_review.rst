@@ -71,8 +71,8 @@ The design review of the plan
      - levers measured and kept: trtol in place of short step bounds on the access and energy benches, the access word
        preset by .ic, mode_change first among the project rows, trtol = 3 in place of 1 on pattern_fast and
        address_fast, bypass on both pattern benches (doc/notes/ci-budget.md)
-     - within RV15's bound: the CI run of d9d8b7f took 67.5 minutes and 411 core-minutes (six runs at a time on
-       baum, caplow and column beside it), about 63 minutes at the budget's speed, against 80; the earlier
+     - within RV15's bound: the CI run of e30af51 took 52.5 minutes and 330 core-minutes (six runs at a time on
+       baum, caplow and column beside it), about 58 minutes at the budget's speed, against 80; the earlier
        200 core-minutes and the aim of 30 minutes are not reached, and a 2-core machine would not finish inside
        CI's 120 minutes (README, bench run times; doc/notes/ci-budget.md)
    * - DR11 the enable line's decode stage
@@ -82,7 +82,7 @@ The design review of the plan
    * - DR12 the read-energy split
      - medium
      - C_rbl of 20 fF as a sizing limit; the energy bench prints each phase's charge
-     - read_energy (2.35 pJ, CI run of d9d8b7f; 3.07 pJ before the revised sense) and c_rbl (21.7 fF, unit_replica at tt,
+     - read_energy (2.36 pJ, CI run of e30af51; 3.07 pJ before the revised sense) and c_rbl (21.7 fF, unit_replica at tt,
        2026-12-27) unmet after seven and four attempts, with their best figures (signoff/pending,
        doc/notes/read-energy.md, doc/notes/column-c-rbl-extracted.md)
 
@@ -157,7 +157,7 @@ The review of the first cut, the plan of the later parts and the register file
      - project row write_margin: DC write trip of 16 cells a sample, 20 samples, every corner at 1.25 and 1.62 V; it
        first missed at snfp, 1.25 V (-0.019), and the write driver now has two data fingers a side over a shared
        foot of two wen_c nfets, drawn in the column (doc/notes/write-margin-snfp.md)
-     - write_margin (CI): 0.062 at the least with the pfet_01v8 pull-ups of RV18 (CI run of d9d8b7f, schematic); write_release
+     - write_margin (CI): 0.062 at the least with the pfet_01v8 pull-ups of RV18 (CI run of e30af51, schematic); write_release
        met
    * - RV6 the review table called the CI budget covered
      - low
@@ -190,7 +190,7 @@ The review of the first cut, the plan of the later parts and the register file
        pfet_01v8 at 0.42/0.30, which leak less than the hvt device at 0.15 under the combined models that sign-off
        loads; the hvt pfets of the WWL and wen_c drivers stay; the write driver's shared foot no longer recharges
        through its data fingers after a write (MPF, doc/notes/standby-write-foot.md)
-     - leakage row (CI): 0.109 uA at ff, 70 C, 1.35 V (CI run of d9d8b7f, column extracted), against the register file's
+     - leakage row (CI): 0.096 uA at ff, 70 C, 1.35 V (CI run of e30af51, column extracted), against the register file's
        0.145 uA
 
 The third review (the level latch, the read energy and the next parts)
@@ -215,14 +215,14 @@ The third review (the level latch, the read energy and the next parts)
      - the level latch on shared sae, saeb and pre_c lines (attempt 4), then three attempts each measured by the
        charge split of make energy-split (doc/notes/read-energy.md): the dummy row halved and rd cut on rdone were
        measured and not kept, q from the latch's storage node was kept
-     - read_energy (CI): 2.35 pJ (CI run of d9d8b7f, column extracted), unmet and on signoff/pending with its best figure
+     - read_energy (CI): 2.36 pJ (CI run of e30af51, column extracted), unmet and on signoff/pending with its best figure
    * - RV15 the next parts' CPU time had no line
      - high
      - the pattern rows at the datasheet's minimum cycle (make min-cycle), the smaller sense; the README's bench table
        gives each part's runs and what paid for them
-     - the README's bench table from the CI run of d9d8b7f: 67.5 minutes, about 63 at the budget's speed;
-       the pattern benches took 158 and 178 core-minutes in the CI runs of 03f8ac8 and d9d8b7f, against 167 in
-       that of d1b71fb, within the spread between runs
+     - the README's bench table from the CI run of e30af51: 52.5 minutes, about 58 at the budget's speed;
+       the pattern benches took 158, 178 and 157 core-minutes in the CI runs of 03f8ac8, d9d8b7f and e30af51,
+       against 167 in that of d1b71fb, within the spread between runs
    * - RV16 the Liberty view's setup and hold had no source
      - low
      - setup and hold to come from the routed sequencer's timing at each corner, clock to q from the access runs at
@@ -353,13 +353,13 @@ Findings of the project's own runs
        replica margin rows gave no value and the CI run of 6146fc7 failed
      - high
      - sky130_fd_sc_hd__inv_2 in the bench's cell list (doc/notes/replica-margin-cells.md)
-     - model_replica_fast and model_replica_low, five runs each (CI run of d9d8b7f)
-   * - the stretch row pattern_low_1v2 misses at ss, 1.2 V, 0 C with the revised sense: the read's recovery, about
-       20.4 ns there, outlasts the 20 ns cycle, and two reads of each half are dropped
+     - model_replica_fast and model_replica_low, five runs each (CI run of e30af51)
+   * - the stretch row pattern_low_1v2 misses at ss, 1.2 V, 0 C with the revised sense: the read's recovery there
+       outlasts the 20 ns cycle, and reads are dropped
      - medium
      - not fixed yet: a shorter recovery (replica precharge and rdet reset, or the sae delay) is the next step
        (doc/notes/pattern-low-1v2-recovery.md)
-     - pattern_low_1v2 (CI, 448 of 512 at ss), stretch_pattern_low_1v2 in signoff/pending
+     - pattern_low_1v2 (CI, 352 of 512 at ss), stretch_pattern_low_1v2 in signoff/pending
    * - the model matched a sequencer whose kit cells lacked junctions; extracted, the LOW access at ss is 11.47 ns,
        13.2 % over the model
      - high

@@ -54,17 +54,19 @@ schematic copy of the column (column_sch) whose read bitline carries the extract
 
 ## Results
 
-Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit d9d8b7f, with an empty HOME, on
+Every figure below comes from one CI run: `bash .ci/run` in a clean clone of commit e30af51, with an empty HOME, on
 2026-12-27, which ran `signoff run -j 6` (the Makefile's JOBS from the free memory) on `signoff/baum.toml`, and
-beside it `signoff run -j 2` on `signoff/caplow.toml` and `signoff/column.toml` (CI time 4047 s, 67.5 minutes;
+beside it `signoff run -j 2` on `signoff/caplow.toml` and `signoff/column.toml` (CI time 3151 s, 52.5 minutes;
 exit 0). Verdicts: baum SIGNOFF OPEN (every failure on `signoff/pending`: read_energy and two entries of
 fault_tap_inverted; the faults fault_read_stack, fault_seq_rd_early and fault_seq_no_reset fail their rows), caplow
-SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the layout fault). The commits after d9d8b7f
-change documents, the plot of the drawn column (`make layout-png`) and the reasons in `signoff/pending` only.
+SIGNOFF PASS, column SIGNOFF PASS (DRC, LVS, extraction, column_rw and the layout fault). The commits after e30af51
+change documents, the datasheet's curves with their points and the captions that meas/curves.tcl and meas/esplit.tcl
+write, and the reasons in `signoff/pending` only.
 
 The tables are the ones that run wrote (build/signoff/NAME/spec/table.md), with the row's name in front and a last
 column that says what was simulated. "column extracted" means the drawn column's extraction (capacitance only) inside
-the macro or the short bench, with every other block as its schematic; signoff's Status column says "on the schematic"
+the macro or the short bench, with the sequencer's kit cells as their extractions from the kit's layouts wherever the
+bench holds the sequencer, and every other block as its schematic; signoff's Status column says "on the schematic"
 for kind models whatever the netlist, so the last column is the one to read. "Where" names the corner of the worst
 figure.
 
@@ -76,16 +78,16 @@ figure.
 | pattern_low_tt | LOW mode: checkerboard and inverse written to all 16 words and read back; bits read right, of 512 | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_fast | FAST mode pattern at every corner, from the corner's vdd | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
 | pattern_low | LOW mode pattern at every corner, from the corner's vlow | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic | column extracted |
-| pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 448 | bits | ss vlow=1.2 | 448 | 512 | missed on the schematic (stretch) | column extracted |
-| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 3.9786 | ns | ss temp=70 vdd=1.62 | 2.4402 | 3.9786 | met on the schematic | column extracted |
-| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 10.234 | ns | ss temp=0 vlow=1.25 | 4.6512 | 10.234 | met on the schematic | column extracted |
-| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 10.234 | ns | ss temp=0 vlow=1.25 | 4.6512 | 10.234 | missed on the schematic (stretch) | column extracted |
+| pattern_low_1v2 | LOW mode pattern at 1.2 V | at least 512 | 352 | bits | ss vlow=1.2 | 352 | 512 | missed on the schematic (stretch) | column extracted |
+| access_fast | FAST read access, clock to data, at 1.62 V, both ends of the temperature range | at most 5 | 4.3134 | ns | ss temp=70 vdd=1.62 | 2.6427 | 4.3134 | met on the schematic | column extracted |
+| access_low | LOW read access, clock to data, at 1.25 V, both ends of the temperature range | at most 12 | 11.472 | ns | ss temp=0 vlow=1.25 | 5.0266 | 11.472 | met on the schematic | column extracted |
+| access_low_8ns | LOW read access, clock to data, stretch | at most 8 | 11.472 | ns | ss temp=0 vlow=1.25 | 5.0266 | 11.472 | missed on the schematic (stretch) | column extracted |
 | read_sigma | read-stack sigma(Iread)/Iread, schematic Monte Carlo | at most 0.06 | 0.019296 | ratio | tt vlow=1.3, sigma/mean of 200 samples | 0.019296 | 0.019296 | met on the schematic | schematic |
 | hold_snm | hold noise margin at 1.25 V, both ends of the temperature range, schematic | at least 150 | 307.5 | mV | fnsp temp=0 vdd=1.25 sample 18 | 307.5 | 570.4 | met on the schematic | schematic |
-| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.10934 | uA | ff vlow=1.35 | 0.10934 | 0.10934 | met on the schematic | column extracted |
-| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 2.353 | pJ | tt vlow=1.3 | 2.353 | 2.353 | missed on the schematic | column extracted |
-| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 2.7045 | % | tt | 2.2162 | 2.7045 | met on the schematic | model against the transistors (column extracted) |
-| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 2.6652 | % | fnsp | 1.9025 | 2.6652 | met on the schematic | model against the transistors (column extracted) |
+| leakage | standby leakage, clock stopped, sequencer excluded | at most 2 | 0.096322 | uA | ff vlow=1.35 | 0.096322 | 0.096322 | met on the schematic | column extracted |
+| read_energy | read energy of a 16-bit word, sequencer excluded | at most 2 | 2.3568 | pJ | tt vlow=1.3 | 2.3568 | 2.3568 | missed on the schematic | column extracted |
+| model_fast | FAST access time of the model against the extracted transistors, absolute error | at most 10 | 2.3538 | % | tt | 1.8838 | 2.3538 | met on the schematic | model against the transistors (column extracted) |
+| model_low | LOW access time of the model against the extracted transistors, absolute error | at most 10 | 2.5893 | % | tt | 1.936 | 2.5893 | met on the schematic | model against the transistors (column extracted) |
 | logic_bench | self-checking bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | model around the sequencer's RTL |
 | logic_reset | reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | synthesised netlist, kit cell models |
 | logic_route | sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed design |
@@ -93,15 +95,15 @@ figure.
 | logic_slack_fast | worst setup or hold slack at the fast corner | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met | routed design, OpenRCX parasitics |
 | mode_change | FAST write and read, supply from vdd to vlow with the clock stopped, LOW idle clock and reads; q bits right at five samples, of 80 | at least 80 | 80 | bits | tt | 80 | 80 | met on the schematic | column extracted |
 | address_fast_tt | FAST mode: each word written with its own address and that address's complement, all 16 first, then all read back; bits read right, of 256 | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | column extracted |
-| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.6924 | ns | ff temp=0 vdd=1.98 | 1.6924 | 1.6924 | met on the schematic | column extracted |
-| sae_peak_fast | FAST mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.0146 |  | fnsp temp=70 vdd=1.62 | 1.0146 | 1.034 | met on the schematic | column extracted |
-| sae_peak_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's lowest peak over the supply | at least 0.9 | 1.0234 |  | ff temp=0 vdd=1.98 | 1.0234 | 1.0234 | met on the schematic | column extracted |
-| sae_peak_low | LOW mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.03 |  | ss temp=0 vlow=1.25 | 1.03 | 1.0399 | met on the schematic | column extracted |
-| sae_width_fast | FAST mode: sae's width at half supply over column 0's capture time (sae's rise to q0 at half supply), the least over the reads | at least 2 | 2.8408 |  | snfp temp=0 vdd=1.62 | 2.8408 | 3.7028 | met on the schematic | column extracted |
-| sae_width_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's width over the latch's capture time | at least 2 | 3.2931 |  | ff temp=0 vdd=1.98 | 3.2931 | 3.2931 | met on the schematic | column extracted |
-| sae_width_low | LOW mode: sae's width at half supply over column 0's capture time, the least over the reads | at least 2 | 2.6494 |  | snfp temp=0 vlow=1.25 | 2.6494 | 4.2956 | met on the schematic | column extracted |
-| q_still_fast | FAST mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0042094 |  | tt | 0.0037064 | 0.0042094 | met on the schematic | column extracted |
-| q_still_low | LOW mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0047721 |  | fnsp | 0.0039074 | 0.0047721 | met on the schematic | column extracted |
+| access_ff_races | FAST read access at ff, 1.98 V, 0 C: every q edge of the farthest word found, within the access limit | at most 5 | 1.8239 | ns | ff temp=0 vdd=1.98 | 1.8239 | 1.8239 | met on the schematic | column extracted |
+| sae_peak_fast | FAST mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.0178 |  | fnsp temp=70 vdd=1.62 | 1.0178 | 1.0354 | met on the schematic | column extracted |
+| sae_peak_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's lowest peak over the supply | at least 0.9 | 1.0262 |  | ff temp=0 vdd=1.98 | 1.0262 | 1.0262 | met on the schematic | column extracted |
+| sae_peak_low | LOW mode: sae's lowest peak over the reads of the access run, over the supply | at least 0.9 | 1.0287 |  | ss temp=70 vlow=1.25 | 1.0287 | 1.0433 | met on the schematic | column extracted |
+| sae_width_fast | FAST mode: sae's width at half supply over column 0's capture time (sae's rise to q0 at half supply), the least over the reads | at least 2 | 2.8365 |  | snfp temp=0 vdd=1.62 | 2.8365 | 3.707 | met on the schematic | column extracted |
+| sae_width_fast_ff_cold | FAST mode at ff, 1.98 V, 0 C: sae's width over the latch's capture time | at least 2 | 3.2915 |  | ff temp=0 vdd=1.98 | 3.2915 | 3.2915 | met on the schematic | column extracted |
+| sae_width_low | LOW mode: sae's width at half supply over column 0's capture time, the least over the reads | at least 2 | 2.65 |  | snfp temp=0 vlow=1.25 | 2.65 | 4.2921 | met on the schematic | column extracted |
+| q_still_fast | FAST mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0045993 |  | ss | 0.0035542 | 0.0045993 | met on the schematic | column extracted |
+| q_still_low | LOW mode: the largest move of any q bit over the supply while a read returns the word already on q, from the pattern run | at most 0.1 | 0.0049424 |  | fnsp | 0.0036454 | 0.0049424 | met on the schematic | column extracted |
 | corners_tt | nfet saturation current at tt against the bench's typical figure | at least 0.99, at most 1.01 | 0.99999 |  | tt temp=27 vdd=1.8 | 0.99999 | 0.99999 | met | kit devices |
 | corners_snfp | snfp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at least 1.05 | 1.2352 |  | snfp temp=27 vdd=1.8 | 1.2352 | 1.2352 | met | kit devices |
 | corners_fnsp | fnsp at 1.8 V, 27 C: pfet over nfet saturation current, each against tt | at most 0.95 | 0.79769 |  | fnsp temp=27 vdd=1.8 | 0.79769 | 0.79769 | met | kit devices |
@@ -132,14 +134,14 @@ figure.
 | replica_rule_fast | FAST mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.33 | % | snfp_caplow | 5.33 | 13.512 | met on the schematic | column extracted |
 | replica_rule_low | LOW mode: C_rep over Nr C_rbl against the replica rule's factor, at ss, snfp and fnsp with res and cap low, in % over the rule | at least 0 | 5.8966 | % | snfp_caplow | 5.8966 | 15.445 | met on the schematic | column extracted |
 
-Open and unmet, all in `signoff/pending` with their reasons: read_energy (2.35 pJ on the drawn column against 2 pJ,
+Open and unmet, all in `signoff/pending` with their reasons: read_energy (2.36 pJ on the drawn column against 2 pJ,
 after seven attempts, four of them on the revised sense; 3.07 pJ before it) and the planted fault fault_tap_inverted's
 entries on read_4sigma_low and on the model's replica margin model_replica_low (listed misses; the same patch fails
-replica_rule_low in caplow). The stretch rows access_low_8ns (10.23 ns) and pattern_low_1v2 (448 of 512 bits at ss,
+replica_rule_low in caplow). The stretch rows access_low_8ns (11.47 ns) and pattern_low_1v2 (352 of 512 bits at ss,
 where the read's recovery at 1.2 V outlasts the 20 ns cycle; doc/notes/pattern-low-1v2-recovery.md) are missed. C_rbl
 (21.7 fF against 20 fF, after four attempts) and the Liberty view, not built, are listed there too. The bitcell holds
 only nfet_01v8 and pfet_01v8 (tests/devices.test), and its pull-ups at 0.42/0.30 keep hold_snm (307.5 mV, schematic),
-write_margin (0.062, schematic) and leakage (0.109 uA, column extracted, against 0.145 uA for a register file of the
+write_margin (0.062, schematic) and leakage (0.096 uA, column extracted, against 0.145 uA for a register file of the
 kit's flip-flops) met.
 
 Block figures from single-bench runs (`signoff sim`, 2026-12-25 to 2026-12-27), not from the CI run, except where a row says CI:
@@ -149,7 +151,7 @@ Block figures from single-bench runs (`signoff sim`, 2026-12-25 to 2026-12-27), 
 | read stack sigma(Iread)/Iread, model against Monte Carlo (row model_vs_mc, tt, 1.3 V) | 1.95 % model, 1.83 % and 1.94 % Monte Carlo (two sets of 200 samples), 20.0 uA; worst model error 6.2 % (limit 10 %) | `signoff sim -j 1 signoff/baum.toml model_vs_mc --corner tt` (2026-12-26, model and schematic Monte Carlo of kit devices; table below) |
 | C_rbl, read bitline load by charge | 21.74 fF FAST, 21.60 fF LOW (budget 20 fF, listed after four attempts; 23.15 and 22.92 fF before the column was redrawn for the level latch) | `signoff sim signoff/baum.toml unit_replica --corner tt` (2026-12-27, column extracted) |
 | bitcell and column area | 14.34 um2 (architecture: 15 um2), 305.72 um2 (4.85 by 63.04 um) | layout/column.tcl, signoff's column.area_um2 |
-| standby before and after the hvt pull-ups, then with pfet_01v8 pull-ups at L = 0.30 and the write foot's pfet | 0.435, 0.149, 0.139 uA; then 0.109 uA | standby, ff, 1.35 V: the first three on the schematic column (doc/notes/standby-hvt.md), the last in the CI run above, column extracted (doc/notes/standby-write-foot.md) |
+| standby before and after the hvt pull-ups, then with pfet_01v8 pull-ups at L = 0.30 and the write foot's pfet | 0.435, 0.149, 0.139 uA; then 0.109 uA and 0.096 uA | standby, ff, 1.35 V: the first three on the schematic column (doc/notes/standby-hvt.md), 0.109 uA in the CI run of d9d8b7f (column extracted, the sequencer's kit cells from the kit's SPICE library; doc/notes/standby-write-foot.md), 0.096 uA in the CI run above |
 | crossings of the ranges | every block bench met at seven crossings; unit_column at x_ss_hot after its fixed sae edge moved to 8.3 ns | `make crossings` (doc/notes/crossings.md) |
 
 ![sigma/I against the size ratio](doc/stack_sigma.png)
@@ -203,17 +205,17 @@ and nothing is kept between runs:
 4. Prints fast_err_pct and low_err_pct, the model's access against the macro's, with the stages, energies and both
    access times beside them.
 
-In the CI run of d9d8b7f (2026-12-27) the model was within 2.7 % of the macro at every corner (the macro's access decks at the corner's own
-temperature, so tt is at 27 C; model, against the column extracted), and the model's replica margin was positive at
-every corner:
+In the CI run of e30af51 (2026-12-27) the model was within 2.6 % of the macro at every corner (the macro's access decks
+at the corner's own temperature, so tt is at 27 C; model, against the column and the sequencer's kit cells extracted),
+and the model's replica margin was positive at every corner:
 
 | corner | FAST model, ns | FAST macro, ns | error | LOW model, ns | LOW macro, ns | error | replica margin FAST, LOW, ns |
 |---|---|---|---|---|---|---|---|
-| tt | 2.411 | 2.478 | 2.70 % | 5.680 | 5.790 | 1.90 % | 0.34, 0.85 |
-| ss | 3.819 | 3.909 | 2.30 % | 9.962 | 10.234 | 2.66 % | 0.60, 1.53 |
-| ff | 1.794 | 1.835 | 2.22 % | 3.751 | 3.840 | 2.31 % | 0.21, 0.50 |
-| snfp | 2.982 | 3.056 | 2.41 % | 6.552 | 6.685 | 1.99 % | 0.45, 1.01 |
-| fnsp | 3.210 | 3.284 | 2.26 % | 6.699 | 6.882 | 2.67 % | 0.58, 1.28 |
+| tt | 2.605 | 2.668 | 2.35 % | 6.159 | 6.323 | 2.59 % | 0.34, 0.85 |
+| ss | 4.167 | 4.260 | 2.18 % | 11.189 | 11.472 | 2.46 % | 0.60, 1.53 |
+| ff | 1.918 | 1.956 | 1.93 % | 4.024 | 4.111 | 2.11 % | 0.21, 0.50 |
+| snfp | 3.243 | 3.305 | 1.88 % | 7.175 | 7.317 | 1.94 % | 0.45, 1.01 |
+| fnsp | 3.459 | 3.539 | 2.26 % | 7.320 | 7.497 | 2.35 % | 0.58, 1.28 |
 
 The model's replica margin (bench replica_margin, rows model_replica_fast and model_replica_low) runs unit_replica
 alone: rdone against the time at which a cell 4 sigma weak in Iread brings rbl to the sense's trip, taken as the
@@ -268,63 +270,60 @@ aim (design review RV15; the earlier 200 core-minutes of RV7 could not be met wh
 macro at five corners). The table is from the CI run above: each run's time is its run folder's first to last write,
 six runs of baum at a time on 8 cores, with caplow and column beside them on the other two, and nothing else running.
 The peak memory is the largest resident size of one ngspice run in GB of 10^9 bytes, sampled every 5 s (runs shorter than that are not
-seen). The run took 67.5 minutes and 411 core-minutes here. This machine ran the first cut's own pattern_fast deck (a
-clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`) in 7.95 minutes beside up to six other runs
-(2026-12-27) and in 6.8 minutes alone (2026-12-26), against that CI's mean pattern_fast run of 7.4, so the run is
-about 63 minutes at the budget's speed (73 by the run alone), within the bound. A machine of 2 cores would
-take about 3.4 hours, past CI's 120 minutes, which the architecture lists as a known risk. Levers kept and dropped are in
-doc/notes/ci-budget.md.
+seen). The run took 52.5 minutes and 330 core-minutes here. This machine ran the first cut's own pattern_fast deck (a
+clone of c91fb09, `signoff sim -j 1 signoff/baum.toml pattern_fast --corner tt`) in 6.65 minutes alone (2026-12-27),
+against that CI's mean pattern_fast run of 7.4, so the run is about 58 minutes at the budget's speed, within the
+bound. A machine of 2 cores would take about 2.8 hours, past CI's 120 minutes, which the architecture lists as a known
+risk. Levers kept and dropped are in doc/notes/ci-budget.md.
 
-| bench | runs | longest run, min | all runs, core-min | CI of d1b71fb, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
+| bench | runs | longest run, min | all runs, core-min | CI of d9d8b7f, core-min | first cut (CI of c91fb09), core-min | peak memory, GB |
 |---|---|---|---|---|---|---|
-| pattern_low (5 corners at vlow, 5 at 1.2 V; bypass) | 10 | 12.5 | 122.1 | 109.9 | 94.9 | 3.2 |
-| pattern_fast (5 corners at 7.6 ns; trtol = 3, bypass) | 5 | 12.1 | 56.1 | 57.3 | 37.0 | 3.2 |
-| mode_change (5 corners; trtol = 1) | 5 | 12.1 | 45.9 | 50.4 | 34.8 | 3.2 |
-| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 8.2 | 39.1 | 37.9 |  | 3.2 |
-| access_low (5 corners, 0 and 70 C) | 10 | 3.5 | 31.3 | 28.6 | 46.1 | 3.2 |
-| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 3.2 | 29.0 | 27.0 | 87.4 | 3.2 |
-| column: column_rw (5 corners, 2 supplies) | 10 | 1.8 | 14.8 | 18.2 |  | 0.75 |
-| standby | 1 | 10.5 | 10.5 | 10.2 | 7.5 | 3.2 |
-| address_fast (tt; trtol = 3) | 1 | 7.9 | 7.9 | 7.9 | 4.0 | 3.2 |
-| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 2.0 | 8.5 | 7.4 |  | 0.49 |
-| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.5 | 8.3 | 6.5 |  | 0.76 |
-| replica_margin (5 corners) | 5 | 1.1 | 5.0 | 5.9 |  | 0.49 |
-| hold (300 mismatch samples, DC) | 300 | 0.0 | 5.8 | 4.5 | 3.1 | 0.03 |
-| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.1 | 2.9 | 3.7 |  | 0.49 |
-| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 3.9 | 3.5 |  | 0.14 |
-| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.9 | 3.8 | 3.5 |  | 0.76 |
-| caplow: unit_replica (3 corners) | 3 | 1.3 | 3.4 | 3.3 |  | 0.49 |
-| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.9 | 3.7 | 3.2 |  | 0.76 |
-| write_release (fnsp, ff, both modes) | 4 | 0.7 | 1.9 | 2.3 |  | 0.75 |
-| energy | 1 | 2.4 | 2.4 | 2.1 | 13.6 | 3.2 |
-| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.1 | 1.3 |  | 0.76 |
-| seq_flow (the stock flow on two threads, three timing runs) | 1 | 1.1 | 1.1 | 1.2 |  | not sampled |
-| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.5 | 1.1 | 1.0 |  | 1.24 |
-| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 1.0 | 0.8 | 0.7 | 0.03 |
+| pattern_low (5 corners at vlow, 5 at 1.2 V; bypass) | 10 | 11.0 | 104.8 | 122.1 | 94.9 | 3.2 |
+| pattern_fast (5 corners at 7.6 ns; trtol = 3, bypass) | 5 | 11.6 | 51.7 | 56.1 | 37.0 | 3.2 |
+| model (5 corners: the read path in both modes, the model in Icarus, the macro's access in both modes) | 5 | 7.3 | 34.1 | 39.1 |  | 3.2 |
+| access_low (5 corners, 0 and 70 C) | 10 | 2.6 | 24.6 | 31.3 | 46.1 | 3.2 |
+| access_fast (5 corners, 0 and 70 C; access_ff_races) | 11 | 2.6 | 23.7 | 29.0 | 87.4 | 3.2 |
+| column: column_rw (5 corners, 2 supplies) | 10 | 2.4 | 20.0 | 14.8 |  | 0.75 |
+| mode_change (5 corners; trtol = 1, itl1 = 1000) | 5 | 5.4 | 17.7 | 45.9 | 34.8 | 3.2 |
+| standby | 1 | 8.8 | 8.8 | 10.5 | 7.5 | 3.2 |
+| fault_tap_inverted_model (replica_margin, 5 corners) | 5 | 1.4 | 6.3 | 8.5 |  | 0.49 |
+| address_fast (tt; trtol = 3) | 1 | 5.6 | 5.6 | 7.9 | 4.0 | 3.2 |
+| read_4sigma (both modes, 5 corners, also rule_r2; read_4sigma_mc, 8 samples at tt and ff) | 26 | 0.3 | 5.3 | 8.3 |  | 0.76 |
+| replica_margin (5 corners) | 5 | 0.8 | 3.8 | 5.0 |  | 0.49 |
+| hold (300 mismatch samples, DC) | 300 | 0.0 | 3.4 | 5.8 | 3.1 | 0.03 |
+| caplow: fault_tap_inverted_rule (3 corners) | 3 | 1.2 | 3.4 | 2.9 |  | 0.49 |
+| caplow: unit_replica (3 corners) | 3 | 1.0 | 2.8 | 3.4 |  | 0.49 |
+| fault_tap_inverted (read_4sigma_low, 5 corners) | 5 | 0.6 | 2.5 | 3.8 |  | 0.76 |
+| fault_read_stack (read_4sigma_fast, 5 corners) | 5 | 0.6 | 2.4 | 3.7 |  | 0.76 |
+| write_margin (20 samples, 5 corners, 2 supplies, DC) | 200 | 0.0 | 2.2 | 3.9 |  | 0.14 |
+| energy | 1 | 2.0 | 2.0 | 2.4 | 13.6 | 3.2 |
+| write_release (fnsp, ff, both modes) | 4 | 0.5 | 1.6 | 1.9 |  | 0.75 |
+| caplow: read_4sigma_low_caplow (3 corners) | 3 | 0.4 | 1.1 | 1.1 |  | 0.76 |
+| model_vs_mc (tt, 2 runs of 600 stacks, DC) | 2 | 0.4 | 0.8 | 1.1 |  | 1.2 |
+| seq_flow (the stock flow on two threads, three timing runs) | 1 | 0.7 | 0.7 | 1.1 |  | not sampled |
+| read_stack (200 mismatch samples, DC) | 200 | 0.0 | 0.6 | 1.0 | 0.7 | 0.03 |
 | corners (5 corners, DC) | 5 | 0.0 | 0.0 | 0.0 |  | not seen |
 | seq_bench, seq_reset and their faults (Icarus) | 4 | 0.0 | 0.0 | 0.0 |  | not seen |
 | builds, layout, tcltest suites, rtlcheck | | | not timed apart (seconds) | | | |
-| all of CI | | | 411 | 398 | about 330 | |
+| all of CI | | | 330 | 411 | about 330 | |
 
-What this part (the revised sense and the bitcell's devices) added and cut: it added no run, since the rows sae_peak,
-sae_width and q_still read the access and pattern runs and the new tcltest cases take seconds; the replica margin's
-five runs and its fault's five, which gave no value in the CI run of 6146fc7, run again. It cut 224 transistors from
-the 16 senses and pattern_fast's period from 10 to 7.6 ns (509 ns in place of 670). That saved little, because a
-run's time follows its edges, which the shorter period keeps, and not its quiet steps: the pattern benches took 158
-core-minutes in a clean-clone CI run of 03f8ac8 (the same design, caplow and column after baum, 68.8 minutes, 386
-core-minutes) and 178 in this one, against 167 in the CI run of d1b71fb, a spread of about a tenth between runs.
-caplow and column now run beside baum on the cores that memory leaves (22 core-minutes), so the run no longer ends on
-them alone. `make energy-split` and `make min-cycle` run outside CI.
+What this part (the sequencer's kit cells extracted) added and cut: it added no run, and `make synth` extracts the seven
+kit cells in seconds. mode_change took 17.7 core-minutes against 45.9 in the CI run of d9d8b7f. With itl1 = 1000 its
+operating point converges by Newton's iterations alone at four corners, and a copy of its tt deck reached it in 47 s
+that way, against about 7 minutes by source stepping in a plain ngspice run of the same deck (doc/notes/mode-change-operating-point.md). The
+other benches' times differ from that run's by up to a third either way, as the times of runs that share the machine
+do. `make energy-split` and `make min-cycle` run outside CI.
 
 ## Sign-off
 
 The project's sign-off is `signoff`, a tool installed on the build machine that this project needs. CI runs `signoff
 run` on each configuration of `signoff/`: `baum.toml` (kind models: every locked row of the specification and the
-project's rows on the whole macro and the short benches, with the drawn column extracted), `column.toml` (kind analog:
-the drawn column alone, its DRC, LVS and extraction, and the locked row column_rw) and `caplow.toml` (kind models: the
-LOW read of a 4-sigma cell and the replica rule at ss, snfp and fnsp with the kit's MIM at its low limit). The last line
-of each run is its verdict, and only **SIGNOFF PASS** is signed off. While rows are open the verdict is SIGNOFF OPEN:
-everything not met or not built yet stands in `signoff/pending`, which CI prints.
+project's rows on the whole macro and the short benches, with the drawn column and the sequencer's kit cells
+extracted), `column.toml` (kind analog: the drawn column alone, its DRC, LVS and extraction, and the locked row
+column_rw) and `caplow.toml` (kind models: the LOW read of a 4-sigma cell and the replica rule at ss, snfp and fnsp
+with the kit's MIM at its low limit). The last line of each run is its verdict, and only **SIGNOFF PASS** is signed
+off. While rows are open the verdict is SIGNOFF OPEN: everything not met or not built yet stands in
+`signoff/pending`, which CI prints.
 
 ## Setting up and running
 

@@ -100,35 +100,35 @@ shortest clock high phase for a write have not been measured yet.
 
 The minimum cycle is the shortest clock period at which the pattern testbench (a checkerboard and its inverse written
 to all 16 words and read back, 50 % duty) reads every bit, found by bisection at ss and snfp, the corners where the
-read's recovery is slowest (`make min-cycle`, drawn column extracted, 2026-12-26; doc/curves/min_cycle.csv):
+read's recovery is slowest (`make min-cycle`, drawn column and the sequencer's kit cells extracted, 2026-12-27;
+doc/curves/min_cycle.csv):
 
-| mode | ss, 0 C | snfp, 0 C | minimum cycle with margin |
+| mode | ss, 0 C | snfp, 0 C | testbench cycle |
 |---|---|---|---|
-| FAST, 1.62 V | 6.5 ns (6.0 ns fails) | 5.5 ns or less | 7.6 ns |
-| LOW, 1.25 V | 17 ns (16 ns fails) | 14 ns or less | 20 ns |
+| FAST, 1.62 V | 6.8 ns (6.4 ns fails) | 5.2 ns or less | 7.6 ns |
+| LOW, 1.25 V | 18 ns (17 ns fails) | 13 ns or less | 20 ns |
 
-The margin is 15 % or more. FAST's is rounded up to 7.6 ns, a multiple of 0.4 ns, where the testbenches' 0.2 ns step
-bound lands on every clock edge, and LOW's comes to the testbench cycle of 20 ns. The pattern rows run at these
-periods. The cycle is set by the read's recovery, not by its access: rdone falls only once the precharge has restored
-the replica bitline, and a clock edge that comes before that finds rd's flop still cleared, so that read is dropped
-and q keeps the last word.
+The pattern rows run at the testbench cycles, 12 % (FAST) and 11 % (LOW) above the minimum at ss. FAST's cycle is a
+multiple of 0.4 ns, where the testbenches' 0.2 ns step bound lands on every clock edge. The cycle is set by the
+read's recovery, not by its access: rdone falls only once the precharge has restored the replica bitline, and a clock
+edge that comes before that finds rd's flop still cleared, so that read is dropped and q keeps the last word.
 
 Read access is the time from clk at the pin crossing half the supply to the last q crossing half the supply, on the
 farthest word (row 15), with every bit toggling in both directions. At the slowest corner it splits into these stages
-(first read with rising q, `make curve-access` runs of 2026-12-26, column extracted), beside the drawing with the
-edge-triggered latch (the CI run of d1b71fb):
+(first read with rising q, from the access runs of the CI run of e30af51, column and the sequencer's kit cells
+extracted):
 
-| stage | FAST, ss, 70 C, 1.62 V | before | LOW, ss, 0 C, 1.25 V | before |
-|---|---|---|---|---|
-| clk to rd (flops, clock buffer) | 0.73 ns | 0.73 ns | 2.43 ns | 2.44 ns |
-| rd to rwl15 (wordline enable, predecoder, driver) | 0.87 ns | 0.87 ns | 2.47 ns | 2.47 ns |
-| rwl15 to rdone (replica bitline, detector) | 1.77 ns | 1.80 ns | 3.66 ns | 3.70 ns |
-| rdone to sae to q | 0.62 ns | 0.94 ns | 1.68 ns | 2.52 ns |
-| read access (worst edge) | 3.98 ns (limit 5 ns) | 4.39 ns | 10.23 ns (limit 12 ns) | 11.29 ns |
+| stage | FAST, ss, 70 C, 1.62 V | LOW, ss, 0 C, 1.25 V |
+|---|---|---|
+| clk to rd (flops, clock buffer) | 1.06 ns | 3.66 ns |
+| rd to rwl15 (wordline enable, predecoder, driver) | 0.86 ns | 2.48 ns |
+| rwl15 to rdone (replica bitline, detector) | 1.77 ns | 3.66 ns |
+| rdone to sae to q | 0.62 ns | 1.68 ns |
+| read access (worst edge) | 4.31 ns (limit 5 ns) | 11.47 ns (limit 12 ns) |
 
 The level latch is open while sae is high and its loop closes through the q driver, so q follows the sense as soon
-as sae rises, and the last stage fell by a third. The sae pulse at those two points is 1.21 and 3.05 ns wide, 3.1 and
-3.0 times the latch's capture time (sae's rise to q at half the supply).
+as sae rises. The sae pulse at those two points is 1.21 and 3.05 ns wide, 3.1 and 3.0 times the latch's capture time
+(sae's rise to q at half the supply).
 
 ## Timed model
 
@@ -151,23 +151,24 @@ bench measured there (table below). The model bench runs the read path (the sequ
 one drawn column, with the other 15 columns as loads) at the corner, sets the model's parameters from it, and holds the
 model's access to the macro's own access at that corner in both modes.
 
-The parameter sets of the CI run of d9d8b7f, 2026-12-27 (model, from the read path's block run with the column extracted, at each corner's own
-supply and temperature; energies less leakage, with the sequencer left out):
+The parameter sets of the CI run of e30af51, 2026-12-27 (model, from the read path's block run with the column and the
+sequencer's kit cells extracted, at each corner's own supply and temperature; energies less leakage, with the sequencer
+left out):
 
 | corner | mode | clk to rd | rd to far RWL | RWL to rdone | rdone to sae | sae to q | read energy | write energy | standby |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | FAST | 0.47 ns | 0.54 ns | 1.05 ns | 0.12 ns | 0.23 ns | 4.33 pJ | 3.16 pJ | 0.017 uA |
-| tt | LOW | 1.15 ns | 1.37 ns | 2.35 ns | 0.29 ns | 0.53 ns | 2.21 pJ | 1.39 pJ | 0.009 uA |
-| ss | FAST | 0.78 ns | 0.86 ns | 1.63 ns | 0.18 ns | 0.36 ns | 3.48 pJ | 2.21 pJ | 0.014 uA |
-| ss | LOW | 2.43 ns | 2.36 ns | 3.78 ns | 0.47 ns | 0.92 ns | 2.07 pJ | 1.42 pJ | 0.008 uA |
-| ff | FAST | 0.37 ns | 0.39 ns | 0.77 ns | 0.09 ns | 0.16 ns | 5.30 pJ | 3.94 pJ | 0.060 uA |
-| ff | LOW | 0.72 ns | 0.90 ns | 1.59 ns | 0.20 ns | 0.34 ns | 2.40 pJ | 1.51 pJ | 0.029 uA |
-| snfp | FAST | 0.56 ns | 0.69 ns | 1.29 ns | 0.14 ns | 0.30 ns | 3.55 pJ | 2.58 pJ | 0.014 uA |
-| snfp | LOW | 1.25 ns | 1.60 ns | 2.66 ns | 0.31 ns | 0.72 ns | 2.09 pJ | 1.49 pJ | 0.008 uA |
-| fnsp | FAST | 0.60 ns | 0.68 ns | 1.50 ns | 0.16 ns | 0.27 ns | 3.44 pJ | 2.16 pJ | 0.025 uA |
-| fnsp | LOW | 1.35 ns | 1.49 ns | 2.98 ns | 0.34 ns | 0.53 ns | 2.02 pJ | 1.25 pJ | 0.015 uA |
+| tt | FAST | 0.66 ns | 0.54 ns | 1.05 ns | 0.12 ns | 0.23 ns | 4.33 pJ | 2.74 pJ | 0.017 uA |
+| tt | LOW | 1.63 ns | 1.37 ns | 2.34 ns | 0.29 ns | 0.53 ns | 2.21 pJ | 1.82 pJ | 0.013 uA |
+| ss | FAST | 1.15 ns | 0.84 ns | 1.63 ns | 0.18 ns | 0.36 ns | 3.49 pJ | 2.21 pJ | 0.014 uA |
+| ss | LOW | 3.64 ns | 2.36 ns | 3.79 ns | 0.47 ns | 0.93 ns | 2.04 pJ | 1.30 pJ | 0.008 uA |
+| ff | FAST | 0.49 ns | 0.39 ns | 0.77 ns | 0.09 ns | 0.16 ns | 5.31 pJ | 3.96 pJ | 0.065 uA |
+| ff | LOW | 0.99 ns | 0.91 ns | 1.59 ns | 0.20 ns | 0.34 ns | 2.40 pJ | 1.73 pJ | 0.029 uA |
+| snfp | FAST | 0.81 ns | 0.70 ns | 1.29 ns | 0.14 ns | 0.30 ns | 3.56 pJ | 2.25 pJ | 0.014 uA |
+| snfp | LOW | 1.87 ns | 1.60 ns | 2.67 ns | 0.32 ns | 0.72 ns | 2.44 pJ | 1.52 pJ | 0.008 uA |
+| fnsp | FAST | 0.84 ns | 0.69 ns | 1.50 ns | 0.16 ns | 0.27 ns | 3.45 pJ | 2.47 pJ | 0.025 uA |
+| fnsp | LOW | 1.97 ns | 1.50 ns | 2.97 ns | 0.34 ns | 0.53 ns | 2.02 pJ | 1.26 pJ | 0.015 uA |
 
-With these sets the model's access lies 1.9 to 2.7 % under the macro's own access runs at every corner (rows
+With these sets the model's access lies 1.9 to 2.6 % under the macro's own access runs at every corner (rows
 model_fast and model_low, limit 10 %).
 
 The standby column is the read path's current with the clock stopped after the last read, over one period that
@@ -177,29 +178,30 @@ use for standby.
 
 ## Results
 
-The table gives the figures of the CI run of d9d8b7f (2026-12-27), `signoff run` on every configuration. The limits are the specification's,
+The table gives the figures of the CI run of e30af51 (2026-12-27), `signoff run` on every configuration. The limits are the specification's,
 and the sense and latch rows are the project's own (rule R4 of the BAUM architecture). "Extracted column" means the
-drawn column's extraction inside the macro or the short testbench, with every other block as its schematic.
+drawn column's extraction inside the macro or the short testbench, with the sequencer's kit cells extracted wherever
+the testbench holds the sequencer, and every other block as its schematic.
 
 | figure | condition | limit | result | worst at | netlist |
 |---|---|---|---|---|---|
-| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 3.98 ns | ss, 70 C | extracted column |
-| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 10.23 ns | ss, 0 C | extracted column |
-| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 10.23 ns, missed | ss, 0 C | extracted column |
-| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.69 ns | ff | extracted column |
-| sae's peak at column 0, FAST and LOW | every corner, 0 and 70 C, and ff at 1.98 V, 0 C | at least 0.9 of the supply | 1.01, 1.03 | fnsp, 70 C; ss, 0 C | extracted column |
+| FAST read access, clock to data | 1.62 V, 0 and 70 C, every corner | at most 5 ns | 4.31 ns | ss, 70 C | extracted column |
+| LOW read access, clock to data | 1.25 V, 0 and 70 C, every corner | at most 12 ns | 11.47 ns | ss, 0 C | extracted column |
+| LOW read access, stretch | 1.25 V, 0 and 70 C, every corner | at most 8 ns | 11.47 ns, missed | ss, 0 C | extracted column |
+| FAST read access at the fastest corner | ff, 1.98 V, 0 C | at most 5 ns | 1.82 ns | ff | extracted column |
+| sae's peak at column 0, FAST and LOW | every corner, 0 and 70 C, and ff at 1.98 V, 0 C | at least 0.9 of the supply | 1.02, 1.03 | fnsp, 70 C; ss, 70 C | extracted column |
 | sae's width over the latch's capture time, FAST and LOW | every corner, 0 and 70 C, and ff at 1.98 V, 0 C | at least 2 | 2.84, 2.65 | snfp, 0 C | extracted column |
-| q's move on a read of the word already on q, FAST and LOW | every corner | at most 0.1 of the supply | 0.004, 0.005 | tt; fnsp | extracted column |
-| model access time against the transistors, FAST | every corner | within 10 % | 2.70 % | tt | model against the extracted column |
-| model access time against the transistors, LOW | every corner | within 10 % | 2.67 % | fnsp | model against the extracted column |
+| q's move on a read of the word already on q, FAST and LOW | every corner | at most 0.1 of the supply | 0.005, 0.005 | ss; fnsp | extracted column |
+| model access time against the transistors, FAST | every corner | within 10 % | 2.35 % | tt | model against the extracted column |
+| model access time against the transistors, LOW | every corner | within 10 % | 2.59 % | tt | model against the extracted column |
 | read-stack sigma(Iread)/Iread | 1.3 V, tt, 27 C, 200 samples | at most 6 % | 1.93 % | tt | schematic Monte Carlo |
 | read-stack model against Monte Carlo | tt, 1.3 V, the pick and two neighbours, 2 sets of 200 samples | within 10 % | 6.2 % | tt, the pick | model and schematic Monte Carlo |
 | hold noise margin | 1.25 V, lowest of 30 samples, every corner, 0 and 70 C | at least 150 mV | 307.5 mV | fnsp, 0 C | schematic |
-| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.109 uA | ff | extracted column |
-| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 2.35 pJ, missed | tt | extracted column |
+| standby leakage, clock stopped, sequencer excluded | ff, 70 C, 1.35 V | at most 2 uA | 0.096 uA | ff | extracted column |
+| read energy of a 16-bit word, sequencer excluded | tt, 1.3 V | at most 2 pJ | 2.36 pJ, missed | tt | extracted column |
 | checkerboard and inverse, FAST | every corner, at 7.6 ns | 512 of 512 bits | 512 | | extracted column |
 | checkerboard and inverse, LOW | every corner, at 20 ns | 512 of 512 bits | 512 | | extracted column |
-| checkerboard and inverse, LOW at 1.2 V, stretch | every corner, at 20 ns | 512 of 512 bits | 448, missed | ss | extracted column |
+| checkerboard and inverse, LOW at 1.2 V, stretch | every corner, at 20 ns | 512 of 512 bits | 352, missed | ss | extracted column |
 | every word its own address, FAST | tt | 256 of 256 bits | 256 | | extracted column |
 | mode change with data held | every corner | 80 of 80 bits | 80 | | extracted column |
 | read of a cell 4 sigma weak in read current | both modes, every corner | 2 of 2 reads | 2 | | schematic column, extracted read-bitline wire |
@@ -218,11 +220,11 @@ drawn column's extraction inside the macro or the short testbench, with every ot
 The drawn column is free of DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
 netgen.
 
-One row misses its limit and stands open, and so do two stretch rows. The read energy is 0.35 pJ over its limit
-after seven attempts, as the next section explains. The LOW access stretch of 8 ns is missed by 2.2 ns; a later input
+One row misses its limit and stands open, and so do two stretch rows. The read energy is 0.36 pJ over its limit
+after seven attempts, as the next section explains. The LOW access stretch of 8 ns is missed by 3.5 ns. A later input
 stage that decodes the address while the clock is low is planned for it. At 1.2 V, below LOW's range, the pattern at
-20 ns reads 448 of 512 bits at ss, 0 C: there the read's recovery takes about 20.4 ns, so two reads
-of each half are dropped (doc/notes/pattern-low-1v2-recovery.md).
+20 ns reads 352 of 512 bits at ss, 0 C, because there the read's recovery outlasts the 20 ns cycle and reads are
+dropped (doc/notes/pattern-low-1v2-recovery.md).
 
 ## Energy and leakage
 
@@ -232,12 +234,12 @@ only, at a 20 ns period.
 
 | supply | read energy, tt, 27 C |
 |---|---|
-| 1.25 V | 2.16 pJ |
-| 1.30 V | 2.35 pJ |
-| 1.35 V | 2.54 pJ |
+| 1.25 V | 2.17 pJ |
+| 1.30 V | 2.36 pJ |
+| 1.35 V | 2.55 pJ |
 
-These are the `make curve-energy` runs of 2026-12-26 on the present design (column extracted), which give the CI
-run's 2.35 pJ at 1.3 V. The energy follows the square of the supply, with about 1.39 pF switched in a read.
+These are the `make curve-energy` runs of 2026-12-27 on the present design (column and the sequencer's kit cells
+extracted), which give the CI run's 2.36 pJ at 1.3 V. The energy follows the square of the supply, with about 1.39 pF switched in a read.
 
 The model bench gives the energy per read and per write in both modes at every corner, from its block run of the read
 path (the periphery's charge plus 16 times one column's, less leakage; table in the section on the timed model). At
@@ -245,30 +247,31 @@ tt they are:
 
 | mode and supply | read | write |
 |---|---|---|
-| FAST, 1.8 V | 4.33 pJ | 3.16 pJ |
-| LOW, 1.3 V | 2.21 pJ | 1.39 pJ |
+| FAST, 1.8 V | 4.33 pJ | 2.74 pJ |
+| LOW, 1.3 V | 2.21 pJ | 1.82 pJ |
 
-The block run's LOW read, 2.21 pJ, lies 6 % under the energy testbench's 2.35 pJ on the whole macro.
+The block run's LOW read, 2.21 pJ, lies 6 % under the energy testbench's 2.36 pJ on the whole macro.
 
-The energy testbench splits the read's charge into four phases. At 1.3 V (CI run of d9d8b7f, column extracted) they are:
+The energy testbench splits the read's charge into four phases. At 1.3 V (CI run of e30af51, column extracted) they are:
 
 | phase | from | to | charge |
 |---|---|---|---|
 | decode | 0.5 ns before the clock edge | rwl15 at half the supply | 0.20 pC |
-| bitlines | rwl15 | rdone | 0.23 pC |
-| sense | rdone | the last q | 0.44 pC |
-| restore | the last q | the end of the cycle | 0.94 pC |
+| bitlines | rwl15 | rdone | 0.22 pC |
+| sense | rdone | the last q | 0.43 pC |
+| restore | the last q | the end of the cycle | 0.97 pC |
 
-The read energy is 0.35 pJ over its limit. Split by block (`make energy-split`, 2026-12-26, column extracted), the
+The read energy is 0.36 pJ over its limit. Split by block (`make energy-split`, 2026-12-27, column and the sequencer's
+kit cells extracted), the
 read's 1.81 pC goes to the read bitlines' precharge (0.48 pC, 16 bitlines of 21.7 fF at full swing), the q drivers
 into the testbench's q loads (0.38 pC), ctl with its lines across the columns (0.38 pC), the row decoder with both
-wordlines of a read (0.31 pC), the replica (0.15 pC) and the sense's skewed inverters and latches (0.12 pC). Four
-attempts on the sense of this design took it from 3.07 to 2.35 pJ (doc/notes/read-energy.md). What is left is set by
+wordlines of a read (0.30 pC), the replica (0.15 pC) and the sense's skewed inverters and latches (0.12 pC). Four
+attempts on the sense of this design took it from 3.07 pJ to its present figure (doc/notes/read-energy.md). What is left is set by
 the full-swing read bitline, which the replica rule needs while it times for a cell 4 sigma weak, by the testbench's
 q loads, and by the two wordlines of a read.
 
 The standby leakage of the results table is the worst of three fills (all zeros, all ones and the checkerboard) with
-the clock stopped: 0.109 uA at ff, 70 C, 1.35 V, against 0.145 uA for a 16 by 16 register file of the kit's hd
+the clock stopped: 0.096 uA at ff, 70 C, 1.35 V, against 0.145 uA for a 16 by 16 register file of the kit's hd
 flip-flops under the same schedule (BAUM design review, RV12). The bitcell holds only nfet_01v8 and pfet_01v8 devices;
 its pull-ups are 0.30 um long, where an off pfet_01v8 leaks half of what the earlier high-VT pull-up did
 (doc/notes/bitcell-pullups.md). The write path's line drivers are high-VT devices, and a pfet that turns on when the write
@@ -311,13 +314,13 @@ of kit devices, seed 1, tt, 1.3 V), 2026-12-26.
 ![read access against supply](access_supply.png)
 
 Read access against supply in both modes, at tt (27 C) and at ss at the worse temperature of each mode (70 C in FAST,
-0 C in LOW). Run: `make curve-access` (the four `signoff sim` commands printed under the plot), 2026-12-26, column
-extracted. The points are in doc/curves/access_supply.csv.
+0 C in LOW). Run: `make curve-access` (the four `signoff sim` commands printed under the plot), 2026-12-27, column
+and the sequencer's kit cells extracted. The points are in doc/curves/access_supply.csv.
 
 ![read energy against supply](read_energy_supply.png)
 
 Read energy of a 16-bit word against supply in LOW mode at tt. Run: `make curve-energy` (`signoff sim
-signoff/baum.toml energy --corner tt --at vlow=1.25,1.3,1.35 --at temp=27`), 2026-12-26, column extracted. The points
+signoff/baum.toml energy --corner tt --at vlow=1.25,1.3,1.35 --at temp=27`), 2026-12-27, column and the sequencer's kit cells extracted. The points
 are in doc/curves/read_energy_supply.csv.
 
 ![the drawn column](column_layout.png)

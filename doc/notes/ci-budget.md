@@ -221,3 +221,12 @@ minute, where the run of 03f8ac8 spent 6.1 minutes on caplow and column.
 The last submission's CI ran on another machine in 6327 s, against 61 minutes for a clean clone of the same
 commit here. There, column's spec check took 428 s against 169 s here, so that machine was slower than this one or ran
 fewer jobs at once. At that ratio, a run of this length would come close to CI's 120 minutes.
+
+## The sequencer's kit cells extracted (CI run of e30af51)
+
+Extracting the sequencer's seven kit cells adds seconds to `make synth` and no run. mode_change needed itl1 = 1000 to
+find its operating point at tt (doc/notes/mode-change-operating-point.md), and with it the bench took 17.7
+core-minutes against 45.9 in the CI run of d9d8b7f: a copy of its tt deck reached the operating point in 47 s by
+Newton's iterations alone, against about 7 minutes by source stepping. The whole run took 52.5 minutes and 330
+core-minutes (2026-12-27, -j 6, nothing else running). This machine ran the first cut's pattern_fast deck in 6.65
+minutes that day, so the run is about 58 minutes at the budget's speed.
