@@ -308,10 +308,9 @@ risk. Levers kept and dropped are in doc/notes/ci-budget.md.
 | all of CI | | | 330 | 411 | about 330 | |
 
 What this part (the sequencer's kit cells extracted) added and cut: it added no run, and `make synth` extracts the seven
-kit cells in seconds. mode_change took 17.7 core-minutes against 45.9 in the CI run of d9d8b7f. With itl1 = 1000 its
-operating point converges by Newton's iterations alone at four corners, and a copy of its tt deck reached it in 47 s
-that way, against about 7 minutes by source stepping in a plain ngspice run of the same deck (doc/notes/mode-change-operating-point.md). The
-other benches' times differ from that run's by up to a third either way, as the times of runs that share the machine
+kit cells in seconds. mode_change took 17.7 core-minutes against 45.9 in the CI run of d9d8b7f, and its operating point
+now converges by Newton's iterations alone at four corners (doc/notes/mode-change-operating-point.md). The other
+benches' times differ from that run's by up to a third either way, as the times of runs that share the machine
 do. `make energy-split` and `make min-cycle` run outside CI.
 
 ## Sign-off

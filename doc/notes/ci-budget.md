@@ -226,7 +226,6 @@ fewer jobs at once. At that ratio, a run of this length would come close to CI's
 
 Extracting the sequencer's seven kit cells adds seconds to `make synth` and no run. mode_change needed itl1 = 1000 to
 find its operating point at tt (doc/notes/mode-change-operating-point.md), and with it the bench took 17.7
-core-minutes against 45.9 in the CI run of d9d8b7f: a copy of its tt deck reached the operating point in 47 s by
-Newton's iterations alone, against about 7 minutes by source stepping. The whole run took 52.5 minutes and 330
+core-minutes against 45.9 in the CI run of d9d8b7f. The whole run took 52.5 minutes and 330
 core-minutes (2026-12-27, -j 6, nothing else running). This machine ran the first cut's pattern_fast deck in 6.65
 minutes that day, so the run is about 58 minutes at the budget's speed.

@@ -10,7 +10,8 @@ source stepping, and the other benches of the whole macro reach theirs by dynami
 operating point, with 256 bitcells and every latch free to settle either way, lies just outside what the default
 iteration limit reaches at tt. Nothing in the circuit is floating or shorted.
 
-**Fix:** `.options itl1=1000` in benches/mode_change.sp. Newton then converges directly at tt, ff, snfp and fnsp, and
-at ss through stepping as before. The five runs read 80 of 80 bits (`signoff sim -j 5 signoff/baum.toml mode_change`,
+**Fix:** `.options itl1=1000` in benches/mode_change.sp. Newton then converges directly at tt, ff, snfp and fnsp (a
+copy of the tt deck under signoff's ngspice settings reached its operating point in 47 s), and at ss through source
+stepping as before. The five runs read 80 of 80 bits (`signoff sim -j 5 signoff/baum.toml mode_change`,
 2026-12-27). A copy of the tt deck with `gminsteps=50` in place also converged; it was not kept, because it changes
 the stepping that every corner goes through.
